@@ -1,0 +1,28 @@
+# ============================================================================
+# cells.tcl  Unit cell procedures of the ring DCO
+# ============================================================================
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. lib sizes.tcl]
+source [file join $here .. lib layout.tcl]
+
+namespace eval ::cells {}
+
+# Column shorthand: C net, G net width length, D, X
+proc ::cells::col {p n} {
+    return [::layout::column $p $n]
+}
+
+# The plan of a cell from its checked sizes
+proc ::cells::plan {cell sizes {kit ihp-sg13g2}} {
+    set checked [::sizes::check $cell $sizes $kit]
+    return [::cells::plan_$cell $checked]
+}
+
+proc ::cells::shape {cell sizes {kit ihp-sg13g2}} {
+    return [::layout::geometry [plan $cell $sizes $kit]]
+}
+
+foreach file [lsort [glob -directory $here dco_*.tcl]] {
+    source $file
+}

@@ -1,0 +1,25 @@
+# ============================================================================
+# dco_inv.tcl  Inverter unit cell
+# ============================================================================
+
+proc ::cells::plan_dco_inv {size} {
+    set fingers [::sizes::fingers [dict get $size wn] [dict get $size wp]]
+    set wn [expr {[dict get $size wn] / $fingers}]
+    set wp [expr {[dict get $size wp] / $fingers}]
+    set l [dict get $size l]
+
+    set pattern [list \
+        [col {C vdd} {C vss}] \
+        [col [list G a $wp $l] [list G a $wn $l]] \
+        [col {C y} {C y}]]
+    set tracks {}
+    if {$fingers > 1} {
+        lappend tracks {a 2135 sG} {y 1100 fC}
+    }
+    return [dict create cell dco_inv columns [::layout::fold $pattern $fingers] \
+        tracks $tracks ports {a y vdd vss}]
+}
+
+proc dco_inv {sizes {kit ihp-sg13g2}} {
+    return [::layout::draw [::cells::shape dco_inv $sizes $kit] build/gds]
+}

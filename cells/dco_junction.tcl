@@ -1,0 +1,42 @@
+# ============================================================================
+# dco_junction.tcl  Inverting 2:1 tap junction
+# ============================================================================
+
+# Side a drives y while sel is high, side b while it is low. The enable
+# gates of the two sides have opposite senses in each strip, so sel and
+# selb each have a low track for the NMOS gates and a high one for the
+# PMOS gates, joined through the enable inverter's columns.
+proc ::cells::plan_dco_junction {size} {
+    set l [dict get $size l]
+    set fingers [::sizes::fingers [dict get $size wn] [dict get $size wp]]
+    set wn [expr {[dict get $size wn] / $fingers}]
+    set wp [expr {[dict get $size wp] / $fingers}]
+
+    set inverter [enable_inverter sel selb [dict get $size wen] [dict get $size wep] $l]
+    set side_a [list \
+        [col {C vdd} {C vss}] \
+        [col [list G a $wp $l] [list G a $wn $l]] \
+        [col [list G selb $wp $l] [list G sel $wn $l]] \
+        [col {C y} {C y}]]
+    set side_b [list \
+        [col {C y} {C y}] \
+        [col [list G sel $wp $l] [list G selb $wn $l]] \
+        [col [list G b $wp $l] [list G b $wn $l]] \
+        [col {C vdd} {C vss}]]
+    if {$fingers % 2 == 0} {
+        set side_b [::layout::mirror $side_b]
+    }
+    set columns [::layout::chain $inverter [::layout::fold $side_a $fingers] \
+        [::layout::fold $side_b $fingers]]
+
+    set tracks [list {selb 1100 {fC nG}} {sel 1920 {sG nG}} {sel 2420 {sG pG}} {selb 3150 {fC pG}}]
+    if {$fingers > 1} {
+        lappend tracks {a 690 sG} {y 1510 fC} {b 3560 sG}
+    }
+    return [dict create cell dco_junction columns $columns tracks $tracks \
+        ports {a b sel y vdd vss}]
+}
+
+proc dco_junction {sizes {kit ihp-sg13g2}} {
+    return [::layout::draw [::cells::shape dco_junction $sizes $kit] build/gds]
+}

@@ -1,0 +1,24 @@
+# ============================================================================
+# draw.tcl  Magic batch script that draws one unit cell to GDS
+# ============================================================================
+# Run from the project root: magic -dnull -noconsole -rcfile RC cells/draw.tcl
+# with CELL set, and SIZES set to a size list to replace the first cut.
+
+source [file join [file dirname [file normalize [info script]]] cells.tcl]
+
+set cell $env(CELL)
+set sizes [expr {[info exists env(SIZES)] && $env(SIZES) ne "" ? $env(SIZES) : [::sizes::defaults $cell]}]
+set kit [expr {[info exists env(KIT)] ? $env(KIT) : "ihp-sg13g2"}]
+
+if {[catch {
+    set top [$cell $sizes $kit]
+    load $top
+    select top cell
+    set written [::layout::write_gds $top build/gds]
+    puts "drew $cell to $written"
+} message]} {
+    puts stderr "draw: $message"
+    quit -noprompt
+    exit 1
+}
+quit -noprompt

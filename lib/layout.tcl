@@ -1,0 +1,668 @@
+# ============================================================================
+# layout.tcl  Column placer and painter for the unit cell row
+# ============================================================================
+# A cell is a row of columns. Each column holds, in the NMOS strip and in the
+# PMOS strip, a diffusion contact (C), a gate (G), plain diffusion (D) or
+# nothing (X). Vertical metal 1 stubs join every terminal of a column to its
+# rail or to a horizontal metal 2 track. All figures are whole nm.
+
+namespace eval ::layout {
+    # ------------------------------------------------------------------------
+    # Row
+    # ------------------------------------------------------------------------
+    variable row {
+        height      4480
+        vss_rail    {0 360}
+        vdd_rail    {3940 4480}
+        ptap        {30 330}
+        ptap_inset  105
+        ntap        {3940 4240}
+        ntap_inset  240
+        nwell       2140
+        n_edge      660
+        p_edge      3610
+        w_max       1000
+        pad_n       1730
+        pad_p       2240
+        pad_shared  1985
+        margin      460
+    }
+
+    # ------------------------------------------------------------------------
+    # Rules used by the placer
+    # ------------------------------------------------------------------------
+    variable rule {
+        contact         160
+        contact_space   180
+        diff_enclosure  70
+        contact_gate    110
+        poly_space      180
+        poly_endcap     180
+        pad             300
+        pad_enclosure   70
+        m1_endcap       50
+        m1_space        180
+        m1_area         90000
+        via             200
+        via_m1_side     5
+        via_endcap      45
+        m2_width        200
+        m2_space        210
+        m2_area         144000
+        column_pitch    400
+        rail_clearance  180
+    }
+}
+
+proc ::layout::get {key} {
+    variable row
+    variable rule
+    if {[dict exists $row $key]} {
+        return [dict get $row $key]
+    }
+    return [dict get $rule $key]
+}
+
+proc ::layout::up10 {value} {
+    return [expr {(($value + 9) / 10) * 10}]
+}
+
+# ----------------------------------------------------------------------------
+# Column helpers
+# ----------------------------------------------------------------------------
+
+proc ::layout::column {p n} {
+    return [dict create p $p n $n]
+}
+
+proc ::layout::kind {column strip} {
+    return [lindex [dict get $column $strip] 0]
+}
+
+proc ::layout::net {column strip} {
+    return [lindex [dict get $column $strip] 1]
+}
+
+# A column list read backwards, for the next finger of a fold
+proc ::layout::mirror {columns} {
+    return [lreverse $columns]
+}
+
+# Joins finger patterns end to end. Two ends that meet must be the same
+# contact column, which the two fingers then share.
+proc ::layout::chain {args} {
+    set joined {}
+    foreach part $args {
+        if {[llength $joined] == 0} {
+            set joined $part
+            continue
+        }
+        set last [lindex $joined end]
+        set first [lindex $part 0]
+        if {$last ne $first} {
+            error "layout: fingers meet at unequal columns {$last} and {$first}"
+        }
+        lappend joined {*}[lrange $part 1 end]
+    }
+    return $joined
+}
+
+# F fingers of one pattern, every other one mirrored
+proc ::layout::fold {pattern count} {
+    set parts {}
+    for {set index 0} {$index < $count} {incr index} {
+        if {$index % 2} {
+            lappend parts [mirror $pattern]
+        } else {
+            lappend parts $pattern
+        }
+    }
+    return [chain {*}$parts]
+}
+
+# ----------------------------------------------------------------------------
+# Column positions
+# ----------------------------------------------------------------------------
+
+proc ::layout::gate_half {column} {
+    set half 0
+    foreach strip {n p} {
+        if {[kind $column $strip] eq "G"} {
+            set length [lindex [dict get $column $strip] 3]
+            set half [expr {max($half, max([get pad] / 2, $length / 2))}]
+        }
+    }
+    return $half
+}
+
+proc ::layout::pitch {left right} {
+    set pitch [get column_pitch]
+    set left_gate [gate_half $left]
+    set right_gate [gate_half $right]
+    if {$left_gate > 0 && $right_gate > 0} {
+        set pitch [expr {max($pitch, $left_gate + [get poly_space] + $right_gate)}]
+    }
+    foreach strip {n p} {
+        set a [kind $left $strip]
+        set b [kind $right $strip]
+        if {$a eq "C" && $b eq "G"} {
+            set length [lindex [dict get $right $strip] 3]
+            set need [expr {[get contact] / 2 + [get contact_gate] + $length / 2}]
+            set pitch [expr {max($pitch, $need)}]
+        }
+        if {$a eq "G" && $b eq "C"} {
+            set length [lindex [dict get $left $strip] 3]
+            set need [expr {[get contact] / 2 + [get contact_gate] + $length / 2}]
+            set pitch [expr {max($pitch, $need)}]
+        }
+    }
+    return [up10 $pitch]
+}
+
+proc ::layout::positions {columns} {
+    set x [get margin]
+    set xs [list $x]
+    for {set index 1} {$index < [llength $columns]} {incr index} {
+        set x [expr {$x + [pitch [lindex $columns [expr {$index - 1}]] [lindex $columns $index]]}]
+        lappend xs $x
+    }
+    return $xs
+}
+
+# ----------------------------------------------------------------------------
+# Diffusion height of a column in one strip
+# ----------------------------------------------------------------------------
+
+proc ::layout::strip_height {columns index strip} {
+    set column [lindex $columns $index]
+    set here [kind $column $strip]
+    if {$here eq "G"} {
+        return [lindex [dict get $column $strip] 2]
+    }
+    set height [expr {$here eq "C" ? [get contact] + 2 * [get diff_enclosure] : 0}]
+    foreach side {-1 1} {
+        set other [expr {$index + $side}]
+        if {$other < 0 || $other >= [llength $columns]} {
+            continue
+        }
+        set neighbour [lindex $columns $other]
+        if {[kind $neighbour $strip] eq "G"} {
+            set height [expr {max($height, [lindex [dict get $neighbour $strip] 2])}]
+        }
+    }
+    return $height
+}
+
+proc ::layout::strip_span {strip height} {
+    if {$strip eq "n"} {
+        set low [get n_edge]
+        return [list $low [expr {$low + $height}]]
+    }
+    set high [get p_edge]
+    return [list [expr {$high - $height}] $high]
+}
+
+# Contact cuts that fit a diffusion span, centred on it
+proc ::layout::contact_rows {low high} {
+    set cut [get contact]
+    set step [expr {$cut + [get contact_space]}]
+    set room [expr {$high - $low - 2 * [get diff_enclosure]}]
+    set count [expr {($room - $cut) / $step + 1}]
+    set span [expr {$cut + ($count - 1) * $step}]
+    set start [expr {$low + (($high - $low - $span) / 10) * 5}]
+    set rows {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend rows [expr {$start + $index * $step}]
+    }
+    return $rows
+}
+
+# ----------------------------------------------------------------------------
+# Geometry of a plan
+# ----------------------------------------------------------------------------
+# A plan is a dict with columns, tracks and ports. A track is a list
+# {net y kinds ?edge?}; it joins every terminal of the net whose kind is
+# in kinds (nC pC fC nG pG sG). With edge, a metal 2 pin runs from the
+# lower edge up to the via instead of a horizontal track.
+# The result holds rects {layer x1 y1 x2 y2}, labels {net layer x y},
+# the cell width and the column positions.
+
+proc ::layout::geometry {plan} {
+    set columns [dict get $plan columns]
+    set tracks [expr {[dict exists $plan tracks] ? [dict get $plan tracks] : {}}]
+    set ports [dict get $plan ports]
+    set xs [positions $columns]
+    set width [expr {[lindex $xs end] + [get margin]}]
+    set height [get height]
+    set rects {}
+    set labels {}
+    set count [llength $columns]
+
+    # Diffusion strips
+    foreach strip {n p} layer {ndiff pdiff} {
+        for {set index 0} {$index < $count} {incr index} {
+            set column [lindex $columns $index]
+            set here [kind $column $strip]
+            if {$here eq "X"} {
+                continue
+            }
+            set x [lindex $xs $index]
+            set half [expr {[get contact] / 2 + [get diff_enclosure]}]
+            if {$index == 0 || [kind [lindex $columns [expr {$index - 1}]] $strip] eq "X"} {
+                if {$here ne "C"} {
+                    error "layout: [dict get $plan cell] $strip strip starts at column $index without a contact"
+                }
+                set left [expr {$x - $half}]
+            } else {
+                set left [expr {([lindex $xs [expr {$index - 1}]] + $x) / 2}]
+            }
+            if {$index == $count - 1 || [kind [lindex $columns [expr {$index + 1}]] $strip] eq "X"} {
+                if {$here ne "C"} {
+                    error "layout: [dict get $plan cell] $strip strip ends at column $index without a contact"
+                }
+                set right [expr {$x + $half}]
+            } else {
+                set right [expr {($x + [lindex $xs [expr {$index + 1}]]) / 2}]
+            }
+            set strip_height [strip_height $columns $index $strip]
+            if {$strip_height > [get w_max]} {
+                error "layout: [dict get $plan cell] finger of $strip_height nm exceeds the row"
+            }
+            lassign [strip_span $strip $strip_height] low high
+            lappend rects [list $layer $left $low $right $high]
+        }
+    }
+
+    # Gates, pads and contacts, with the metal 1 pieces of each column
+    set pieces [lrepeat $count {}]
+    set terminals {}
+    for {set index 0} {$index < $count} {incr index} {
+        set column [lindex $columns $index]
+        set x [lindex $xs $index]
+        set own {}
+        set shared [expr {[kind $column n] eq "G" && [kind $column p] eq "G" && [net $column n] eq [net $column p]}]
+        foreach strip {n p} {
+            set here [kind $column $strip]
+            set name [net $column $strip]
+            if {$here eq "C"} {
+                set strip_height [strip_height $columns $index $strip]
+                lassign [strip_span $strip $strip_height] low high
+                set rows [contact_rows $low $high]
+                foreach y $rows {
+                    lappend rects [list [expr {$strip eq "n" ? "ndc" : "pdc"}] \
+                        [expr {$x - 80}] $y [expr {$x + 80}] [expr {$y + 160}]]
+                }
+                lappend own [list $name [expr {[lindex $rows 0] - [get m1_endcap]}] \
+                    [expr {[lindex $rows end] + 160 + [get m1_endcap]}] ${strip}C]
+            }
+            if {$here eq "G"} {
+                set length [lindex [dict get $column $strip] 3]
+                set left [expr {$x - $length / 2}]
+                set right [expr {$left + $length}]
+                if {$shared} {
+                    if {$strip eq "p"} {
+                        continue
+                    }
+                    set pad [get pad_shared]
+                    lappend rects [list poly $left [expr {[get n_edge] - [get poly_endcap]}] \
+                        $right [expr {[get p_edge] + [get poly_endcap]}]]
+                    set kindname sG
+                } elseif {$strip eq "n"} {
+                    set pad [get pad_n]
+                    lappend rects [list poly $left [expr {[get n_edge] - [get poly_endcap]}] \
+                        $right [expr {$pad + [get pad]}]]
+                    set kindname nG
+                } else {
+                    set pad [get pad_p]
+                    lappend rects [list poly $left $pad \
+                        $right [expr {[get p_edge] + [get poly_endcap]}]]
+                    set kindname pG
+                }
+                set half [expr {max([get pad] / 2, $length / 2)}]
+                lappend rects [list poly [expr {$x - $half}] $pad [expr {$x + $half}] [expr {$pad + [get pad]}]]
+                set cut [expr {$pad + [get pad_enclosure]}]
+                lappend rects [list pc [expr {$x - 80}] $cut [expr {$x + 80}] [expr {$cut + 160}]]
+                lappend own [list $name [expr {$cut - [get m1_endcap]}] \
+                    [expr {$cut + 160 + [get m1_endcap]}] $kindname]
+            }
+        }
+        lset pieces $index $own
+    }
+
+    # Same net twice in a column: one stub
+    for {set index 0} {$index < $count} {incr index} {
+        set own [lindex $pieces $index]
+        if {[llength $own] == 2 && [lindex $own 0 0] eq [lindex $own 1 0]} {
+            lassign $own first second
+            set low [expr {min([lindex $first 1], [lindex $second 1])}]
+            set high [expr {max([lindex $first 2], [lindex $second 2])}]
+            lset pieces $index [list [list [lindex $first 0] $low $high fC]]
+        }
+    }
+
+    # Rails
+    lassign [get vss_rail] vss_low vss_high
+    lassign [get vdd_rail] vdd_low vdd_high
+    for {set index 0} {$index < $count} {incr index} {
+        set own {}
+        foreach piece [lindex $pieces $index] {
+            lassign $piece name low high what
+            if {$name eq "vss"} {
+                set low [expr {$vss_high - 60}]
+            }
+            if {$name eq "vdd"} {
+                set high [expr {$vdd_low + 60}]
+            }
+            lappend own [list $name $low $high $what]
+        }
+        lset pieces $index $own
+    }
+
+    # Tracks and pins on metal 2
+    set wires {}
+    set vias {}
+    foreach track $tracks {
+        lassign $track name y kinds edge
+        set reached {}
+        for {set index 0} {$index < $count} {incr index} {
+            set own [lindex $pieces $index]
+            for {set which 0} {$which < [llength $own]} {incr which} {
+                lassign [lindex $own $which] piece_net low high what
+                if {$piece_net ne $name || $what ni $kinds} {
+                    continue
+                }
+                set via_low [expr {$y - [get via] / 2 - [get via_endcap]}]
+                set via_high [expr {$y + [get via] / 2 + [get via_endcap]}]
+                lset own $which [list $piece_net [expr {min($low, $via_low)}] [expr {max($high, $via_high)}] $what]
+                lappend reached $index
+            }
+            lset pieces $index $own
+        }
+        if {[llength $reached] == 0} {
+            error "layout: [dict get $plan cell] track of $name at $y reaches no terminal"
+        }
+        foreach index $reached {
+            set x [lindex $xs $index]
+            lappend vias [list $name $x $y]
+        }
+        set first [lindex $xs [lindex $reached 0]]
+        set last [lindex $xs [lindex $reached end]]
+        set half [expr {[get m2_width] / 2}]
+        if {$edge eq "edge"} {
+            if {[llength $reached] != 1} {
+                error "layout: [dict get $plan cell] edge pin of $name reaches [llength $reached] columns"
+            }
+            lappend wires [list $name [expr {$first - $half}] 0 [expr {$first + $half}] \
+                [expr {$y + [get via] / 2 + [get via_endcap]}]]
+        } else {
+            set left [expr {$first - [get via] / 2 - [get via_endcap]}]
+            set right [expr {$last + [get via] / 2 + [get via_endcap]}]
+            set least [expr {[get m2_area] / [get m2_width]}]
+            if {$right - $left < $least} {
+                set grow [expr {(($least - ($right - $left) + 9) / 10) * 5}]
+                set left [expr {$left - $grow}]
+                set right [expr {$right + $grow}]
+            }
+            lappend wires [list $name $left [expr {$y - $half}] $right [expr {$y + $half}]]
+        }
+    }
+
+    # Every net that stands in two columns needs a track
+    set columns_of {}
+    for {set index 0} {$index < $count} {incr index} {
+        foreach piece [lindex $pieces $index] {
+            dict lappend columns_of [lindex $piece 0] $index
+        }
+    }
+    dict for {name where} $columns_of {
+        if {$name in {vdd vss}} {
+            continue
+        }
+        set joined [lsort -unique [lmap via $vias {expr {[lindex $via 0] eq $name ? [lindex $via 1] : [continue]}}]]
+        if {[llength [lsort -unique $where]] > 1} {
+            foreach index [lsort -unique $where] {
+                set reached 0
+                foreach via $vias {
+                    if {[lindex $via 0] eq $name && [lindex $via 1] == [lindex $xs $index]} {
+                        set reached 1
+                    }
+                }
+                if {!$reached} {
+                    error "layout: [dict get $plan cell] net $name in column $index is on no track"
+                }
+            }
+        }
+    }
+
+    # Metal 1 area and spacing within each column
+    set least [expr {([get m1_area] + 159) / 160}]
+    for {set index 0} {$index < $count} {incr index} {
+        set own [lsort -real -index 1 [lindex $pieces $index]]
+        # A short stub grows into the larger free side
+        set grown {}
+        set total [llength $own]
+        for {set which 0} {$which < $total} {incr which} {
+            lassign [lindex $own $which] name low high what
+            if {$high - $low < $least} {
+                set floor [expr {$vss_high + [get rail_clearance]}]
+                set ceiling [expr {$vdd_low - [get rail_clearance]}]
+                if {$which > 0} {
+                    set floor [expr {[lindex $own [expr {$which - 1}] 2] + [get m1_space]}]
+                }
+                if {$which < $total - 1} {
+                    set ceiling [expr {[lindex $own [expr {$which + 1}] 1] - [get m1_space]}]
+                }
+                set short [expr {(($least - ($high - $low) + 4) / 5) * 5}]
+                if {$name eq "vss" || ($name ne "vdd" && $ceiling - $high >= $low - $floor)} {
+                    set high [expr {$high + $short}]
+                } else {
+                    set low [expr {$low - $short}]
+                }
+            }
+            lappend grown [list $name $low $high $what]
+        }
+        set previous {}
+        foreach piece $grown {
+            lassign $piece name low high
+            if {$name ni {vss} && $low < $vss_high + [get rail_clearance]} {
+                error "layout: [dict get $plan cell] column $index $name comes within [get rail_clearance] nm of vss"
+            }
+            if {$name ni {vdd} && $high > $vdd_low - [get rail_clearance]} {
+                error "layout: [dict get $plan cell] column $index $name comes within [get rail_clearance] nm of vdd"
+            }
+            if {$previous ne "" && [lindex $previous 2] + [get m1_space] > $low} {
+                error "layout: [dict get $plan cell] column $index: [lindex $previous 0] and $name closer than [get m1_space] nm"
+            }
+            set previous $piece
+        }
+        lset pieces $index $grown
+    }
+
+    # Tracks apart
+    for {set one 0} {$one < [llength $wires]} {incr one} {
+        for {set two [expr {$one + 1}]} {$two < [llength $wires]} {incr two} {
+            lassign [lindex $wires $one] name_a ax1 ay1 ax2 ay2
+            lassign [lindex $wires $two] name_b bx1 by1 bx2 by2
+            if {$name_a eq $name_b} {
+                continue
+            }
+            set dx [expr {max($bx1 - $ax2, $ax1 - $bx2)}]
+            set dy [expr {max($by1 - $ay2, $ay1 - $by2)}]
+            if {max($dx, $dy) < [get m2_space]} {
+                error "layout: [dict get $plan cell] metal 2 of $name_a and $name_b closer than [get m2_space] nm"
+            }
+        }
+    }
+
+    # Metal 1 stubs and via pads
+    for {set index 0} {$index < $count} {incr index} {
+        set x [lindex $xs $index]
+        foreach piece [lindex $pieces $index] {
+            lassign $piece name low high
+            lappend rects [list m1 [expr {$x - 80}] $low [expr {$x + 80}] $high]
+        }
+    }
+    foreach via $vias {
+        lassign $via name x y
+        set side [expr {[get via] / 2 + [get via_m1_side]}]
+        set end [expr {[get via] / 2 + [get via_endcap]}]
+        lappend rects [list m1 [expr {$x - $side}] [expr {$y - $end}] [expr {$x + $side}] [expr {$y + $end}]]
+    }
+    foreach wire $wires {
+        lappend rects [list m2 {*}[lrange $wire 1 end]]
+    }
+    foreach via $vias {
+        lassign $via name x y
+        set half [expr {[get via] / 2}]
+        lappend rects [list v1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+    }
+
+    # Wells, ties and rails
+    lassign [get ptap] tap_low tap_high
+    set inset [get ptap_inset]
+    lappend rects [list psd $inset $tap_low [expr {$width - $inset}] $tap_high]
+    foreach x [tie_cuts $inset [expr {$width - $inset}]] {
+        lappend rects [list psc $x [expr {$tap_low + 70}] [expr {$x + 160}] [expr {$tap_low + 230}]]
+    }
+    lassign [get ntap] tap_low tap_high
+    set inset [get ntap_inset]
+    lappend rects [list nsd $inset $tap_low [expr {$width - $inset}] $tap_high]
+    foreach x [tie_cuts $inset [expr {$width - $inset}]] {
+        lappend rects [list nsc $x [expr {$tap_low + 70}] [expr {$x + 160}] [expr {$tap_low + 230}]]
+    }
+    lappend rects [list nwell 0 [get nwell] $width $height]
+    lappend rects [list m1 0 $vss_low $width $vss_high]
+    lappend rects [list m1 0 $vdd_low $width $vdd_high]
+
+    # Port labels: a track, else the net's first stub, rails for supplies
+    foreach port $ports {
+        if {$port eq "vss"} {
+            lappend labels [list vss m1 [expr {$width / 2}] [expr {($vss_low + $vss_high) / 2}]]
+            continue
+        }
+        if {$port eq "vdd"} {
+            lappend labels [list vdd m1 [expr {$width / 2}] [expr {($vdd_low + $vdd_high) / 2}]]
+            continue
+        }
+        set placed 0
+        foreach wire $wires {
+            lassign $wire name x1 y1 x2 y2
+            if {$name eq $port && !$placed} {
+                if {$y1 == 0} {
+                    lappend labels [list $port m2 [expr {($x1 + $x2) / 2}] [expr {$y1 + 100}]]
+                } else {
+                    lappend labels [list $port m2 [expr {$x1 + 40}] [expr {($y1 + $y2) / 2}]]
+                }
+                set placed 1
+            }
+        }
+        for {set index 0} {$index < $count && !$placed} {incr index} {
+            foreach piece [lindex $pieces $index] {
+                lassign $piece name low high
+                if {$name eq $port && !$placed} {
+                    lappend labels [list $port m1 [lindex $xs $index] [expr {(($low + $high) / 10) * 5}]]
+                    set placed 1
+                }
+            }
+        }
+        if {!$placed} {
+            error "layout: [dict get $plan cell] port $port has no metal"
+        }
+    }
+
+    return [dict create cell [dict get $plan cell] width $width height $height \
+        rects $rects labels $labels xs $xs wires $wires]
+}
+
+# Tie cuts along a tap strip
+proc ::layout::tie_cuts {left right} {
+    set cut [get contact]
+    set step [expr {$cut + [get contact_space]}]
+    set room [expr {$right - $left - 2 * [get diff_enclosure]}]
+    set count [expr {($room - $cut) / $step + 1}]
+    set span [expr {$cut + ($count - 1) * $step}]
+    set start [expr {$left + (($right - $left - $span) / 10) * 5}]
+    set cuts {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend cuts [expr {$start + $index * $step}]
+    }
+    return $cuts
+}
+
+# ----------------------------------------------------------------------------
+# Bounding box and area of a geometry
+# ----------------------------------------------------------------------------
+
+proc ::layout::bbox {shape} {
+    set x1 Inf
+    set y1 Inf
+    set x2 -Inf
+    set y2 -Inf
+    foreach rect [dict get $shape rects] {
+        lassign $rect layer a b c d
+        set x1 [expr {min($x1, $a)}]
+        set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]
+        set y2 [expr {max($y2, $d)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+proc ::layout::area_um2 {shape} {
+    lassign [bbox $shape] x1 y1 x2 y2
+    return [expr {($x2 - $x1) * ($y2 - $y1) / 1.0e6}]
+}
+
+# ----------------------------------------------------------------------------
+# Painting in Magic
+# ----------------------------------------------------------------------------
+# Wells first, then diffusion, poly (which makes the devices), cuts and metal.
+
+proc ::layout::um {value} {
+    return [format %.3f [expr {$value / 1000.0}]]
+}
+
+proc ::layout::paint_rects {rects} {
+    set order {nwell psd nsd ndiff pdiff poly m1 pc ndc pdc psc nsc m2 v1 m3 v2}
+    foreach layer $order {
+        foreach rect $rects {
+            lassign $rect kind x1 y1 x2 y2
+            if {$kind ne $layer} {
+                continue
+            }
+            box values [um $x1] [um $y1] [um $x2] [um $y2]
+            paint $layer
+        }
+    }
+    foreach rect $rects {
+        if {[lindex $rect 0] ni $order} {
+            error "layout: no layer named [lindex $rect 0]"
+        }
+    }
+}
+
+proc ::layout::paint_labels {labels} {
+    set index 0
+    foreach label $labels {
+        lassign $label name layer x y
+        box values [um $x] [um $y] [um $x] [um $y]
+        label $name c $layer
+        port make [incr index]
+    }
+}
+
+# Draws a geometry into a new cell and writes its GDS
+proc ::layout::draw {shape folder} {
+    set cell [dict get $shape cell]
+    load $cell -silent
+    paint_rects [dict get $shape rects]
+    paint_labels [dict get $shape labels]
+    return $cell
+}
+
+proc ::layout::write_gds {cell folder} {
+    file mkdir $folder
+    load $cell -silent
+    gds write [file join $folder $cell.gds]
+    return [file join $folder $cell.gds]
+}

@@ -1,0 +1,172 @@
+# ============================================================================
+# sizes.tcl  Unit cell sizes, kit check and finger folding
+# ============================================================================
+
+namespace eval ::sizes {
+    variable kits    {ihp-sg13g2}
+    variable grid_nm 5
+    variable wmin_nm 150
+    variable lmin_nm 130
+
+    # Widest finger of one device in the row, in nm
+    variable finger_max_nm 1000
+
+    # --------------------------------------------------------------------
+    # Size keys of each cell
+    # --------------------------------------------------------------------
+    # w* keys are widths and l* keys lengths, all in um.
+    variable keys {
+        dco_inv        {wn wp l}
+        dco_nand2      {wn wp l}
+        dco_csinv      {wn wp l wsn wsp ls}
+        dco_tinv       {wn wp wen wep l}
+        dco_junction   {wn wp wen wep l}
+        dco_nand_load  {wn wp l}
+        dco_fine_bank  {count wn wp l}
+    }
+
+    # --------------------------------------------------------------------
+    # First-cut sizes of the ring
+    # --------------------------------------------------------------------
+    # Taken from the first cut of the architecture until the sizing step
+    # replaces them. dco_junction here is a tap junction past junction 0.
+    variable first_cut {
+        dco_inv        {wn 0.30 wp 0.60 l 0.13}
+        dco_nand2      {wn 2.00 wp 2.00 l 0.13}
+        dco_csinv      {wn 0.30 wp 0.60 l 0.13 wsn 0.30 wsp 0.60 ls 0.50}
+        dco_tinv       {wn 0.15 wp 0.30 wen 0.15 wep 0.30 l 0.13}
+        dco_junction   {wn 0.40 wp 0.80 wen 0.15 wep 0.30 l 0.13}
+        dco_nand_load  {wn 0.30 wp 0.30 l 0.13}
+        dco_fine_bank  {count 31 wn 0.30 wp 0.30 l 0.13}
+    }
+}
+
+proc ::sizes::cells {} {
+    variable keys
+    return [dict keys $keys]
+}
+
+proc ::sizes::defaults {cell} {
+    variable first_cut
+    if {![dict exists $first_cut $cell]} {
+        error "sizes: no cell named '$cell'"
+    }
+    return [dict get $first_cut $cell]
+}
+
+# ----------------------------------------------------------------------------
+# Kit
+# ----------------------------------------------------------------------------
+
+proc ::sizes::check_kit {kit} {
+    variable kits
+    if {$kit ni $kits} {
+        error "sizes: unknown kit '$kit'; temring draws on [join $kits {, }] only"
+    }
+    if {![info exists ::env(PDK_ROOT)] || ![file isdirectory [file join $::env(PDK_ROOT) $kit]]} {
+        error "sizes: kit '$kit' is not installed under PDK_ROOT"
+    }
+    return $kit
+}
+
+# ----------------------------------------------------------------------------
+# Numbers
+# ----------------------------------------------------------------------------
+
+# A size in um to whole nm, refused unless positive and on the 5 nm grid
+proc ::sizes::nm {cell key value} {
+    variable grid_nm
+    if {![string is double -strict $value]} {
+        error "sizes: $cell $key is '$value', not a number"
+    }
+    if {$value <= 0} {
+        error "sizes: $cell $key is $value um; it must be positive"
+    }
+    set exact [expr {$value * 1000.0}]
+    set whole [expr {round($exact)}]
+    if {abs($exact - $whole) > 1e-6 || $whole % $grid_nm != 0} {
+        error "sizes: $cell $key is $value um, off the $grid_nm nm grid"
+    }
+    return $whole
+}
+
+# ----------------------------------------------------------------------------
+# Size dictionary check
+# ----------------------------------------------------------------------------
+# Returns the sizes of a cell in nm (count stays a count). Refuses a missing
+# or unknown key, a width under the kit minimum, a length under the minimum
+# and anything off grid.
+
+proc ::sizes::check {cell sizes {kit ihp-sg13g2}} {
+    variable keys
+    variable wmin_nm
+    variable lmin_nm
+    check_kit $kit
+    if {![dict exists $keys $cell]} {
+        error "sizes: no cell named '$cell'"
+    }
+    if {[catch {dict size $sizes}]} {
+        error "sizes: $cell sizes are not a key and value list"
+    }
+    foreach key [dict keys $sizes] {
+        if {$key ni [dict get $keys $cell]} {
+            error "sizes: $cell has no size '$key'"
+        }
+    }
+    set checked {}
+    foreach key [dict get $keys $cell] {
+        if {![dict exists $sizes $key]} {
+            error "sizes: $cell is missing size '$key'"
+        }
+        set value [dict get $sizes $key]
+        if {$key eq "count"} {
+            if {![string is integer -strict $value] || $value < 1} {
+                error "sizes: $cell count is '$value'; it must be a whole number of 1 or more"
+            }
+            dict set checked $key $value
+            continue
+        }
+        set size [nm $cell $key $value]
+        if {[string index $key 0] eq "w" && $size < $wmin_nm} {
+            error "sizes: $cell $key is $value um, under the kit minimum of [expr {$wmin_nm / 1000.0}] um"
+        }
+        if {[string index $key 0] eq "l" && $size < $lmin_nm} {
+            error "sizes: $cell $key is $value um, under the kit minimum of [expr {$lmin_nm / 1000.0}] um"
+        }
+        dict set checked $key $size
+    }
+    return $checked
+}
+
+# ----------------------------------------------------------------------------
+# Finger folding
+# ----------------------------------------------------------------------------
+# The layout and the netlist both fold a device pair into the same number of
+# fingers, so a series stack is drawn and written as that many parallel
+# stacks. The count is the least one that keeps every finger within the row,
+# on the grid and at or above the kit minimum.
+
+proc ::sizes::fingers {args} {
+    variable finger_max_nm
+    variable grid_nm
+    variable wmin_nm
+    set least 1
+    foreach width $args {
+        set need [expr {($width + $finger_max_nm - 1) / $finger_max_nm}]
+        if {$need > $least} {
+            set least $need
+        }
+    }
+    for {set count $least} {$count <= $least + 8} {incr count} {
+        set fits 1
+        foreach width $args {
+            if {$width % ($count * $grid_nm) != 0 || $width / $count < $wmin_nm} {
+                set fits 0
+            }
+        }
+        if {$fits} {
+            return $count
+        }
+    }
+    error "sizes: widths [join $args {, }] nm fold into no finger count on the $grid_nm nm grid"
+}
