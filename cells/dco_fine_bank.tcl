@@ -17,6 +17,7 @@ proc ::cells::bank_shape {sizes {kit ihp-sg13g2}} {
     set count [dict get $checked count]
     set load_sizes [dict remove $sizes count]
     set load [shape dco_nand_load $load_sizes $kit]
+    dict set load cell dco_fine_bank_load
     set pitch [dict get $load width]
     set height [dict get $load height]
     foreach wire [dict get $load wires] {

@@ -9,16 +9,16 @@ source [file join [file dirname [file normalize [info script]]] cells.tcl]
 set cell $env(CELL)
 set sizes [expr {[info exists env(SIZES)] && $env(SIZES) ne "" ? $env(SIZES) : [::sizes::defaults $cell]}]
 set kit [expr {[info exists env(KIT)] ? $env(KIT) : "ihp-sg13g2"}]
+set folder [expr {[info exists env(GDS_FOLDER)] ? $env(GDS_FOLDER) : "build/gds"}]
 
 if {[catch {
     set top [$cell $sizes $kit]
     load $top
     select top cell
-    set written [::layout::write_gds $top build/gds]
+    set written [::layout::write_gds $top $folder]
     puts "drew $cell to $written"
 } message]} {
     puts stderr "draw: $message"
-    quit -noprompt
     exit 1
 }
 quit -noprompt

@@ -128,6 +128,10 @@ proc ::netlist::subckt {cell sizes {kit ihp-sg13g2}} {
     set size [::sizes::check $cell $sizes $kit]
     set lines {}
     if {$cell eq "dco_fine_bank"} {
+        # The bank carries its own load, sized with the bank
+        lappend lines ".subckt dco_fine_bank_load [dict get $ports dco_nand_load]"
+        lappend lines {*}[devices_nand2 [dict remove $size count]]
+        lappend lines ".ends dco_fine_bank_load" ""
         set count [dict get $size count]
         set names [list fine]
         for {set index 0} {$index < $count} {incr index} {
@@ -135,7 +139,7 @@ proc ::netlist::subckt {cell sizes {kit ihp-sg13g2}} {
         }
         lappend lines ".subckt dco_fine_bank [join $names] vdd vss"
         for {set index 0} {$index < $count} {incr index} {
-            lappend lines "Xload$index fine fine_$index y_$index vdd vss dco_nand_load"
+            lappend lines "Xload$index fine fine_$index y_$index vdd vss dco_fine_bank_load"
         }
     } else {
         lappend lines ".subckt $cell [dict get $ports $cell]"

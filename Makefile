@@ -1,0 +1,50 @@
+# ============================================================================
+# Makefile  Build, test and sign-off of temring
+# ============================================================================
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+SHELL   := /bin/bash
+TCLSH   ?= tclsh
+SIGNOFF ?= signoff
+
+CELLS := dco_inv dco_nand2 dco_csinv dco_tinv dco_junction dco_nand_load dco_fine_bank
+SOURCES := $(wildcard lib/*.tcl cells/*.tcl) bin/temring
+
+.PHONY: all cells test signoff pending check clean
+
+# ----------------------------------------------------------------------------
+# Main job on the default specification
+# ----------------------------------------------------------------------------
+
+all: cells
+
+cells: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: $(SOURCES)
+	bin/temring cells $*
+
+# ----------------------------------------------------------------------------
+# Own tests, sign-off and the open list
+# ----------------------------------------------------------------------------
+
+test: cells
+	$(TCLSH) tests/all.tcl
+
+signoff: cells
+	@mkdir -p build
+	$(SIGNOFF) run signoff/dco.toml | tee build/signoff.txt; exit $${PIPESTATUS[0]}
+
+pending:
+	@echo "signoff/pending:"
+	@sed 's/^/  /' signoff/pending
+
+check: cells
+	$(MAKE) --no-print-directory test
+	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory pending
+
+clean:
+	rm -rf build
