@@ -10,7 +10,8 @@ SHELL   := /bin/bash
 TCLSH   ?= tclsh
 SIGNOFF ?= signoff
 
-CELLS := dco_inv dco_nand2 dco_csinv dco_tinv dco_junction dco_nand_load dco_fine_bank
+CELLS := dco_inv dco_nand2 dco_csinv dco_tinv dco_junction dco_junction_0 dco_nand_load \
+         dco_fine_bank
 SOURCES := $(wildcard lib/*.tcl cells/*.tcl) bin/temring
 
 .PHONY: all cells test signoff pending check clean

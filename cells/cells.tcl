@@ -16,7 +16,9 @@ proc ::cells::col {p n} {
 # The plan of a cell from its checked sizes
 proc ::cells::plan {cell sizes {kit ihp-sg13g2}} {
     set checked [::sizes::check $cell $sizes $kit]
-    return [::cells::plan_$cell $checked]
+    set plan [::cells::plan_[::sizes::base $cell] $checked]
+    dict set plan cell $cell
+    return $plan
 }
 
 proc ::cells::shape {cell sizes {kit ihp-sg13g2}} {

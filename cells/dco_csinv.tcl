@@ -30,6 +30,6 @@ proc ::cells::plan_dco_csinv {size} {
         tracks $tracks ports {a y vdd vss}]
 }
 
-proc dco_csinv {sizes {kit ihp-sg13g2}} {
-    return [::layout::draw [::cells::shape dco_csinv $sizes $kit] build/gds]
+proc dco_csinv {sizes {kit ihp-sg13g2} {name dco_csinv}} {
+    return [::layout::draw [::cells::shape $name $sizes $kit] build/gds]
 }

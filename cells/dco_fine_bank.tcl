@@ -49,10 +49,10 @@ proc ::cells::bank_shape {sizes {kit ihp-sg13g2}} {
         count $count pitch $pitch load $load]
 }
 
-proc dco_fine_bank {sizes {kit ihp-sg13g2}} {
+proc dco_fine_bank {sizes {kit ihp-sg13g2} {name dco_fine_bank}} {
     set bank [::cells::bank_shape $sizes $kit]
     set load [::layout::draw [dict get $bank load] build/gds]
-    load dco_fine_bank -silent
+    load $name -silent
     for {set index 0} {$index < [dict get $bank count]} {incr index} {
         set x [::layout::um [expr {$index * [dict get $bank pitch]}]]
         box values $x 0 $x 0
@@ -60,5 +60,5 @@ proc dco_fine_bank {sizes {kit ihp-sg13g2}} {
     }
     ::layout::paint_rects [dict get $bank rects]
     ::layout::paint_labels [dict get $bank labels]
-    return dco_fine_bank
+    return $name
 }

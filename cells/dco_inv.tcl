@@ -20,6 +20,6 @@ proc ::cells::plan_dco_inv {size} {
         tracks $tracks ports {a y vdd vss}]
 }
 
-proc dco_inv {sizes {kit ihp-sg13g2}} {
-    return [::layout::draw [::cells::shape dco_inv $sizes $kit] build/gds]
+proc dco_inv {sizes {kit ihp-sg13g2} {name dco_inv}} {
+    return [::layout::draw [::cells::shape $name $sizes $kit] build/gds]
 }

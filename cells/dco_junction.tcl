@@ -37,6 +37,6 @@ proc ::cells::plan_dco_junction {size} {
         ports {a b sel y vdd vss}]
 }
 
-proc dco_junction {sizes {kit ihp-sg13g2}} {
-    return [::layout::draw [::cells::shape dco_junction $sizes $kit] build/gds]
+proc dco_junction {sizes {kit ihp-sg13g2} {name dco_junction}} {
+    return [::layout::draw [::cells::shape $name $sizes $kit] build/gds]
 }

@@ -30,6 +30,6 @@ proc ::cells::plan_dco_nand2 {size} {
     return [nand2_plan dco_nand2 $size 0]
 }
 
-proc dco_nand2 {sizes {kit ihp-sg13g2}} {
-    return [::layout::draw [::cells::shape dco_nand2 $sizes $kit] build/gds]
+proc dco_nand2 {sizes {kit ihp-sg13g2} {name dco_nand2}} {
+    return [::layout::draw [::cells::shape $name $sizes $kit] build/gds]
 }

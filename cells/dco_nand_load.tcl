@@ -8,6 +8,6 @@ proc ::cells::plan_dco_nand_load {size} {
     return [nand2_plan dco_nand_load $size 1]
 }
 
-proc dco_nand_load {sizes {kit ihp-sg13g2}} {
-    return [::layout::draw [::cells::shape dco_nand_load $sizes $kit] build/gds]
+proc dco_nand_load {sizes {kit ihp-sg13g2} {name dco_nand_load}} {
+    return [::layout::draw [::cells::shape $name $sizes $kit] build/gds]
 }

@@ -39,6 +39,6 @@ proc ::cells::plan_dco_tinv {size} {
     return [dict create cell dco_tinv columns $columns tracks $tracks ports {a en y vdd vss}]
 }
 
-proc dco_tinv {sizes {kit ihp-sg13g2}} {
-    return [::layout::draw [::cells::shape dco_tinv $sizes $kit] build/gds]
+proc dco_tinv {sizes {kit ihp-sg13g2} {name dco_tinv}} {
+    return [::layout::draw [::cells::shape $name $sizes $kit] build/gds]
 }

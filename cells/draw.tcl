@@ -12,7 +12,7 @@ set kit [expr {[info exists env(KIT)] ? $env(KIT) : "ihp-sg13g2"}]
 set folder [expr {[info exists env(GDS_FOLDER)] ? $env(GDS_FOLDER) : "build/gds"}]
 
 if {[catch {
-    set top [$cell $sizes $kit]
+    set top [[::sizes::base $cell] $sizes $kit $cell]
     load $top
     select top cell
     set written [::layout::write_gds $top $folder]

@@ -23,6 +23,7 @@ namespace eval ::netlist {
         dco_junction   "Inverting 2:1 tap junction"
         dco_nand_load  "NAND2 load of the fine bank"
         dco_fine_bank  "Row of NAND loads on the fine trunk"
+        dco_junction_0 "Tap junction 0, next to the mid stage"
     }
 }
 
@@ -126,8 +127,9 @@ proc ::netlist::devices_dco_junction {size} {
 proc ::netlist::subckt {cell sizes {kit ihp-sg13g2}} {
     variable ports
     set size [::sizes::check $cell $sizes $kit]
+    set base [::sizes::base $cell]
     set lines {}
-    if {$cell eq "dco_fine_bank"} {
+    if {$base eq "dco_fine_bank"} {
         # The bank carries its own load, sized with the bank
         lappend lines ".subckt dco_fine_bank_load [dict get $ports dco_nand_load]"
         lappend lines {*}[devices_nand2 [dict remove $size count]]
@@ -137,13 +139,13 @@ proc ::netlist::subckt {cell sizes {kit ihp-sg13g2}} {
         for {set index 0} {$index < $count} {incr index} {
             lappend names fine_$index
         }
-        lappend lines ".subckt dco_fine_bank [join $names] vdd vss"
+        lappend lines ".subckt $cell [join $names] vdd vss"
         for {set index 0} {$index < $count} {incr index} {
             lappend lines "Xload$index fine fine_$index y_$index vdd vss dco_fine_bank_load"
         }
     } else {
-        lappend lines ".subckt $cell [dict get $ports $cell]"
-        lappend lines {*}[devices_$cell $size]
+        lappend lines ".subckt $cell [dict get $ports $base]"
+        lappend lines {*}[devices_$base $size]
     }
     lappend lines ".ends $cell"
     return [join $lines \n]

@@ -39,15 +39,41 @@ namespace eval ::sizes {
         dco_nand_load  {wn 0.30 wp 0.30 l 0.13}
         dco_fine_bank  {count 31 wn 0.30 wp 0.30 l 0.13}
     }
+
+    # --------------------------------------------------------------------
+    # Sized variants drawn as cells of their own
+    # --------------------------------------------------------------------
+    # Junction 0 drives the whole mid-stage input.
+    variable variants {
+        dco_junction_0 {dco_junction {wn 2.00 wp 4.00 wen 0.15 wep 0.30 l 0.13}}
+    }
 }
 
 proc ::sizes::cells {} {
     variable keys
-    return [dict keys $keys]
+    variable variants
+    return [concat [dict keys $keys] [dict keys $variants]]
+}
+
+# The cell whose procedure draws a variant, or the cell itself
+proc ::sizes::base {cell} {
+    variable keys
+    variable variants
+    if {[dict exists $variants $cell]} {
+        return [lindex [dict get $variants $cell] 0]
+    }
+    if {![dict exists $keys $cell]} {
+        error "sizes: no cell named '$cell'"
+    }
+    return $cell
 }
 
 proc ::sizes::defaults {cell} {
     variable first_cut
+    variable variants
+    if {[dict exists $variants $cell]} {
+        return [lindex [dict get $variants $cell] 1]
+    }
     if {![dict exists $first_cut $cell]} {
         error "sizes: no cell named '$cell'"
     }
@@ -102,9 +128,7 @@ proc ::sizes::check {cell sizes {kit ihp-sg13g2}} {
     variable wmin_nm
     variable lmin_nm
     check_kit $kit
-    if {![dict exists $keys $cell]} {
-        error "sizes: no cell named '$cell'"
-    }
+    set cell [base $cell]
     if {[catch {dict size $sizes}]} {
         error "sizes: $cell sizes are not a key and value list"
     }

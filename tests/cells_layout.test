@@ -179,6 +179,15 @@ test area-bank-pitch "the bank is count times the load width" -body {
     expr {[dict get $bank width] == 31 * [dict get $load width]}
 } -result 1
 
+test bank-own-load "a bank sized apart from dco_nand_load draws and writes its own load" -body {
+    set sizes {count 2 wn 0.50 wp 0.50 l 0.13}
+    set bank [::cells::bank_shape $sizes]
+    set load [::cells::shape dco_nand_load {wn 0.50 wp 0.50 l 0.13}]
+    set text [::netlist::subckt dco_fine_bank $sizes]
+    list [expr {[dict get $bank width] == 2 * [dict get $load width]}] \
+        [regexp -all {w=0.5u} $text] [regexp -all {dco_fine_bank_load\n} $text]
+} -result {1 4 2}
+
 # ----------------------------------------------------------------------------
 # The Magic procedure refuses as the placer does
 # ----------------------------------------------------------------------------

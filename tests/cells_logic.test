@@ -295,6 +295,12 @@ test cells_logic-junction-1 {dco_junction inverts a with sel high and b with sel
     } {sel {1 1 0 0} a {0 1 0 1} b {1 0 1 0}} y
 } -result {y {1 0 0 1}}
 
+test cells_logic-junction-2 {dco_junction_0, folded in four fingers, selects as dco_junction} -body {
+    ::cells_logic::states junction_0 dco_junction_0 {
+        "Xdut a b sel y vdd vss dco_junction_0"
+    } {sel {1 1 0 0} a {0 1 0 1} b {1 0 1 0}} y
+} -result {y {1 0 0 1}}
+
 # ----------------------------------------------------------------------------
 # Fine bank
 # ----------------------------------------------------------------------------

@@ -2,7 +2,7 @@
 
 temring sizes and lays out a ring digitally controlled oscillator (DCO) for an all-digital PLL on IHP SG13G2, with the 1.2 V devices sg13_lv_nmos and sg13_lv_pmos only. It is written in Tcl and drives ngspice, Magic and KLayout. The ring follows the 3G-DCO scheme of "Digital Controlled Oscillator (DCO) for All Digital Phase-Locked Loop (ADPLL): A Review" (Choong et al., Jurnal Teknologi, 2020, section 3.6): a coarse chain of current-starved inverters with a tap chain of 2:1 junctions, a mid stage of parallel tri-state inverters, and a bank of switchable NAND loads on the fine node.
 
-This release draws the seven unit cells of the ring and signs them off in DRC, LVS and extraction. The top cell, characterisation, sizing and benches follow, and every specification row stays open in `signoff/pending` until it is met after extraction.
+This release draws the seven unit cells of the ring, and junction 0 as a sized variant of the junction, and signs them off in DRC, LVS and extraction. The top cell, characterisation, sizing and benches follow, and every specification row stays open in `signoff/pending` until it is met after extraction.
 
 ## 1. Commands
 
@@ -42,13 +42,14 @@ The cells share a row height of 4.48 um and carry their own substrate and well t
 |---|---|---|---|
 | dco_inv | a y vdd vss | Wn 0.30, Wp 0.60 | 7.71 |
 | dco_nand2 | a b y vdd vss | Wn 2.00, Wp 2.00 | 18.46 |
-| dco_csinv | a y vdd vss | Wn 0.30, Wp 0.60, starving Wn 0.30, Wp 0.60 at L 0.50 | 16.85 |
+| dco_csinv | a y vdd vss | Wn 0.30, Wp 0.60, starving Wn 0.30, Wp 0.60 at L 0.50 (see below) | 16.85 |
 | dco_tinv | a en y vdd vss | Wn 0.15, Wp 0.30, enable 0.15 and 0.30 | 13.44 |
 | dco_junction | a b sel y vdd vss | Wn 0.40, Wp 0.80, enable 0.15 and 0.30 | 19.17 |
+| dco_junction_0 | a b sel y vdd vss | Wn 2.00, Wp 4.00 in four fingers, enable 0.15 and 0.30 | 53.58 |
 | dco_nand_load | a b y vdd vss | Wn 0.30, Wp 0.30 | 11.29 |
 | dco_fine_bank | fine fine_0 ... fine_30 vdd vss | 31 loads of 0.30 | 349.98 |
 
-In the fine bank the load inputs `a` are joined by a metal 3 trunk (`fine`), and the controls `fine_0` to `fine_30` leave on metal 2 at the lower edge.
+The architecture gives no widths for the starved stage, so its first cut repeats the inverter's widths at the starving length of 0.5 um. In the fine bank the load inputs `a` are joined by a metal 3 trunk (`fine`), and the controls `fine_0` to `fine_30` leave on metal 2 at the lower edge.
 
 ## 5. Layout of the repository
 
