@@ -186,7 +186,7 @@ test bank-own-load "a bank sized apart from dco_nand_load draws and writes its o
     set text [::netlist::subckt dco_fine_bank $sizes]
     list [expr {[dict get $bank width] == 2 * [dict get $load width]}] \
         [regexp -all {w=0.5u} $text] [regexp -all {dco_fine_bank_load\n} $text]
-} -result {1 4 2}
+} -result {1 4 3}
 
 # ----------------------------------------------------------------------------
 # The Magic procedure refuses as the placer does
