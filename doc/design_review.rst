@@ -1,0 +1,93 @@
+=======================================
+Ring DCO Design Review: Findings Status
+=======================================
+
+1. Findings of the Plan Review
+==============================
+
+The plan of the ring DCO was reviewed before design work started, and the plan was changed for every finding. The table below gives each finding with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the stage of the build order that will add its test, and its rows stay in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 30 7 20 25
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A shared 15-way tap node is slower than budgeted.
+     - One selected tri-state and 14 idle ones on one node took 299 to 333 ps at tt and 498 to 555 ps at ss_hot, so the highest code gave 561 to 756 MHz at the slow corners.
+     - high
+     - Tap chain of 2:1 junctions, and tap 0 skips the coarse chain. The junction cells ``dco_junction`` and ``dco_junction_0`` are drawn and signed off.
+     - Range bench at ss_hot and ss_cold, added with the schematic benches (build order 3) and run again after extraction (build order 4).
+   * - 2
+     - Fine range over mid step falls below 1.2 at ss_cold.
+     - The NAND load step scales 0.95 to 1.33 at ss_cold against 1.54 to 1.68 for a plain mid stage, so 1.5 at tt became 0.93 to 1.22.
+     - high
+     - Budget with the NAND load's own corner factor, 23 mid units with 17 ps steps and a target of 2.6 at tt.
+     - Cover bench at ss_cold and ss_hot and a search case with ss_cold factors that rejects 1.5 at tt (build order 3).
+   * - 3
+     - The benches would measure an earlier code.
+     - Default bridge and d_cosim delays hold a code change back by 2.5 ns, so the first fine step read 323 ps.
+     - high
+     - Delays of 1 ps and edges of 10 ps, and each period measured after every changed pin has crossed mid-supply.
+     - Stepped fine run at tt and ff_cold against runs held at each code (build order 3).
+   * - 4
+     - The code-to-pin mapping was reversed, and d_cosim lists vector bits most significant first.
+     - Code zero took the shortest chain, and an index-ordered port list switched mid unit 14 first.
+     - high
+     - ``tap_(K-c)`` with ``tap_K`` the longest loop, and port lists taken from the Verilog declarations.
+     - Icarus case that code zero takes the longest loop, and a cover run at tt (build order 3).
+   * - 5
+     - The fine step equation leaves out the slope effect on the next gate.
+     - One load moved the fine node by 0.87 ps but the loop by 1.71 ps at tt, so the node equation was 25 to 42 percent low.
+     - high
+     - Stages characterised in context and the loop sensitivity fitted.
+     - predicted_step rows, and a test of the fitted step against one driver, load and next-gate run (characterisation, build order 2).
+   * - 6
+     - The CI time table was 1.5 to 2 times low.
+     - Inverter-pair pin drivers add 248 devices, fine_mc assumed one period per code and the faults run fine at four corners.
+     - medium
+     - Resistor pin drivers, fine_mc at a 10 ps step, 1.5 periods per code, and the table rebuilt from the first extracted run.
+     - Seconds per simulated ns logged by the first extracted bench (build order 4). CI time of each run is printed by ``.ci/run``.
+   * - 7
+     - A short between two fine control nets can give a negative step.
+     - The merged net at 0.55 V leaves two loads half on, and the step read -1.4 ps at ss_cold.
+     - medium
+     - The outcome follows the bench driver model, and the fault run decides it.
+     - Fault fine_short_monotonic, added with the fine bench (build order 5). A miss is listed with its step.
+   * - 8
+     - Coarse code 15 selected no tap with 15 stages.
+     - Tap ``K-1-c`` was -1, the tap node floated and the ring stopped.
+     - medium
+     - Sixteen taps for the 4-bit field, and mid and fine values above their top clamped.
+     - Icarus over every field value and a schematic run from power-up with every control low (build order 3).
+   * - 9
+     - The locked tt corner was not in the corner set.
+     - Predictions existed only for the crossings, so the post scripts at tt would exit non-zero.
+     - medium
+     - ``specs/corners.tcl`` holds the locked corners under their names with the crossings.
+     - Own test that every locked corner has a prediction and that a missing one fails (build order 2).
+   * - 10
+     - The starving length had no fitted equation.
+     - R = r / W has no length term, so the search would take the shortest length, and f_lowest missed at ff_cold.
+     - medium
+     - R = r(L) / W over the characterised lengths.
+     - Own fit test that two lengths at equal width give different R, and a V/I check at L = 0.5 um (build order 2).
+   * - 11
+     - The code nearest 800 MHz can fall below the 800 to 820 MHz window.
+     - One fine code moves 0.77 MHz near 800 MHz, so the nearest code is below 800 MHz in about half of all builds.
+     - medium
+     - Search for the code nearest 810 MHz.
+     - Search test on a table with codes at 799.7 and 800.5 MHz in both orders (build order 3).
+   * - 12
+     - The guard bands did not cover the claimed model error.
+     - The first cut's 682 ps at tt gave 1330 ps at ss_hot with a 20 percent error.
+     - low
+     - Derate by the measured model error, and by 20 percent until a build has measured it.
+     - Search case that applies the derate (build order 3).
+
+The review found loop parity, the static state with ``en`` low, the start-up edge, the fine step's independence of the mid drive, the fine step window, the outcomes of two planted faults, the supply current and the area sound.
