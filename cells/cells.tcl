@@ -13,6 +13,13 @@ proc ::cells::col {p n} {
     return [::layout::column $p $n]
 }
 
+# Finger count of a set of widths, then each width per finger
+proc ::cells::per_finger {size keys} {
+    set widths [lmap key $keys {dict get $size $key}]
+    set fingers [::sizes::fingers {*}$widths]
+    return [list $fingers {*}[lmap width $widths {expr {$width / $fingers}}]]
+}
+
 # The plan of a cell from its checked sizes
 proc ::cells::plan {cell sizes {kit ihp-sg13g2}} {
     set checked [::sizes::check $cell $sizes $kit]

@@ -6,11 +6,7 @@
 # gates tied to the rails. The two stacks are offset by two columns so
 # that each starving gate reaches its rail without crossing the other.
 proc ::cells::plan_dco_csinv {size} {
-    set fingers [::sizes::fingers [dict get $size wn] [dict get $size wp] \
-        [dict get $size wsn] [dict get $size wsp]]
-    foreach key {wn wp wsn wsp} {
-        set $key [expr {[dict get $size $key] / $fingers}]
-    }
+    lassign [per_finger $size {wn wp wsn wsp}] fingers wn wp wsn wsp
     set l [dict get $size l]
     set ls [dict get $size ls]
 

@@ -3,9 +3,7 @@
 # ============================================================================
 
 proc ::cells::plan_dco_inv {size} {
-    set fingers [::sizes::fingers [dict get $size wn] [dict get $size wp]]
-    set wn [expr {[dict get $size wn] / $fingers}]
-    set wp [expr {[dict get $size wp] / $fingers}]
+    lassign [per_finger $size {wn wp}] fingers wn wp
     set l [dict get $size l]
 
     set pattern [list \

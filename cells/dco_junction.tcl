@@ -8,22 +8,12 @@
 # PMOS gates, joined through the enable inverter's columns.
 proc ::cells::plan_dco_junction {size} {
     set l [dict get $size l]
-    set fingers [::sizes::fingers [dict get $size wn] [dict get $size wp]]
-    set wn [expr {[dict get $size wn] / $fingers}]
-    set wp [expr {[dict get $size wp] / $fingers}]
+    lassign [per_finger $size {wn wp}] fingers wn wp
 
     set inverter [enable_inverter sel selb [dict get $size wen] [dict get $size wep] $l]
-    set side_a [list \
-        [col {C vdd} {C vss}] \
-        [col [list G a $wp $l] [list G a $wn $l]] \
-        [col [list G selb $wp $l] [list G sel $wn $l]] \
-        [col {C y} {C y}]]
-    set side_b [list \
-        [col {C y} {C y}] \
-        [col [list G sel $wp $l] [list G selb $wn $l]] \
-        [col [list G b $wp $l] [list G b $wn $l]] \
-        [col {C vdd} {C vss}]]
-    if {$fingers % 2 == 0} {
+    set side_a [tristate_finger a selb sel y $wn $wp $l]
+    set side_b [tristate_finger b sel selb y $wn $wp $l]
+    if {$fingers % 2} {
         set side_b [::layout::mirror $side_b]
     }
     set columns [::layout::chain $inverter [::layout::fold $side_a $fingers] \

@@ -5,9 +5,7 @@
 # Input a sits next to the output in the NMOS stack. With b low the stack
 # is cut below a, which keeps the input capacitance of a low.
 proc ::cells::nand2_plan {cell size edge_pin} {
-    set fingers [::sizes::fingers [dict get $size wn] [dict get $size wp]]
-    set wn [expr {[dict get $size wn] / $fingers}]
-    set wp [expr {[dict get $size wp] / $fingers}]
+    lassign [per_finger $size {wn wp}] fingers wn wp
     set l [dict get $size l]
 
     set pattern [list \

@@ -5,9 +5,7 @@
 # Enable inverter folded so that it ends on a supply column, which the
 # first tri-state finger shares
 proc ::cells::enable_inverter {in out wn wp l} {
-    set fingers [::sizes::fingers $wn $wp]
-    set wn [expr {$wn / $fingers}]
-    set wp [expr {$wp / $fingers}]
+    lassign [per_finger [dict create wn $wn wp $wp] {wn wp}] fingers wn wp
     set gate [col [list G $in $wp $l] [list G $in $wn $l]]
     set output [col [list C $out] [list C $out]]
     set supply [col {C vdd} {C vss}]
@@ -19,18 +17,22 @@ proc ::cells::enable_inverter {in out wn wp l} {
     return [::layout::fold $pattern $fingers]
 }
 
+# One tri-state finger from the supply column to the output column. The
+# input device sits at the rail and the enable device next to y.
+proc ::cells::tristate_finger {in on_p on_n y wn wp l} {
+    return [list \
+        [col {C vdd} {C vss}] \
+        [col [list G $in $wp $l] [list G $in $wn $l]] \
+        [col [list G $on_p $wp $l] [list G $on_n $wn $l]] \
+        [col [list C $y] [list C $y]]]
+}
+
 proc ::cells::plan_dco_tinv {size} {
     set l [dict get $size l]
-    set fingers [::sizes::fingers [dict get $size wn] [dict get $size wp]]
-    set wn [expr {[dict get $size wn] / $fingers}]
-    set wp [expr {[dict get $size wp] / $fingers}]
+    lassign [per_finger $size {wn wp}] fingers wn wp
 
     set inverter [enable_inverter en enb [dict get $size wen] [dict get $size wep] $l]
-    set pattern [list \
-        [col {C vdd} {C vss}] \
-        [col [list G a $wp $l] [list G a $wn $l]] \
-        [col [list G enb $wp $l] [list G en $wn $l]] \
-        [col {C y} {C y}]]
+    set pattern [tristate_finger a enb en y $wn $wp $l]
     set tracks [list {en 1920 {sG nG}} {enb 2420 {fC pG}}]
     if {$fingers > 1} {
         lappend tracks {a 690 sG} {y 1100 fC}

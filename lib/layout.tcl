@@ -203,18 +203,18 @@ proc ::layout::strip_span {strip height} {
 }
 
 # Contact cuts that fit a diffusion span, centred on it
-proc ::layout::contact_rows {low high} {
+proc ::layout::cuts {low high} {
     set cut [get contact]
     set step [expr {$cut + [get contact_space]}]
     set room [expr {$high - $low - 2 * [get diff_enclosure]}]
     set count [expr {($room - $cut) / $step + 1}]
     set span [expr {$cut + ($count - 1) * $step}]
     set start [expr {$low + (($high - $low - $span) / 10) * 5}]
-    set rows {}
+    set cuts {}
     for {set index 0} {$index < $count} {incr index} {
-        lappend rows [expr {$start + $index * $step}]
+        lappend cuts [expr {$start + $index * $step}]
     }
-    return $rows
+    return $cuts
 }
 
 # ----------------------------------------------------------------------------
@@ -287,7 +287,7 @@ proc ::layout::geometry {plan} {
             if {$here eq "C"} {
                 set strip_height [strip_height $columns $index $strip]
                 lassign [strip_span $strip $strip_height] low high
-                set rows [contact_rows $low $high]
+                set rows [cuts $low $high]
                 foreach y $rows {
                     lappend rects [list [expr {$strip eq "n" ? "ndc" : "pdc"}] \
                         [expr {$x - 80}] $y [expr {$x + 80}] [expr {$y + 160}]]
@@ -521,13 +521,13 @@ proc ::layout::geometry {plan} {
     lassign [get ptap] tap_low tap_high
     set inset [get ptap_inset]
     lappend rects [list psd $inset $tap_low [expr {$width - $inset}] $tap_high]
-    foreach x [tie_cuts $inset [expr {$width - $inset}]] {
+    foreach x [cuts $inset [expr {$width - $inset}]] {
         lappend rects [list psc $x [expr {$tap_low + 70}] [expr {$x + 160}] [expr {$tap_low + 230}]]
     }
     lassign [get ntap] tap_low tap_high
     set inset [get ntap_inset]
     lappend rects [list nsd $inset $tap_low [expr {$width - $inset}] $tap_high]
-    foreach x [tie_cuts $inset [expr {$width - $inset}]] {
+    foreach x [cuts $inset [expr {$width - $inset}]] {
         lappend rects [list nsc $x [expr {$tap_low + 70}] [expr {$x + 160}] [expr {$tap_low + 230}]]
     }
     lappend rects [list nwell 0 [get nwell] $width $height]
@@ -572,21 +572,6 @@ proc ::layout::geometry {plan} {
 
     return [dict create cell [dict get $plan cell] width $width height $height \
         rects $rects labels $labels xs $xs wires $wires]
-}
-
-# Tie cuts along a tap strip
-proc ::layout::tie_cuts {left right} {
-    set cut [get contact]
-    set step [expr {$cut + [get contact_space]}]
-    set room [expr {$right - $left - 2 * [get diff_enclosure]}]
-    set count [expr {($room - $cut) / $step + 1}]
-    set span [expr {$cut + ($count - 1) * $step}]
-    set start [expr {$left + (($right - $left - $span) / 10) * 5}]
-    set cuts {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend cuts [expr {$start + $index * $step}]
-    }
-    return $cuts
 }
 
 # ----------------------------------------------------------------------------
