@@ -6,7 +6,9 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. lib sizes.tcl]
 source [file join $here .. lib layout.tcl]
 
-namespace eval ::cells {}
+namespace eval ::cells {
+    variable gds_folder build/gds
+}
 
 # Column shorthand: C net, G net width length, D, X
 proc ::cells::col {p n} {
@@ -30,6 +32,12 @@ proc ::cells::plan {cell sizes {kit ihp-sg13g2}} {
 
 proc ::cells::shape {cell sizes {kit ihp-sg13g2}} {
     return [::layout::geometry [plan $cell $sizes $kit]]
+}
+
+# Draws a row cell in Magic and writes its GDS
+proc ::cells::draw {cell sizes kit} {
+    variable gds_folder
+    return [::layout::write_gds [::layout::draw [shape $cell $sizes $kit]] $gds_folder]
 }
 
 foreach file [lsort [glob -directory $here dco_*.tcl]] {

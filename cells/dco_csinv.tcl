@@ -27,5 +27,5 @@ proc ::cells::plan_dco_csinv {size} {
 }
 
 proc dco_csinv {sizes {kit ihp-sg13g2} {name dco_csinv}} {
-    return [::layout::draw [::cells::shape $name $sizes $kit] build/gds]
+    return [::cells::draw $name $sizes $kit]
 }

@@ -51,7 +51,7 @@ proc ::cells::bank_shape {sizes {kit ihp-sg13g2}} {
 
 proc dco_fine_bank {sizes {kit ihp-sg13g2} {name dco_fine_bank}} {
     set bank [::cells::bank_shape $sizes $kit]
-    set load [::layout::draw [dict get $bank load] build/gds]
+    set load [::layout::draw [dict get $bank load]]
     load $name -silent
     for {set index 0} {$index < [dict get $bank count]} {incr index} {
         set x [::layout::um [expr {$index * [dict get $bank pitch]}]]
@@ -60,5 +60,5 @@ proc dco_fine_bank {sizes {kit ihp-sg13g2} {name dco_fine_bank}} {
     }
     ::layout::paint_rects [dict get $bank rects]
     ::layout::paint_labels [dict get $bank labels]
-    return $name
+    return [::layout::write_gds $name $::cells::gds_folder]
 }

@@ -19,5 +19,5 @@ proc ::cells::plan_dco_inv {size} {
 }
 
 proc dco_inv {sizes {kit ihp-sg13g2} {name dco_inv}} {
-    return [::layout::draw [::cells::shape $name $sizes $kit] build/gds]
+    return [::cells::draw $name $sizes $kit]
 }

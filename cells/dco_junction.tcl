@@ -28,5 +28,5 @@ proc ::cells::plan_dco_junction {size} {
 }
 
 proc dco_junction {sizes {kit ihp-sg13g2} {name dco_junction}} {
-    return [::layout::draw [::cells::shape $name $sizes $kit] build/gds]
+    return [::cells::draw $name $sizes $kit]
 }

@@ -29,5 +29,5 @@ proc ::cells::plan_dco_nand2 {size} {
 }
 
 proc dco_nand2 {sizes {kit ihp-sg13g2} {name dco_nand2}} {
-    return [::layout::draw [::cells::shape $name $sizes $kit] build/gds]
+    return [::cells::draw $name $sizes $kit]
 }

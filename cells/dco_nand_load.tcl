@@ -9,5 +9,5 @@ proc ::cells::plan_dco_nand_load {size} {
 }
 
 proc dco_nand_load {sizes {kit ihp-sg13g2} {name dco_nand_load}} {
-    return [::layout::draw [::cells::shape $name $sizes $kit] build/gds]
+    return [::cells::draw $name $sizes $kit]
 }

@@ -42,5 +42,5 @@ proc ::cells::plan_dco_tinv {size} {
 }
 
 proc dco_tinv {sizes {kit ihp-sg13g2} {name dco_tinv}} {
-    return [::layout::draw [::cells::shape $name $sizes $kit] build/gds]
+    return [::cells::draw $name $sizes $kit]
 }

@@ -9,14 +9,13 @@ source [file join [file dirname [file normalize [info script]]] cells.tcl]
 set cell $env(CELL)
 set sizes [expr {[info exists env(SIZES)] && $env(SIZES) ne "" ? $env(SIZES) : [::sizes::defaults $cell]}]
 set kit [expr {[info exists env(KIT)] ? $env(KIT) : "ihp-sg13g2"}]
-set folder [expr {[info exists env(GDS_FOLDER)] ? $env(GDS_FOLDER) : "build/gds"}]
+if {[info exists env(GDS_FOLDER)]} {
+    set ::cells::gds_folder $env(GDS_FOLDER)
+}
 
 if {[catch {
     set top [[::sizes::base $cell] $sizes $kit $cell]
-    load $top
-    select top cell
-    set written [::layout::write_gds $top $folder]
-    puts "drew $cell to $written"
+    puts "drew $top to [file join $::cells::gds_folder $top.gds]"
 } message]} {
     puts stderr "draw: $message"
     exit 1

@@ -636,8 +636,8 @@ proc ::layout::paint_labels {labels} {
     }
 }
 
-# Draws a geometry into a new cell and writes its GDS
-proc ::layout::draw {shape folder} {
+# Draws a geometry into a new cell
+proc ::layout::draw {shape} {
     set cell [dict get $shape cell]
     load $cell -silent
     paint_rects [dict get $shape rects]
@@ -648,6 +648,7 @@ proc ::layout::draw {shape folder} {
 proc ::layout::write_gds {cell folder} {
     file mkdir $folder
     load $cell -silent
+    select top cell
     gds write [file join $folder $cell.gds]
-    return [file join $folder $cell.gds]
+    return $cell
 }
