@@ -91,3 +91,53 @@ The plan of the ring DCO was reviewed before design work started, and the plan w
      - Search case that applies the derate (build order 3).
 
 The review found loop parity, the static state with ``en`` low, the start-up edge, the fine step's independence of the mid drive, the fine step window, the outcomes of two planted faults, the supply current and the area sound.
+
+2. Cases of the Second Review
+=============================
+
+A second reading of the plan raised three cases, none of them simulated. Each was run on the shortest bench that shows it, a schematic of the first-cut ring at tt written by ``benches/study/ring_first_cut.tcl``. The runs, commands and figures are in ``benches/study/RESULTS.txt``. The cases and their outcome are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 40 30
+
+   * - No.
+     - Case
+     - Outcome at tt on the first-cut schematic
+     - Status
+   * - 1
+     - A jump from tap 0 to tap 15 leaves extra edges in the long loop, which then runs near three times its frequency.
+     - After a jump from the highest code to code zero the period is 8.006 ns from the first full period on, equal to a run held at code zero, at two jump instants half a period apart. With only the tap changed, one period of 3.32 ns follows the jump and the extra edges merge within it. At the highest code the fast edges reach only c_7, so c_8 to c_15 and the tap chain hold no edges.
+     - The case does not hold for the first cut. A jump bench from the highest code to code zero is still to be run at the four corners on the extracted block, because a faster coarse chain carries edges further. It is listed in ``signoff/pending``.
+   * - 2
+     - The fine step is measured only at tap 0, where the gate after ``fine`` is junction 0. At every other tap it is the first starved stage.
+     - The step of the first load switched on is 1.81 ps at tap 0 and 2.11 ps at tap 1 (16 percent larger), and the last step is 2.22 ps against 2.37 ps (7 percent larger).
+     - The case holds. The fine bench and the mid sweep of the cover bench must run at tap 0 and tap 1 at all four corners, and the fine sensitivity must be characterised with both next gates. Both are listed in ``signoff/pending`` until those benches exist.
+   * - 3
+     - The search has no mismatch margin, and the only mismatch bench checks the sign of the fine step at tt.
+     - Not run, because mismatch characterisation and the search are not built yet.
+     - The rule is taken into the characterisation and the search: mismatch spread against width is characterised and added to the guard band, fixed-seed mismatch samples of the fine step and the coverage are run at the corner with the least margin, and the fine_mc sweep is run at all four corners as an own bench beside the locked row. It is listed in ``signoff/pending``.
+
+3. Findings of the First-Cut Study
+==================================
+
+The same runs showed two departures from the first-cut figures of the plan. They are listed below, because both bear on later stages.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 15 40
+
+   * - Quantity at tt
+     - Plan
+     - First-cut schematic
+     - Consequence
+   * - Tap step from tap 0 to tap 1
+     - 268 ps
+     - 680 ps
+     - Junction 1 (0.4 and 0.8 um stacked devices) drives the b input of junction 0 (2 and 4 um). The mid range of about 390 ps does not cover such a step, so the tap chain must taper towards junction 0 in the sizing stage, and mid_covers_tap stays open until it does.
+   * - CPU time of a ring of 520 devices at a 2 ps step
+     - 3.5 s per ns
+     - 6.0 to 6.8 s per ns
+     - The CI time table must be rebuilt before the benches are added, as finding 6 requires.
+
+The highest code gave 579.7 ps against the 544 ps of the plan, and the first fine step 1.81 ps against 1.71 ps. The plan leaves the mid unit spread, the enable inverter sizes and the output buffer load open, so that difference was not traced.

@@ -59,5 +59,6 @@ The architecture gives no widths for the starved stage, so its first cut repeats
 | `lib/` | sizes, placer and netlist writer |
 | `cells/` | Magic Tcl procedures of the unit cells |
 | `signoff/` | `dco.toml`, the locked `dco.limits.toml` and `pending` |
-| `tests/` | tcltest suites, `tests/faults/` for planted faults |
+| `tests/` | tcltest suites, `tests/faults/` for planted faults, `tests/misses` for known failures |
+| `benches/study/` | schematic study of the first-cut ring at tt, run by hand with `benches/study/run_study.sh` |
 | `doc/` | design review table |
