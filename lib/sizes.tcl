@@ -74,10 +74,7 @@ proc ::sizes::defaults {cell} {
     if {[dict exists $variants $cell]} {
         return [lindex [dict get $variants $cell] 1]
     }
-    if {![dict exists $first_cut $cell]} {
-        error "sizes: no cell named '$cell'"
-    }
-    return [dict get $first_cut $cell]
+    return [dict get $first_cut [base $cell]]
 }
 
 # ----------------------------------------------------------------------------
