@@ -382,8 +382,7 @@ proc ::layout::geometry {plan} {
             error "layout: [dict get $plan cell] track of $name at $y reaches no terminal"
         }
         foreach index $reached {
-            set x [lindex $xs $index]
-            lappend vias [list $name $x $y]
+            lappend vias [list $name [lindex $xs $index] $y $index [llength $wires]]
         }
         set first [lindex $xs [lindex $reached 0]]
         set last [lindex $xs [lindex $reached end]]
@@ -407,7 +406,7 @@ proc ::layout::geometry {plan} {
         }
     }
 
-    # Every net that stands in two columns needs a track
+    # Every net must be one piece: its columns joined through its tracks
     set columns_of {}
     for {set index 0} {$index < $count} {incr index} {
         foreach piece [lindex $pieces $index] {
@@ -418,18 +417,27 @@ proc ::layout::geometry {plan} {
         if {$name in {vdd vss}} {
             continue
         }
-        set joined [lsort -unique [lmap via $vias {expr {[lindex $via 0] eq $name ? [lindex $via 1] : [continue]}}]]
-        if {[llength [lsort -unique $where]] > 1} {
-            foreach index [lsort -unique $where] {
-                set reached 0
-                foreach via $vias {
-                    if {[lindex $via 0] eq $name && [lindex $via 1] == [lindex $xs $index]} {
-                        set reached 1
-                    }
+        set where [lsort -unique -integer $where]
+        set joined [list c[lindex $where 0]]
+        set grew 1
+        while {$grew} {
+            set grew 0
+            foreach via $vias {
+                lassign $via net x y index track
+                if {$net ne $name} {
+                    continue
                 }
-                if {!$reached} {
-                    error "layout: [dict get $plan cell] net $name in column $index is on no track"
+                set ends [list c$index t$track]
+                if {([lindex $ends 0] in $joined) != ([lindex $ends 1] in $joined)} {
+                    lappend joined {*}$ends
+                    set joined [lsort -unique $joined]
+                    set grew 1
                 }
+            }
+        }
+        foreach index $where {
+            if {"c$index" ni $joined} {
+                error "layout: [dict get $plan cell] net $name in column $index is on no track"
             }
         }
     }

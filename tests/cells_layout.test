@@ -125,6 +125,23 @@ test placer-split-stubs "stubs of two nets in one column closer than 180 nm are 
     refused {::layout::geometry $plan} {*closer than 180 nm*}
 } -result refused
 
+proc split_gate_tracks {tracks} {
+    set columns [list [::cells::col {C vdd} {C vss}] [::cells::col {G a 300 130} {G a 300 130}] \
+        [::cells::col {C y} {C y}] [::cells::col {G b 300 130} {G a 300 130}] \
+        [::cells::col {C vdd} {C vss}]]
+    return [dict create cell probe columns $columns ports {a b y vdd vss} tracks $tracks]
+}
+
+foreach {name tracks expected} {
+    joined   {{a 1920 {sG nG}} {y 1100 fC}}            kept
+    parted   {{a 2135 sG} {a 1920 nG} {y 1100 fC}}     refused
+} {
+    test placer-net-$name "two tracks of one net that never meet are refused" -body {
+        set result [catch {::layout::geometry [split_gate_tracks $tracks]} message]
+        expr {$result ? ([string match {*net a in column*on no track*} $message] ? "refused" : $message) : "kept"}
+    } -result $expected
+}
+
 test placer-strip-end "a strip that ends on a gate is refused" -body {
     set columns [list [::cells::col {C vdd} {C vss}] [::cells::col {G a 300 130} {G a 300 130}]]
     refused {::layout::geometry [dict create cell probe columns $columns ports {a}]} {*without a contact*}
