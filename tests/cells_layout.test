@@ -142,6 +142,33 @@ foreach {name tracks expected} {
     } -result $expected
 }
 
+# The b stub grows up and the a stub down, each into its larger free side,
+# so only the via of b sets the gap between them.
+proc split_stubs {y} {
+    set columns [list [::cells::col {C vdd} {C vss}] \
+        [::cells::col {G b 300 130} {G a 300 130}] [::cells::col {C y} {C y}]]
+    set plan [dict create cell probe columns $columns ports {a b y vdd vss} \
+        tracks [list [list b $y pG]]]
+    set shape [::layout::geometry $plan]
+    set x [lindex [dict get $shape xs] 1]
+    set stubs {}
+    foreach rect [dict get $shape rects] {
+        lassign $rect layer x1 y1 x2 y2
+        if {$layer eq "m1" && $x1 == $x - 80 && $x2 == $x + 80} {
+            lappend stubs [list $y1 $y2]
+        }
+    }
+    return [lsort -index 0 -integer $stubs]
+}
+
+test placer-m1-inside "stubs 180 nm apart in one column are kept" -body {
+    split_stubs 2335
+} -result {{1445 2010} {2190 2755}}
+
+test placer-m1-past "stubs 175 nm apart in one column are refused" -body {
+    refused {split_stubs 2330} {*a and b closer than 180 nm*}
+} -result refused
+
 test placer-strip-end "a strip that ends on a gate is refused" -body {
     set columns [list [::cells::col {C vdd} {C vss}] [::cells::col {G a 300 130} {G a 300 130}]]
     refused {::layout::geometry [dict create cell probe columns $columns ports {a}]} {*without a contact*}
