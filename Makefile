@@ -14,7 +14,7 @@ CELLS := dco_inv dco_nand2 dco_csinv dco_tinv dco_junction dco_junction_0 dco_na
          dco_fine_bank
 SOURCES := $(wildcard lib/*.tcl cells/*.tcl) bin/temring
 
-.PHONY: all cells test signoff pending check clean
+.PHONY: all cells extracted test signoff pending check clean
 
 # ----------------------------------------------------------------------------
 # Main job on the default specification
@@ -31,7 +31,10 @@ build/gds/%.gds: $(SOURCES)
 # Own tests, sign-off and the open list
 # ----------------------------------------------------------------------------
 
-test: cells
+extracted: cells
+	$(SIGNOFF) extract signoff/dco.toml
+
+test: extracted
 	$(TCLSH) tests/all.tcl
 
 signoff: cells

@@ -13,6 +13,7 @@ namespace eval ::cells_logic {
     variable temp   27
     variable period 5e-9
     variable edge   50e-12
+    variable view   schematic
 }
 
 cd $::cells_logic::root
@@ -59,12 +60,30 @@ proc ::cells_logic::write_file {path text} {
 # Deck and run
 # ----------------------------------------------------------------------------
 
+# A cell as written from its sizes, or as extracted from its layout by
+# signoff extract, which keeps the schematic's port order and net names
+proc ::cells_logic::cell_text {cell} {
+    variable view
+    variable root
+    if {$view eq "schematic"} {
+        return [::netlist::subckt $cell [::sizes::defaults $cell]]
+    }
+    set path [file join $root build extracted $cell.spice]
+    if {![file isfile $path]} {
+        error "no extracted netlist $path; run make extracted"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 proc ::cells_logic::deck {name cells lines control} {
     variable vdd
     variable temp
     set text [list "* cells_logic $name testbench" ".lib [model_library] mos_tt" ""]
     foreach cell $cells {
-        lappend text [::netlist::subckt $cell [::sizes::defaults $cell]] ""
+        lappend text [cell_text $cell] ""
     }
     lappend text ".temp $temp" "Vsupply vdd 0 $vdd" "Vground vss 0 0" {*}$lines
     lappend text "" ".control" {*}$control "quit" ".endc" ".end"
@@ -74,7 +93,8 @@ proc ::cells_logic::deck {name cells lines control} {
 # Runs one deck in its own folder and returns the named figures
 proc ::cells_logic::simulate {name text names} {
     variable root
-    set folder [file join build test cells_logic $name]
+    variable view
+    set folder [file join build test cells_logic $view $name]
     set log [file join $folder ngspice.log]
     set ngspice [auto_execok ngspice]
     if {$ngspice eq ""} {
@@ -195,156 +215,161 @@ proc ::cells_logic::states {name cells lines inputs probes {period {}}} {
     return $result
 }
 
-# ----------------------------------------------------------------------------
-# Inverter and NAND cells
-# ----------------------------------------------------------------------------
+# Every test runs on the schematic and on the extracted layout
+foreach view {schematic extracted} {
+    set ::cells_logic::view $view
 
-test cells_logic-inverter-1 {dco_inv inverts} -body {
-    ::cells_logic::states inverter dco_inv {
-        "Xdut a y vdd vss dco_inv"
-    } {a {0 1}} y
-} -result {y {1 0}}
+    # ----------------------------------------------------------------------------
+    # Inverter and NAND cells
+    # ----------------------------------------------------------------------------
 
-test cells_logic-nand2-1 {dco_nand2 is a NAND2} -body {
-    ::cells_logic::states nand2 dco_nand2 {
-        "Xdut a b y vdd vss dco_nand2"
-    } {a {0 0 1 1} b {0 1 0 1}} y
-} -result {y {1 1 1 0}}
+    test cells_logic-inverter-1-$view {dco_inv inverts} -body {
+        ::cells_logic::states inverter dco_inv {
+            "Xdut a y vdd vss dco_inv"
+        } {a {0 1}} y
+    } -result {y {1 0}}
 
-test cells_logic-nand_load-1 {dco_nand_load is a NAND2} -body {
-    ::cells_logic::states nand_load dco_nand_load {
-        "Xdut a b y vdd vss dco_nand_load"
-    } {a {0 0 1 1} b {0 1 0 1}} y
-} -result {y {1 1 1 0}}
+    test cells_logic-nand2-1-$view {dco_nand2 is a NAND2} -body {
+        ::cells_logic::states nand2 dco_nand2 {
+            "Xdut a b y vdd vss dco_nand2"
+        } {a {0 0 1 1} b {0 1 0 1}} y
+    } -result {y {1 1 1 0}}
 
-# ----------------------------------------------------------------------------
-# Current-starved inverter
-# ----------------------------------------------------------------------------
+    test cells_logic-nand_load-1-$view {dco_nand_load is a NAND2} -body {
+        ::cells_logic::states nand_load dco_nand_load {
+            "Xdut a b y vdd vss dco_nand_load"
+        } {a {0 0 1 1} b {0 1 0 1}} y
+    } -result {y {1 1 1 0}}
 
-test cells_logic-csinv-1 {dco_csinv inverts} -body {
-    ::cells_logic::states csinv_logic dco_csinv {
-        "Xdut a y vdd vss dco_csinv"
-    } {a {0 1 0}} y
-} -result {y {1 0 1}}
+    # ----------------------------------------------------------------------------
+    # Current-starved inverter
+    # ----------------------------------------------------------------------------
 
-# Both cells share one input source and each drives its own dco_inv
-proc ::cells_logic::delays {} {
-    variable vdd
-    set half [expr {$vdd / 2}]
-    set lines [list \
-        "Va a 0 pwl(0 0 2n 0 2.05n $vdd 7n $vdd 7.05n 0)" \
-        "Xstarved      a        ystarved vdd vss dco_csinv" \
-        "Xplain        a        yplain   vdd vss dco_inv" \
-        "Xstarved_load ystarved zstarved vdd vss dco_inv" \
-        "Xplain_load   yplain   zplain   vdd vss dco_inv"]
-    set control [list "tran 5p 12n"]
-    set names {}
-    foreach cell {starved plain} {
-        foreach {edge input output} {fall rise fall rise fall rise} {
-            lappend names ${cell}_$edge
-            lappend control "meas tran ${cell}_$edge trig v(a) val=$half $input=1 targ v(y$cell) val=$half $output=1"
+    test cells_logic-csinv-1-$view {dco_csinv inverts} -body {
+        ::cells_logic::states csinv_logic dco_csinv {
+            "Xdut a y vdd vss dco_csinv"
+        } {a {0 1 0}} y
+    } -result {y {1 0 1}}
+
+    # Both cells share one input source and each drives its own dco_inv
+    proc ::cells_logic::delays {} {
+        variable vdd
+        set half [expr {$vdd / 2}]
+        set lines [list \
+            "Va a 0 pwl(0 0 2n 0 2.05n $vdd 7n $vdd 7.05n 0)" \
+            "Xstarved      a        ystarved vdd vss dco_csinv" \
+            "Xplain        a        yplain   vdd vss dco_inv" \
+            "Xstarved_load ystarved zstarved vdd vss dco_inv" \
+            "Xplain_load   yplain   zplain   vdd vss dco_inv"]
+        set control [list "tran 5p 12n"]
+        set names {}
+        foreach cell {starved plain} {
+            foreach {edge input output} {fall rise fall rise fall rise} {
+                lappend names ${cell}_$edge
+                lappend control "meas tran ${cell}_$edge trig v(a) val=$half $input=1 targ v(y$cell) val=$half $output=1"
+            }
         }
-    }
-    set figures [simulate csinv_delay [deck csinv_delay {dco_inv dco_csinv} $lines $control] $names]
+        set figures [simulate csinv_delay [deck csinv_delay {dco_inv dco_csinv} $lines $control] $names]
 
-    set result {}
-    foreach edge {fall rise} {
-        set starved [dict get $figures starved_$edge]
-        set plain [dict get $figures plain_$edge]
-        if {$plain > 0 && $starved > $plain} {
-            lappend result $edge slower
-        } else {
-            lappend result $edge [format "starved %.1f ps, plain %.1f ps" \
-                [expr {$starved * 1e12}] [expr {$plain * 1e12}]]
+        set result {}
+        foreach edge {fall rise} {
+            set starved [dict get $figures starved_$edge]
+            set plain [dict get $figures plain_$edge]
+            if {$plain > 0 && $starved > $plain} {
+                lappend result $edge slower
+            } else {
+                lappend result $edge [format "starved %.1f ps, plain %.1f ps" \
+                    [expr {$starved * 1e12}] [expr {$plain * 1e12}]]
+            }
         }
+        return $result
     }
-    return $result
-}
 
-test cells_logic-csinv-2 {dco_csinv is slower than dco_inv on both edges} -body {
-    ::cells_logic::delays
-} -result {fall slower rise slower}
+    test cells_logic-csinv-2-$view {dco_csinv is slower than dco_inv on both edges} -body {
+        ::cells_logic::delays
+    } -result {fall slower rise slower}
 
-# ----------------------------------------------------------------------------
-# Tri-state inverter
-# ----------------------------------------------------------------------------
+    # ----------------------------------------------------------------------------
+    # Tri-state inverter
+    # ----------------------------------------------------------------------------
 
-test cells_logic-tinv-1 {dco_tinv inverts with en high} -body {
-    ::cells_logic::states tinv_enabled dco_tinv {
-        "Xdut a en y vdd vss dco_tinv"
-    } {en {1 1 1} a {0 1 0}} y
-} -result {y {1 0 1}}
+    test cells_logic-tinv-1-$view {dco_tinv inverts with en high} -body {
+        ::cells_logic::states tinv_enabled dco_tinv {
+            "Xdut a en y vdd vss dco_tinv"
+        } {en {1 1 1} a {0 1 0}} y
+    } -result {y {1 0 1}}
 
-# A 1 MOhm resistor pulls y away from the level the cell would drive. With
-# en high the cell wins, and with en low y must follow the resistor. The
-# states run 10 ns because y settles through the resistor.
-test cells_logic-tinv-2 {dco_tinv output is high impedance with en low} -body {
-    ::cells_logic::states tinv_off dco_tinv {
-        "Xdut a en y vdd vss dco_tinv"
-        "Rweak y bias 1meg"
-    } {en {1 1 0 0} a {0 1 1 0} bias {0 1 1 0}} y 10e-9
-} -result {y {1 0 1 0}}
+    # A 1 MOhm resistor pulls y away from the level the cell would drive. With
+    # en high the cell wins, and with en low y must follow the resistor. The
+    # states run 10 ns because y settles through the resistor.
+    test cells_logic-tinv-2-$view {dco_tinv output is high impedance with en low} -body {
+        ::cells_logic::states tinv_off dco_tinv {
+            "Xdut a en y vdd vss dco_tinv"
+            "Rweak y bias 1meg"
+        } {en {1 1 0 0} a {0 1 1 0} bias {0 1 1 0}} y 10e-9
+    } -result {y {1 0 1 0}}
 
-# ----------------------------------------------------------------------------
-# Tap junction
-# ----------------------------------------------------------------------------
+    # ----------------------------------------------------------------------------
+    # Tap junction
+    # ----------------------------------------------------------------------------
 
-test cells_logic-junction-1 {dco_junction inverts a with sel high and b with sel low} -body {
-    ::cells_logic::states junction dco_junction {
-        "Xdut a b sel y vdd vss dco_junction"
-    } {sel {1 1 0 0} a {0 1 0 1} b {1 0 1 0}} y
-} -result {y {1 0 0 1}}
+    test cells_logic-junction-1-$view {dco_junction inverts a with sel high and b with sel low} -body {
+        ::cells_logic::states junction dco_junction {
+            "Xdut a b sel y vdd vss dco_junction"
+        } {sel {1 1 0 0} a {0 1 0 1} b {1 0 1 0}} y
+    } -result {y {1 0 0 1}}
 
-test cells_logic-junction-2 {dco_junction_0, folded in four fingers, selects as dco_junction} -body {
-    ::cells_logic::states junction_0 dco_junction_0 {
-        "Xdut a b sel y vdd vss dco_junction_0"
-    } {sel {1 1 0 0} a {0 1 0 1} b {1 0 1 0}} y
-} -result {y {1 0 0 1}}
+    test cells_logic-junction-2-$view {dco_junction_0, folded in four fingers, selects as dco_junction} -body {
+        ::cells_logic::states junction_0 dco_junction_0 {
+            "Xdut a b sel y vdd vss dco_junction_0"
+        } {sel {1 1 0 0} a {0 1 0 1} b {1 0 1 0}} y
+    } -result {y {1 0 0 1}}
 
-# ----------------------------------------------------------------------------
-# Fine bank
-# ----------------------------------------------------------------------------
+    # ----------------------------------------------------------------------------
+    # Fine bank
+    # ----------------------------------------------------------------------------
 
-# Loads are enabled in pairs (0 and 1 on, 2 and 3 off, and so on), so load 0
-# is on and load 30 is off.
-proc ::cells_logic::enabled {index} {
-    return [expr {$index % 4 < 2}]
-}
+    # Loads are enabled in pairs (0 and 1 on, 2 and 3 off, and so on), so load 0
+    # is on and load 30 is off.
+    proc ::cells_logic::enabled {index} {
+        return [expr {$index % 4 < 2}]
+    }
 
-proc ::cells_logic::bank_expected {} {
-    set expected {}
-    set count [dict get [::sizes::defaults dco_fine_bank] count]
-    for {set index 0} {$index < $count} {incr index} {
-        if {[enabled $index]} {
-            lappend expected y_$index {1 0 1}
-        } else {
-            lappend expected y_$index {1 1 1}
+    proc ::cells_logic::bank_expected {} {
+        set expected {}
+        set count [dict get [::sizes::defaults dco_fine_bank] count]
+        for {set index 0} {$index < $count} {incr index} {
+            if {[enabled $index]} {
+                lappend expected y_$index {1 0 1}
+            } else {
+                lappend expected y_$index {1 1 1}
+            }
         }
+        return $expected
     }
-    return $expected
-}
 
-proc ::cells_logic::bank_levels {} {
-    set count [dict get [::sizes::defaults dco_fine_bank] count]
-    set ports {}
-    set inputs {fine {0 1 0}}
-    set probes {}
-    for {set index 0} {$index < $count} {incr index} {
-        set level [enabled $index]
-        lappend ports fine_$index
-        lappend inputs fine_$index [list $level $level $level]
-        lappend probes xbank.y_$index
+    proc ::cells_logic::bank_levels {} {
+        set count [dict get [::sizes::defaults dco_fine_bank] count]
+        set ports {}
+        set inputs {fine {0 1 0}}
+        set probes {}
+        for {set index 0} {$index < $count} {incr index} {
+            set level [enabled $index]
+            lappend ports fine_$index
+            lappend inputs fine_$index [list $level $level $level]
+            lappend probes xbank.y_$index
+        }
+        set lines [list "Xbank fine [join $ports] vdd vss dco_fine_bank"]
+        set result {}
+        dict for {probe levels} [states fine_bank {dco_nand_load dco_fine_bank} $lines $inputs $probes] {
+            lappend result [string range $probe [string length xbank.] end] $levels
+        }
+        return $result
     }
-    set lines [list "Xbank fine [join $ports] vdd vss dco_fine_bank"]
-    set result {}
-    dict for {probe levels} [states fine_bank {dco_nand_load dco_fine_bank} $lines $inputs $probes] {
-        lappend result [string range $probe [string length xbank.] end] $levels
-    }
-    return $result
-}
 
-test cells_logic-fine_bank-1 {dco_fine_bank loads follow fine only when enabled} -body {
-    ::cells_logic::bank_levels
-} -result [::cells_logic::bank_expected]
+    test cells_logic-fine_bank-1-$view {dco_fine_bank loads follow fine only when enabled} -body {
+        ::cells_logic::bank_levels
+    } -result [::cells_logic::bank_expected]
+}
 
 cleanupTests

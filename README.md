@@ -11,7 +11,7 @@ This release draws the seven unit cells of the ring, and junction 0 as a sized v
 | `make` | main job on the default specification; it currently writes the unit cell schematics to `build/cells/` and their layouts to `build/gds/` |
 | `make check` | builds every layout and netlist from source, runs the own tests (`make test`), runs `signoff run signoff/dco.toml` and prints `signoff/pending` |
 
-`make check` is the test command of CI (`.ci/run`). The own tests end with the line `N passed, M failed`. Tests listed in `tests/misses` are known failures that are run and counted but do not fail the run; the list is empty in this release.
+`make check` is the test command of CI (`.ci/run`). The logic tests of the cells run twice, on the schematics and on the netlists that `signoff extract signoff/dco.toml` writes to `build/extracted/` from the layouts (`make extracted`). The own tests end with the line `N passed, M failed`. Tests listed in `tests/misses` are known failures that are run and counted but do not fail the run; the list is empty in this release.
 
 ## 2. Sign-off
 
@@ -48,6 +48,13 @@ The cells share a row height of 4.48 um and carry their own substrate and well t
 | dco_junction_0 | a b sel y vdd vss | Wn 2.00, Wp 4.00 in four fingers, enable 0.15 and 0.30 | 53.58 |
 | dco_nand_load | a b y vdd vss | Wn 0.30, Wp 0.30 | 11.29 |
 | dco_fine_bank | fine fine_0 ... fine_30 vdd vss | 31 loads of 0.30 | 349.98 |
+
+The delays below were measured by `tests/cells_logic.test` (test csinv-2) at tt, 1.2 V and 27 C, with a 50 ps input edge and one dco_inv as the load. The starved stage slows by a fifth to a quarter after extraction, against a few percent for the inverter. The cause (wiring or diffusion of its offset stacks) was not isolated.
+
+| Cell | Schematic fall / rise (ps) | Extracted fall / rise (ps) |
+|---|---|---|
+| dco_inv | 28.6 / 27.3 | 30.9 / 29.0 |
+| dco_csinv | 55.3 / 68.2 | 66.8 / 85.7 |
 
 The architecture gives no widths for the starved stage, so its first cut repeats the inverter's widths at the starving length of 0.5 um. In the fine bank the load inputs `a` are joined by a metal 3 trunk (`fine`), and the controls `fine_0` to `fine_30` leave on metal 2 at the lower edge.
 
