@@ -275,7 +275,6 @@ proc ::layout::geometry {plan} {
 
     # Gates, pads and contacts, with the metal 1 pieces of each column
     set pieces [lrepeat $count {}]
-    set terminals {}
     for {set index 0} {$index < $count} {incr index} {
         set column [lindex $columns $index]
         set x [lindex $xs $index]
