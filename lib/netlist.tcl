@@ -27,6 +27,21 @@ namespace eval ::netlist {
     }
 }
 
+# Port list of a cell, variants and the bank included
+proc ::netlist::ports {cell} {
+    variable ports
+    set base [::sizes::base $cell]
+    if {$base eq "dco_fine_bank"} {
+        set count [dict get [::sizes::defaults $cell] count]
+        set names [list fine]
+        for {set index 0} {$index < $count} {incr index} {
+            lappend names fine_$index
+        }
+        return [concat $names {vdd vss}]
+    }
+    return [dict get $ports $base]
+}
+
 proc ::netlist::um {nm} {
     return [format %gu [expr {$nm / 1000.0}]]
 }

@@ -41,6 +41,18 @@ namespace eval ::sizes {
     }
 
     # --------------------------------------------------------------------
+    # First-cut ring around the unit cells
+    # --------------------------------------------------------------------
+    # The mid stage is a main inverter and units whose NMOS widths step
+    # evenly from the first to the last width, PMOS at twice the NMOS.
+    variable first_ring {
+        mid_main      {wn 0.15 wp 0.30 l 0.13}
+        mid_units     23
+        mid_wn_first  0.15
+        mid_wn_last   0.37
+    }
+
+    # --------------------------------------------------------------------
     # Sized variants drawn as cells of their own
     # --------------------------------------------------------------------
     # Junction 0 drives the whole mid-stage input.
@@ -75,6 +87,27 @@ proc ::sizes::defaults {cell} {
         return [lindex [dict get $variants $cell] 1]
     }
     return [dict get $first_cut [base $cell]]
+}
+
+proc ::sizes::ring {key} {
+    variable first_ring
+    if {![dict exists $first_ring $key]} {
+        error "sizes: the first-cut ring has no '$key'"
+    }
+    return [dict get $first_ring $key]
+}
+
+# NMOS widths of the first-cut mid units in um, on the 5 nm grid
+proc ::sizes::mid_widths {} {
+    set count [ring mid_units]
+    set first [ring mid_wn_first]
+    set last [ring mid_wn_last]
+    set widths {}
+    for {set index 0} {$index < $count} {incr index} {
+        set width [expr {$first + ($last - $first) * $index / double(max(1, $count - 1))}]
+        lappend widths [format %.3f [expr {round($width * 200.0) / 200.0}]]
+    }
+    return $widths
 }
 
 # ----------------------------------------------------------------------------
