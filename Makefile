@@ -13,28 +13,54 @@ SIGNOFF ?= signoff
 CELLS := dco_inv dco_nand2 dco_csinv dco_tinv dco_junction dco_junction_0 dco_nand_load \
          dco_fine_bank
 SOURCES := $(wildcard lib/*.tcl cells/*.tcl) bin/temring
+INPUTS  := specs/dco.spec specs/corners.tcl
 
-.PHONY: all cells extracted test signoff pending check clean
+.PHONY: all cells extracted characterise fits report test signoff pending check clean
 
 # ----------------------------------------------------------------------------
 # Main job on the default specification
 # ----------------------------------------------------------------------------
 
-all: cells
+all: cells fits
 
 cells: $(CELLS:%=build/gds/%.gds)
 
 build/gds/%.gds: $(SOURCES)
 	bin/temring cells $*
 
+extracted: build/extracted/stamp
+
+build/extracted/stamp: $(CELLS:%=build/gds/%.gds)
+	$(SIGNOFF) extract signoff/dco.toml
+	@touch $@
+
+# ----------------------------------------------------------------------------
+# Characterisation and fits at every corner
+# ----------------------------------------------------------------------------
+
+characterise: build/char/stamp
+
+build/char/stamp: build/extracted/stamp $(SOURCES) $(INPUTS)
+	@rm -f $@
+	bin/temring characterise
+	@touch $@
+
+fits: build/fit/stamp
+
+build/fit/stamp: build/char/stamp $(SOURCES) $(INPUTS)
+	@rm -f $@
+	bin/temring fit
+	@touch $@
+
+# Run by hand after a change that moves the fits; the document is committed
+report: fits
+	bin/temring report
+
 # ----------------------------------------------------------------------------
 # Own tests, sign-off and the open list
 # ----------------------------------------------------------------------------
 
-extracted: cells
-	$(SIGNOFF) extract signoff/dco.toml
-
-test: extracted
+test: extracted fits
 	$(TCLSH) tests/all.tcl
 
 signoff: cells
