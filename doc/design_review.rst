@@ -45,8 +45,8 @@ The plan of the ring DCO was reviewed before design work started, and the plan w
      - The fine step equation leaves out the slope effect on the next gate.
      - One load moved the fine node by 0.87 ps but the loop by 1.71 ps at tt, so the node equation was 25 to 42 percent low.
      - high
-     - Stages characterised in context and the loop sensitivity fitted.
-     - predicted_step rows, and a test of the fitted step against one driver, load and next-gate run (characterisation, build order 2).
+     - Stages characterised in context and the loop sensitivity fitted. The fine node is characterised at tap 0 and tap 1 and at the lowest and the top mid code, and its loop slope is 1.29 to 1.46 times its node slope at tt.
+     - The test of the fitted step against one driver, load and next-gate run at tt is in ``tests/fit.test`` (2.29 against 2.05 ps). The predicted_step rows follow with the delay model (build order 5).
    * - 6
      - The CI time table was 1.5 to 2 times low.
      - Inverter-pair pin drivers add 248 devices, fine_mc assumed one period per code and the faults run fine at four corners.
@@ -69,14 +69,14 @@ The plan of the ring DCO was reviewed before design work started, and the plan w
      - The locked tt corner was not in the corner set.
      - Predictions existed only for the crossings, so the post scripts at tt would exit non-zero.
      - medium
-     - ``specs/corners.tcl`` holds the locked corners under their names with the crossings.
-     - Own test that every locked corner has a prediction and that a missing one fails (build order 2).
+     - ``specs/corners.tcl`` holds the locked corners under their names with the crossings, and ``tests/spec.test`` holds them equal to the limits file. Every corner is characterised and fitted.
+     - Own test that every locked corner has a prediction and that a missing one fails, added with the predictions (build order 5).
    * - 10
      - The starving length had no fitted equation.
      - R = r / W has no length term, so the search would take the shortest length, and f_lowest missed at ff_cold.
      - medium
-     - R = r(L) / W over the characterised lengths.
-     - Own fit test that two lengths at equal width give different R, and a V/I check at L = 0.5 um (build order 2).
+     - R = r(L) / (W + w0(L)) at each characterised length, 0.13 um and 0.25 to 1.0 um.
+     - ``tests/fit.test`` holds R at 0.5 um above R at 0.13 um at equal width, and the fitted R within 15 percent of V / I of two DC points at 0.13 and 0.5 um.
    * - 11
      - The code nearest 800 MHz can fall below the 800 to 820 MHz window.
      - One fine code moves 0.77 MHz near 800 MHz, so the nearest code is below 800 MHz in about half of all builds.
@@ -112,7 +112,7 @@ A second reading of the plan raised three cases, none of them simulated. Each wa
    * - 2
      - The fine step is measured only at tap 0, where the gate after ``fine`` is junction 0. At every other tap it is the first starved stage.
      - The step of the first load switched on is 1.81 ps at tap 0 and 2.11 ps at tap 1 (16 percent larger), and the last step is 2.22 ps against 2.37 ps (7 percent larger).
-     - The case holds. The fine bench and the mid sweep of the cover bench must run at tap 0 and tap 1 at all four corners, and the fine sensitivity must be characterised with both next gates. Both are listed in ``signoff/pending`` until those benches exist.
+     - The case holds. The fine sensitivity is characterised with both next gates at every corner, and its fitted step at tt is 2 to 3 percent larger at tap 1 on the extracted cells. The fine bench and the mid sweep of the cover bench must still run at tap 0 and tap 1 at all four corners, and they are listed in ``signoff/pending`` until those benches exist.
    * - 3
      - The search has no mismatch margin, and the only mismatch bench checks the sign of the fine step at tt.
      - Not run, because mismatch characterisation and the search are not built yet.
