@@ -35,6 +35,20 @@ proc ::spec::slurp {path} {
     return $text
 }
 
+# Numbered lines of a file, blank lines and comment lines left out
+proc ::spec::content {path} {
+    set lines {}
+    set number 0
+    foreach line [split [slurp $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line ne "" && [string index $line 0] ne "#"} {
+            lappend lines $number $line
+        }
+    }
+    return $lines
+}
+
 # ----------------------------------------------------------------------------
 # Specification
 # ----------------------------------------------------------------------------
@@ -44,13 +58,7 @@ proc ::spec::read_spec {path} {
     variable number_keys
     variable whole_keys
     set found {}
-    set number 0
-    foreach line [split [slurp $path] \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
+    foreach {number line} [content $path] {
         if {![string is list $line] || [llength $line] != 2} {
             error "spec: $path line $number: '$line' is not one key and one value"
         }
@@ -272,13 +280,7 @@ proc ::spec::read_limits {path} {
     set result [dict create top {} corner {} spec {}]
     set table top
     set current {}
-    set number 0
-    foreach line [split [slurp $path] \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
+    foreach {number line} [content $path] {
 
         # Array table
         if {[regexp {^\[\[\s*(\w+)\s*\]\]\s*(?:#.*)?$} $line -> name]} {
