@@ -27,11 +27,13 @@ namespace eval ::characterise {
     # ------------------------------------------------------------------------
     # Transient settings
     # ------------------------------------------------------------------------
-    # A 5 ps step kept every switching resistance within 0.2 percent of a
-    # 1 ps run of the same deck. Stage chains take 15 ps, which kept their
-    # delays within 0.8 percent and their load slopes within 0.5 percent of
-    # 5 ps at tt; 20 ps moved the slopes by 2.3 percent.
+    # Switching resistance moved by 0.2 percent from a 1 ps to a 5 ps step
+    # and by 0.5 percent from 5 ps to the 10 ps used. Capacitance keeps 5 ps,
+    # against 1.1 percent at 10 ps. Stage chains take 15 ps, which kept
+    # their delays within 0.8 percent and their load slopes within 0.5
+    # percent of 5 ps at tt; 20 ps moved the slopes by 2.3 percent.
     variable step_s      5e-12
+    variable device_step 10e-12
     variable stage_step  15e-12
     variable device_stop 2.5e-9
     variable stage_rise  0.1e-9
@@ -143,6 +145,7 @@ proc ::characterise::new_job {name} {
 # delay against load, which leaves out the device's own drain capacitance.
 
 proc ::characterise::devices_job {corner} {
+    variable device_step
     variable lengths
     variable widths
     variable load_ff_per_um
@@ -177,7 +180,7 @@ proc ::characterise::devices_job {corner} {
             }
         }
     }
-    dict set job deck [control $lines $device_stop $measures]
+    dict set job deck [control $lines $device_stop $measures $device_step]
     return $job
 }
 
@@ -529,7 +532,9 @@ proc ::characterise::coarse_job {corner} {
         lappend lines "X${p}_shape1 ${p}_a ${p}_b vdd vss dco_csinv"
         foreach {from to} [list ${p}_b ${p}_c ${p}_c ${p}_d ${p}_d ${p}_e] {
             lappend lines "X${p}_$to $from $to vdd vss dco_csinv"
-            lappend lines "X${p}_j$to $to vss vss ${p}_r$to vdd vss dco_junction"
+        }
+        foreach node [list ${p}_c ${p}_d] {
+            lappend lines "X${p}_j$node $node vss vss ${p}_r$node vdd vss dco_junction"
         }
         lappend lines {*}[extra_cap $p ${p}_c $extra]
         lappend measures {*}[stage_measures job coarse $extra [list \

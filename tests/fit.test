@@ -503,6 +503,8 @@ test fit-kit-7 {the fitted fine step at tt agrees with a direct run of one real 
     list [expr {$step > 0}] [within [dict get [fit_of tt] fine_step tap0_midtop] $step 20]
 } -result {1 ok}
 
+# The ngspice runs are summed from the result files and checked against
+# the total that the command wrote, which adds the Magic run.
 test fit-kit-8 {characterisation stays under 5 core-minutes} -body {
     set seconds 0.0
     dict for {name corner} $::corners {
@@ -510,7 +512,12 @@ test fit-kit-8 {characterisation stays under 5 core-minutes} -body {
             set seconds [expr {$seconds + [dict get $run cpu_s]}]
         }
     }
-    expr {$seconds < 300 ? "under" : "[format %.1f [expr {$seconds / 60}]] core-minutes"}
-} -result under
+    set channel [open build/char/cost.tcl]
+    set cost [read $channel]
+    close $channel
+    set total [expr {[dict get $cost ngspice_s] + [dict get $cost magic_s]}]
+    list [expr {abs($seconds - [dict get $cost ngspice_s]) < 0.1 * [llength [dict keys $::corners]]}] \
+        [expr {$total < 300 ? "under" : "[format %.1f [expr {$total / 60}]] core-minutes"}]
+} -result {1 under}
 
 cleanupTests
