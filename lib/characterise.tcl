@@ -37,22 +37,22 @@ namespace eval ::characterise {
     variable stage_step  15e-12
     variable device_stop 2.5e-9
     variable stage_rise  0.1e-9
-
-    # Stage chains settle within stage_window of an edge at tt, where the
-    # last node crossed after 0.70 to 0.77 of 1.2 ns. Other corners scale it
-    # by their switching resistance against tt's (reference_ohm, NMOS and
-    # PMOS of 0.3 um at 0.13 um), down to window_floor. A run whose first
-    # edge has not reached the last node by the second edge fails.
-    variable stage_window  1.1e-9
-    variable window_floor  0.8
-    variable reference_ohm 22360
     variable stage_edge  30e-12
     variable cap_edge    50e-12
     variable seed        7
 
+    # Stage chains get stage_window after each edge at tt. Other corners
+    # scale it by their switching resistance against tt's (reference_ohm,
+    # NMOS and PMOS of 0.3 um at 0.13 um), down to window_floor, and the
+    # last node of every chain crossed within 0.87 of its window at all 13
+    # corners. A run whose first edge has not reached the last node by the
+    # second edge fails.
+    variable stage_window  1.1e-9
+    variable window_floor  0.8
+    variable reference_ohm 22360
+
     # Complement of the swept device in the gate capacitance runs, um
     variable gate_partner {n 0.60 p 0.30}
-
 }
 
 # ----------------------------------------------------------------------------
@@ -150,6 +150,7 @@ proc ::characterise::devices_job {corner} {
     variable widths
     variable load_ff_per_um
     variable device_stop
+    set half [expr {[dict get $corner vdd] / 2.0}]
     set job [new_job devices]
     set lines [header "characterise devices [dict get $corner name]" $corner]
     lappend lines "Vgate_n gate_n 0 pwl(0 0 50p 0 60p {supply})"
@@ -166,16 +167,16 @@ proc ::characterise::devices_job {corner} {
                     if {$kind eq "n"} {
                         lappend lines "XM$index $node gate_n vss vss sg13_lv_nmos w=[um $width] l=[um $length]"
                         lappend lines ".ic v($node)={supply}"
-                        set edges "trig v(gate_n) val={supply/2} rise=1 targ v($node) val={supply/2} fall=1"
+                        set edges "trig v(gate_n) val=$half rise=1 targ v($node) val=$half fall=1"
                     } else {
                         lappend lines "XM$index $node gate_p vdd vdd sg13_lv_pmos w=[um $width] l=[um $length]"
                         lappend lines ".ic v($node)=0"
-                        set edges "trig v(gate_p) val={supply/2} fall=1 targ v($node) val={supply/2} rise=1"
+                        set edges "trig v(gate_p) val=$half fall=1 targ v($node) val=$half rise=1"
                     }
                     lappend lines "Cload$index $node 0 [format %gf $load]"
                     set record [list resistance kind $kind l_um $length w_um $width load_ff [format %g $load]]
                     set name [figure job $record delay_ps 1e12]
-                    lappend measures [string map [list {{supply/2}} [expr {[dict get $corner vdd] / 2.0}]] "meas tran $name $edges"]
+                    lappend measures "meas tran $name $edges"
                 }
             }
         }
@@ -194,12 +195,9 @@ proc ::characterise::capacitances_job {corner} {
     variable cap_widths
     variable gate_partner
     variable cap_edge
-    set vdd [dict get $corner vdd]
-    set edge [format %g $cap_edge]
     set job [new_job capacitances]
     set lines [header "characterise capacitances [dict get $corner name]" $corner]
     lappend lines "Vin in 0 pwl(0 0 0.2n 0 [format %g [expr {0.2e-9 + $cap_edge}]] {supply} 1.2n {supply} [format %g [expr {1.2e-9 + $cap_edge}]] 0)"
-    lappend lines "Vramp ramp 0 pwl(0 0 0.2n 0 [format %g [expr {0.2e-9 + $cap_edge}]] {supply} 1.2n {supply} [format %g [expr {1.2e-9 + $cap_edge}]] 0)"
     set windows {rise {0.1n 1.1n} fall {1.1n 2.1n}}
     set measures {}
     set index 0
@@ -231,7 +229,7 @@ proc ::characterise::capacitances_job {corner} {
     foreach kind {n p} {
         foreach width $cap_widths {
             incr index
-            lappend lines "Vsense$index ramp d$index 0"
+            lappend lines "Vsense$index in d$index 0"
             if {$kind eq "n"} {
                 lappend lines "XMd$index d$index vss vss vss sg13_lv_nmos w=[um $width] l=0.13u"
             } else {
@@ -283,10 +281,9 @@ proc ::characterise::timing {corner} {
 
 proc ::characterise::stage_source {corner} {
     variable stage_edge
-    lassign [timing $corner] stage_rise stage_fall
-    set points [list 0 0 $stage_rise 0 [expr {$stage_rise + $stage_edge}] "{supply}" \
-        $stage_fall "{supply}" [expr {$stage_fall + $stage_edge}] 0]
-    return "Vsource source 0 pwl([join [lmap point $points {expr {[string is double $point] ? [format %g $point] : $point}}]])"
+    lassign [timing $corner] rise fall
+    return [format "Vsource source 0 pwl(0 0 %g 0 %g {supply} %g {supply} %g 0)" \
+        $rise [expr {$rise + $stage_edge}] $fall [expr {$fall + $stage_edge}]]
 }
 
 # Merges the identical parallel parts of an extracted netlist, for a state
@@ -422,13 +419,13 @@ proc ::characterise::stage_library {} {
     lappend lines [collapse $text ctx_bank {fine control vdd vss} \
         [concat {{fine_\d+} control {y_\d+} y {xload\d+_s1} s1} [finger_map $text]]] ""
     lappend lines [variant dco_inv ctx_mid_main [::sizes::ring mid_main]] ""
-    set total 0
     foreach width [lsort -unique [::sizes::mid_widths]] {
         set wn [::sizes::nm mid_unit wn $width]
         lappend lines ".subckt ctx_mid_unit_$wn a y on_p on_n vdd vss"
         lappend lines {*}[::netlist::tristate "" a y on_p on_n $wn [expr {2 * $wn}] 130]
         lappend lines ".ends ctx_mid_unit_$wn" ""
     }
+    set total 0
     foreach width [::sizes::mid_widths] {
         incr total [::sizes::nm mid_unit wn $width]
     }
