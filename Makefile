@@ -2,7 +2,9 @@
 # Makefile  Build, test and sign-off of temring
 # ============================================================================
 
-PDK_ROOT ?= /opt/pdk
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2)
+endif
 export PDK_ROOT
 export PDK := ihp-sg13g2
 

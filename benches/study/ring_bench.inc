@@ -4,7 +4,7 @@
 * Every control level is a logic value (0 or 1) before and after t_jump.
 * A deck holds a code from time zero by setting t_jump past the stop time.
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib cornerMOSlv.lib mos_tt
 .include ../../build/study/ring_first_cut.spice
 
 .temp 27

@@ -5,7 +5,8 @@
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 if {![info exists ::env(PDK_ROOT)]} {
-    set ::env(PDK_ROOT) /opt/pdk
+    puts stderr "ring_first_cut: PDK_ROOT is not set"
+    exit 1
 }
 source [file join $root lib netlist.tcl]
 

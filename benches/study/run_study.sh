@@ -45,7 +45,8 @@ fi
 tclsh "$study/ring_first_cut.tcl"
 mkdir -p "$folder"
 cat > "$folder/.spiceinit" <<EOF
-osdi '${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'
+osdi '${PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'
+setcs sourcepath = ( \$sourcepath ${PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models )
 set num_threads=1
 EOF
 

@@ -31,7 +31,7 @@ The tools below must be on the PATH. `.ci/run` installs the Debian packages wher
 | Netgen | LVS, through `signoff` |
 | signoff | sign-off |
 
-The kit is taken from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`). Magic runs with the kit's rc file through `-rcfile`, and every ngspice run reads a `.spiceinit` in its own run folder through `SPICE_USERINIT_DIR`, so nothing is read from `HOME`.
+The kit is taken from `$PDK_ROOT/ihp-sg13g2`, and `make` stops when `PDK_ROOT` is not set. Magic runs with the kit's rc file through `-rcfile`, and every ngspice run reads a `.spiceinit` in its own run folder through `SPICE_USERINIT_DIR`, so nothing is read from `HOME`.
 
 ## 4. Unit cells
 
@@ -76,7 +76,7 @@ The stage chains use the cells as extracted by `signoff extract`, with parallel 
 
 `bin/temring fit` writes `build/fit/CORNER.tcl`. R is fitted to r(L) / (W + w0(L)) from 0.3 um up, because the kit's PMOS weakens per width as it widens and a plain r / W misses by up to 10 percent at the starving lengths. Devices of 0.15 and 0.2 um keep a factor of their own (a 0.15 um NMOS at 0.13 um is about 1.6 times as strong per width as the fit). Capacitances are fitted to c0 + c W, and every stage context gives a node slope (its own delay on both edges against load) and a loop slope (with the gate after it). The fine step of one load is the loop slope of the fine node times the load's C_on - C_off. Every fit is refused when a point lies more than 5 percent from it (against the point for R and C, against the fitted change for stages and wires). `doc/characterisation.rst` gives the fits of every corner and their corner factors against tt beside those of the design review.
 
-The own tests compare the fitted R at tt with V / I of two DC points (within 15 percent), the gate and drain capacitance with the oxide, overlap, fringe and junction values of the kit's model card (within 35 percent), and the fitted fine step with one run of the fine chain in which one real load is switched on (within 20 percent). In `make check` at commit time the fitted step at tt and the top mid code was 2.29 ps against 2.05 ps in that run, 12 percent high, so the charge-based C_on - C_off overstates the load's effect on the delay. Characterisation took 3.1 core-minutes of ngspice and 28 s on 8 cores in that run, against the limit of 5 core-minutes that `tests/fit.test` holds.
+The own tests compare the fitted R at tt with V / I of two DC points (within 15 percent), the gate and drain capacitance with the oxide, overlap, fringe and junction values of the kit's model card (within 35 percent), and the fitted fine step with one run of the fine chain in which one real load is switched on (within 20 percent). In that test (fit-kit-7 of `tests/fit.test`) the fitted step at tt and the top mid code is 2.29 ps against 2.05 ps, 12 percent high, so the charge-based C_on - C_off overstates the load's effect on the delay. `tests/fit.test` also holds characterisation under 5 core-minutes. In the `.ci/run` of the commit that added `doc/characterisation.rst`, on a clean clone held to 2 cores, characterisation took 2.56 core-minutes and 81 s, and the whole run 4.0 core-minutes and 149 s.
 
 ## 6. Layout of the repository
 
