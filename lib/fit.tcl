@@ -334,7 +334,8 @@ proc ::fit::corner {result wires} {
         error "fit: $name has a supply of '$vdd'"
     }
     set records [dict get $result records]
-    set fit [dict create corner [dict filter $header key name process vdd temp section] limits $limits]
+    set fit [dict create corner [dict filter $header key name process vdd temp section] \
+        limits [dict create {*}$limits]]
     dict set fit resistance [resistance $records $name]
     dict set fit gate [capacitance $records gate $name $vdd]
     dict set fit drain [capacitance $records drain $name $vdd]
