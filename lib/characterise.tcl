@@ -113,13 +113,6 @@ proc ::characterise::extracted {cell} {
     return [string trim $text]
 }
 
-# A schematic cell under a subcircuit name of its own
-proc ::characterise::variant {cell name sizes} {
-    set lines [split [::netlist::subckt $cell $sizes] \n]
-    set first ".subckt $name[string range [lindex $lines 0] [string length ".subckt $cell"] end]"
-    return [join [concat [list $first] [lrange $lines 1 end-1] [list ".ends $name"]] \n]
-}
-
 # ----------------------------------------------------------------------------
 # Measure bookkeeping
 # ----------------------------------------------------------------------------
@@ -245,7 +238,7 @@ proc ::characterise::capacitances_job {corner} {
     # NAND load: input a on the edge, b on (high) or off (low), y open
     foreach width $cap_widths {
         set cell nand_load_[::sizes::nm nand_load w $width]
-        lappend lines [variant dco_nand_load $cell [list wn $width wp $width l 0.13]]
+        lappend lines [::netlist::variant dco_nand_load $cell [list wn $width wp $width l 0.13]]
         foreach {state level} {on vdd off vss} {
             incr index
             lappend lines "Vsense$index in a$index 0"
@@ -418,7 +411,7 @@ proc ::characterise::stage_library {} {
     set text [extracted dco_fine_bank]
     lappend lines [collapse $text ctx_bank {fine control vdd vss} \
         [concat {{fine_\d+} control {y_\d+} y {xload\d+_s1} s1} [finger_map $text]]] ""
-    lappend lines [variant dco_inv ctx_mid_main [::sizes::ring mid_main]] ""
+    lappend lines [::netlist::variant dco_inv ctx_mid_main [::sizes::ring mid_main]] ""
     foreach width [lsort -unique [::sizes::mid_widths]] {
         set wn [::sizes::nm mid_unit wn $width]
         lappend lines ".subckt ctx_mid_unit_$wn a y on_p on_n vdd vss"

@@ -27,17 +27,20 @@ namespace eval ::netlist {
     }
 }
 
-# Port list of a cell, variants and the bank included
+proc ::netlist::bank_ports {count} {
+    set names [list fine]
+    for {set index 0} {$index < $count} {incr index} {
+        lappend names fine_$index
+    }
+    return [concat $names {vdd vss}]
+}
+
+# Port list of a cell at its default sizes, variants and the bank included
 proc ::netlist::ports {cell} {
     variable ports
     set base [::sizes::base $cell]
     if {$base eq "dco_fine_bank"} {
-        set count [dict get [::sizes::defaults $cell] count]
-        set names [list fine]
-        for {set index 0} {$index < $count} {incr index} {
-            lappend names fine_$index
-        }
-        return [concat $names {vdd vss}]
+        return [bank_ports [dict get [::sizes::defaults $cell] count]]
     }
     return [dict get $ports $base]
 }
@@ -150,11 +153,7 @@ proc ::netlist::subckt {cell sizes {kit ihp-sg13g2}} {
         lappend lines {*}[devices_nand2 [dict remove $size count]]
         lappend lines ".ends dco_fine_bank_load" ""
         set count [dict get $size count]
-        set names [list fine]
-        for {set index 0} {$index < $count} {incr index} {
-            lappend names fine_$index
-        }
-        lappend lines ".subckt $cell [join $names] vdd vss"
+        lappend lines ".subckt $cell [join [bank_ports $count]]"
         for {set index 0} {$index < $count} {incr index} {
             lappend lines "Xload$index fine fine_$index y_$index vdd vss dco_fine_bank_load"
         }
@@ -164,6 +163,13 @@ proc ::netlist::subckt {cell sizes {kit ihp-sg13g2}} {
     }
     lappend lines ".ends $cell"
     return [join $lines \n]
+}
+
+# A cell under a subcircuit name of its own
+proc ::netlist::variant {cell name sizes} {
+    set lines [split [subckt $cell $sizes] \n]
+    set first ".subckt $name[string range [lindex $lines 0] [string length ".subckt $cell"] end]"
+    return [join [concat [list $first] [lrange $lines 1 end-1] [list ".ends $name"]] \n]
 }
 
 proc ::netlist::banner {cell} {

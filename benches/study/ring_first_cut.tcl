@@ -15,22 +15,14 @@ source [file join $root lib netlist.tcl]
 # ----------------------------------------------------------------------------
 
 set taps      16
-set mid_units 23
+set mid_units [::sizes::ring mid_units]
 set fine_bank [::sizes::defaults dco_fine_bank]
 set fine_load [dict get $fine_bank count]
 set trunk_cap 8f
 
 set junction_wide {wn 2.00 wp 4.00 wen 0.15 wep 0.30 l 0.13}
-set mid_main      {wn 0.15 wp 0.30 l 0.13}
-set mid_wn_first  0.15
-set mid_wn_last   0.37
+set mid_main      [::sizes::ring mid_main]
 set mid_enable    {wen 0.15 wep 0.30 l 0.13}
-
-# Mid unit widths, rounded to the 5 nm grid
-proc mid_width {index count first last} {
-    set width [expr {$first + ($last - $first) * $index / double($count - 1)}]
-    return [format %.3f [expr {round($width * 200.0) / 200.0}]]
-}
 
 # ----------------------------------------------------------------------------
 # Text helpers
@@ -45,13 +37,6 @@ proc wrapped {head names} {
     return [join [concat [list $head] $lines] \n]
 }
 
-# A cell from the netlist writer under its own subcircuit name
-proc variant {cell name sizes} {
-    set lines [split [::netlist::subckt $cell $sizes] \n]
-    set first [lindex $lines 0]
-    set first ".subckt $name[string range $first [string length ".subckt $cell"] end]"
-    return [join [concat [list $first] [lrange $lines 1 end-1] [list ".ends $name"]] \n]
-}
 
 # ----------------------------------------------------------------------------
 # Cell models
@@ -61,19 +46,17 @@ set models {}
 foreach cell {dco_inv dco_nand2 dco_csinv dco_junction dco_nand_load dco_fine_bank} {
     lappend models [::netlist::subckt $cell [::sizes::defaults $cell]]
 }
-lappend models [variant dco_junction dco_junction_wide $junction_wide]
-lappend models [variant dco_inv dco_inv_mid $mid_main]
+lappend models [::netlist::variant dco_junction dco_junction_wide $junction_wide]
+lappend models [::netlist::variant dco_inv dco_inv_mid $mid_main]
 
-set mid_widths {}
+set mid_widths [::sizes::mid_widths]
 set mid_cells  {}
-for {set unit 0} {$unit < $mid_units} {incr unit} {
-    set wn [mid_width $unit $mid_units $mid_wn_first $mid_wn_last]
+foreach wn $mid_widths {
     set wp [format %.3f [expr {2.0 * $wn}]]
     set name dco_tinv_[::sizes::nm dco_tinv wn $wn]
-    lappend mid_widths $wn
     if {$name ni $mid_cells} {
         lappend mid_cells $name
-        lappend models [variant dco_tinv $name [concat [list wn $wn wp $wp] $mid_enable]]
+        lappend models [::netlist::variant dco_tinv $name [concat [list wn $wn wp $wp] $mid_enable]]
     }
 }
 
