@@ -191,8 +191,11 @@ proc ::fit::charges {records field value vdd} {
                 dict set charge [dict get $record edge] [dict get $record charge_fc]
             }
         }
-        if {![dict exists $charge rise] || ![dict exists $charge fall]} {
+        if {[dict size $charge] == 0} {
             continue
+        }
+        if {![dict exists $charge rise] || ![dict exists $charge fall]} {
+            error "fit: $field $value at $width um has a charge of one edge only"
         }
         lappend points $width [expr {(abs([dict get $charge rise]) + abs([dict get $charge fall])) / (2.0 * $vdd)}]
     }
@@ -227,20 +230,15 @@ proc ::fit::nand_load {records corner vdd} {
 # adds the gate after it, against the extra load on the node.
 
 proc ::fit::stage {records corner} {
-    set chosen [select $records stage]
-    set result {}
     set sums {}
-    foreach context [lsort -unique [lmap record $chosen {dict get $record context}]] {
+    foreach record [select $records stage] {
+        dict set sums [dict get $record context] [dict get $record extra_ff] \
+            [dict get $record stage] [dict get $record edge] [dict get $record delay_ps]
+    }
+    set result {}
+    foreach context [lsort [dict keys $sums]] {
         set node {}
         set loop {}
-        foreach record $chosen {
-            if {[dict get $record context] ne $context} {
-                continue
-            }
-            set extra [dict get $record extra_ff]
-            set delay [dict get $record delay_ps]
-            dict set sums $context $extra [dict get $record stage] [dict get $record edge] $delay
-        }
         set parts [dict get $sums $context]
         foreach extra [lsort -real [dict keys $parts]] {
             set total {}

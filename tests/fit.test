@@ -171,6 +171,13 @@ foreach {name lift expected} {past 0.1515 refused inside 0.1485 kept} {
     } -result $expected
 }
 
+test fit-capacitance-edge {a width with the charge of one edge only is refused} -body {
+    set records [charge_records gate kind {n p} 1.2 [linear_cap 0.05 2.2 {0.15 0.3 0.5}]]
+    set records [lmap record $records {expr {[dict get $record kind] eq "n" && [dict get $record w_um] == 0.3
+        && [dict get $record edge] eq "fall" ? [continue] : $record}}]
+    refused {::fit::capacitance $records gate tt 1.2} {fit: kind n at 0.3 um has a charge of one edge only}
+} -result refused
+
 test fit-capacitance-order {the widths in reverse order give the same fit} -body {
     set cap [linear_cap 0.03 1.9 {0.15 0.3 0.5 0.75 1.0}]
     set forward [::fit::capacitance [charge_records drain kind {n p} 1.2 $cap] drain tt 1.2]
