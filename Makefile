@@ -17,13 +17,15 @@ CELLS := dco_inv dco_nand2 dco_csinv dco_tinv dco_junction dco_junction_0 dco_na
 SOURCES := $(wildcard lib/*.tcl cells/*.tcl) bin/temring
 INPUTS  := specs/dco.spec specs/corners.tcl
 
-.PHONY: all cells extracted characterise fits report test signoff pending check clean
+BENCHES := range fine fine_tap_1 fine_mc cover jump power
+
+.PHONY: all cells extracted characterise fits report emit benches views test signoff pending check clean
 
 # ----------------------------------------------------------------------------
 # Main job on the default specification
 # ----------------------------------------------------------------------------
 
-all: cells fits
+all: cells fits emit
 
 cells: $(CELLS:%=build/gds/%.gds)
 
@@ -59,13 +61,33 @@ report: fits
 	bin/temring report
 
 # ----------------------------------------------------------------------------
+# Top netlist, decoder and benches
+# ----------------------------------------------------------------------------
+
+emit: build/dco/dco.spice
+
+build/dco/dco.spice build/dco/dco_decoder.v: $(SOURCES)
+	bin/temring emit
+
+benches: $(BENCHES:%=build/dco/bench/%.steps)
+
+build/dco/bench/%.steps: build/dco/dco.spice build/fit/stamp
+	bin/temring bench $*
+
+# Run by hand after a change to the size set; the views are committed
+views: emit
+	cp build/dco/dco.spice views/dco.spice
+	cp build/dco/dco_decoder.v views/dco_decoder.v
+
+# ----------------------------------------------------------------------------
 # Own tests, sign-off and the open list
 # ----------------------------------------------------------------------------
 
-test: extracted fits
+test: extracted fits emit
 	$(TCLSH) tests/all.tcl
 
-signoff: cells
+signoff: cells emit
+	$(MAKE) --no-print-directory -j$$(nproc) benches
 	@mkdir -p build
 	$(SIGNOFF) run signoff/dco.toml | tee build/signoff.txt; exit $${PIPESTATUS[0]}
 

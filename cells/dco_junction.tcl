@@ -7,6 +7,9 @@
 # selb each have a low track for the NMOS gates and a high one for the
 # PMOS gates, joined through the enable inverter's columns.
 proc ::cells::plan_dco_junction {size} {
+    if {[dict get $size wnb] != [dict get $size wn] || [dict get $size wpb] != [dict get $size wp]} {
+        error "cells: dco_junction with its two sides sized apart is not drawn yet"
+    }
     set l [dict get $size l]
     lassign [per_finger $size {wn wp}] fingers wn wp
 

@@ -18,6 +18,10 @@ namespace eval ::characterise {
     variable load_ff_per_um {10 30}
     variable cap_widths     {0.15 0.3 0.5 0.75 1.0}
 
+    # Kit buffer that drives the control pins in the testbenches
+    variable driver_cell    sg13g2_buf_1
+    variable driver_load_ff {10 30}
+
     # Extra load on the node under test, fF. The fine node takes three
     # points at every corner; the other stages take two, and a third at tt
     # that gives their fits a residual.
@@ -40,6 +44,13 @@ namespace eval ::characterise {
     variable stage_edge  30e-12
     variable cap_edge    50e-12
     variable seed        7
+
+    # The kit buffer input falls at 1.1 ns. With the fall at 0.6 ns the
+    # 30 fF output at ss_hot had not settled at the rail, and its fall R came
+    # out 2.8 percent low. A fall at 2 ns moved R by less than 0.1 percent,
+    # and a 2 ps step by 0.2 percent.
+    variable driver_fall 1.1e-9
+    variable driver_stop 2.2e-9
 
     # Stage chains get stage_window after each edge at tt. Other corners
     # scale it by their switching resistance against tt's (reference_ohm,
@@ -98,6 +109,14 @@ proc ::characterise::control {lines stop measures {step {}}} {
 
 proc ::characterise::um {value} {
     return [format %gu $value]
+}
+
+proc ::characterise::cell_library {} {
+    set path [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    if {![file isfile $path]} {
+        error "characterise: no kit cell library $path"
+    }
+    return $path
 }
 
 # A drawn cell as extracted by signoff extract
@@ -175,6 +194,41 @@ proc ::characterise::devices_job {corner} {
         }
     }
     dict set job deck [control $lines $device_stop $measures $device_step]
+    return $job
+}
+
+# ----------------------------------------------------------------------------
+# Kit buffer: output resistance
+# ----------------------------------------------------------------------------
+# The testbenches drive every control pin of the DCO through a resistor of
+# the R fitted here. One buffer per ideal load takes a fast edge each way,
+# and the fit takes R of each output edge from the slope of delay against
+# load.
+
+proc ::characterise::driver_job {corner} {
+    variable driver_cell
+    variable driver_load_ff
+    variable driver_fall
+    variable driver_stop
+    variable device_step
+    set half [expr {[dict get $corner vdd] / 2.0}]
+    set job [new_job driver]
+    set lines [header "characterise driver [dict get $corner name]" $corner]
+    lappend lines ".include '[cell_library]'"
+    lappend lines [format "Vin in 0 pwl(0 0 50p 0 60p {supply} %g {supply} %g 0)" \
+        $driver_fall [expr {$driver_fall + 10e-12}]]
+    set measures {}
+    set index 0
+    foreach load $driver_load_ff {
+        incr index
+        lappend lines "Xbuffer$index out$index in vdd vss $driver_cell"
+        lappend lines "Cload$index out$index 0 [format %gf $load]"
+        foreach edge {rise fall} {
+            set name [figure job [list driver edge $edge load_ff $load] delay_ps 1e12]
+            lappend measures "meas tran $name trig v(in) val=$half $edge=1 targ v(out$index) val=$half $edge=1"
+        }
+    }
+    dict set job deck [control $lines $driver_stop $measures $device_step]
     return $job
 }
 
@@ -616,7 +670,7 @@ proc ::characterise::stages_job {corner} {
 
 proc ::characterise::unit_jobs {corner} {
     set jobs {}
-    foreach job [list [devices_job $corner] [capacitances_job $corner]] {
+    foreach job [list [devices_job $corner] [capacitances_job $corner] [driver_job $corner]] {
         lappend jobs [dict set job corner [dict get $corner name]]
     }
     return $jobs
@@ -878,6 +932,7 @@ namespace eval ::characterise {
         gate       {kind w_um edge charge_fc}
         drain      {kind w_um edge charge_fc}
         nand_load  {state w_um edge charge_fc}
+        driver     {edge load_ff delay_ps}
         stage      {context extra_ff stage edge delay_ps}
     }
     variable number_keys {l_um w_um load_ff delay_ps charge_fc extra_ff}

@@ -29,7 +29,7 @@ namespace eval ::fit {
     # Width of the fine load whose step is reported
     variable fine_load_um 0.3
 
-    variable sections {corner limits resistance gate drain nand_load stage fine_step wire}
+    variable sections {corner limits resistance gate drain nand_load stage fine_step driver wire}
 }
 
 # ----------------------------------------------------------------------------
@@ -295,6 +295,63 @@ proc ::fit::fine_step {stage nand_load} {
 }
 
 # ----------------------------------------------------------------------------
+# Kit buffer output resistance
+# ----------------------------------------------------------------------------
+# R of each output edge is the delay slope over the loads divided by ln 2,
+# as for the unit devices, and ohm is the mean of the two edges.
+
+proc ::fit::driver {records corner} {
+    set chosen [select $records driver]
+    set result {}
+    set sum 0.0
+    foreach edge {rise fall} {
+        set delays {}
+        foreach record $chosen {
+            if {[dict get $record edge] ne $edge} {
+                continue
+            }
+            foreach key {load_ff delay_ps} {
+                set value [dict get $record $key]
+                if {![string is double -strict $value]} {
+                    error "fit: $corner driver $edge has $key '$value', not a number"
+                }
+                if {$value <= 0} {
+                    error "fit: $corner driver $edge has $key $value, not above zero"
+                }
+            }
+            set load [expr {double([dict get $record load_ff])}]
+            if {[dict exists $delays $load]} {
+                error "fit: $corner driver $edge has two delays at $load fF"
+            }
+            dict set delays $load [dict get $record delay_ps]
+        }
+        if {[dict size $delays] < 2} {
+            error "fit: $corner driver $edge has fewer than two loads"
+        }
+        set slope [lindex [line [lsort -real -stride 2 $delays]] 1]
+        set ohm [expr {$slope * 1e-12 / (log(2) * 1e-15)}]
+        if {$ohm <= 0} {
+            error [format "fit: %s driver %s has a resistance of %.4g ohm" $corner $edge $ohm]
+        }
+        dict set result ${edge}_ohm [number $ohm]
+        set sum [expr {$sum + $ohm}]
+    }
+    dict set result ohm [number [expr {$sum / 2}]]
+    return $result
+}
+
+proc ::fit::driver_ohm {fit} {
+    if {![dict exists $fit driver ohm]} {
+        error "fit: the fit has no driver resistance"
+    }
+    set ohm [dict get $fit driver ohm]
+    if {![string is double -strict $ohm] || $ohm <= 0} {
+        error "fit: the driver resistance is '$ohm'"
+    }
+    return $ohm
+}
+
+# ----------------------------------------------------------------------------
 # Wires, C = c0 + c L
 # ----------------------------------------------------------------------------
 
@@ -340,6 +397,7 @@ proc ::fit::corner {result wires} {
     dict set fit nand_load [nand_load $records $name $vdd]
     dict set fit stage [stage $records $name]
     dict set fit fine_step [fine_step [dict get $fit stage] [dict get $fit nand_load]]
+    dict set fit driver [driver $records $name]
     dict set fit wire [wire $wires $name]
     return $fit
 }

@@ -20,9 +20,14 @@ namespace eval ::sizes {
         dco_nand2      {wn wp l}
         dco_csinv      {wn wp l wsn wsp ls}
         dco_tinv       {wn wp wen wep l}
-        dco_junction   {wn wp wen wep l}
+        dco_junction   {wn wp wnb wpb wen wep l}
         dco_nand_load  {wn wp l}
         dco_fine_bank  {count wn wp l}
+    }
+
+    # Keys that default to another key of the same cell
+    variable optional {
+        dco_junction   {wnb wn wpb wp}
     }
 
     # --------------------------------------------------------------------
@@ -50,6 +55,43 @@ namespace eval ::sizes {
         mid_units     23
         mid_wn_first  0.15
         mid_wn_last   0.37
+    }
+
+    # --------------------------------------------------------------------
+    # First-cut size set of the whole ring
+    # --------------------------------------------------------------------
+    # Sized by hand from the first-cut schematic until the candidate search
+    # replaces it. Junctions are listed from junction 1 up to junction K;
+    # mid units are NMOS and PMOS width pairs, and a driver buffer of none
+    # feeds the fine driver from mid directly.
+    variable first_set {
+        stages        7
+        coarse        {wn 0.30 wp 0.60 l 0.13 wsn 0.30 wsp 0.60 ls 0.50}
+        junction_0    {wn 2.00 wp 4.00 wnb 2.00 wpb 4.00 wen 0.15 wep 0.30 l 0.13}
+        junctions     {
+            {wn 1.00 wp 2.00 wen 0.15 wep 0.30 l 0.13}
+            {wn 0.60 wp 1.20 wen 0.15 wep 0.30 l 0.13}
+            {wn 0.40 wp 0.80 wen 0.15 wep 0.30 l 0.13}
+            {wn 0.40 wp 0.80 wen 0.15 wep 0.30 l 0.13}
+            {wn 0.40 wp 0.80 wen 0.15 wep 0.30 l 0.13}
+            {wn 0.40 wp 0.80 wen 0.15 wep 0.30 l 0.13}
+            {wn 0.40 wp 0.80 wen 0.15 wep 0.30 l 0.13}
+        }
+        mid_main      {wn 0.15 wp 0.30 l 0.13}
+        mid_enable    {wen 0.15 wep 0.30 l 0.13}
+        mid_units     {
+            {0.15 0.30} {0.16 0.32} {0.17 0.34} {0.18 0.36} {0.19 0.38} {0.20 0.40}
+            {0.21 0.42} {0.22 0.44} {0.23 0.46} {0.24 0.48} {0.25 0.50} {0.26 0.52}
+            {0.27 0.54} {0.28 0.56} {0.29 0.58} {0.30 0.60} {0.31 0.62} {0.32 0.64}
+            {0.33 0.66} {0.34 0.68} {0.35 0.70} {0.36 0.72} {0.37 0.74}
+        }
+        driver_buffer {{wn 0.30 wp 0.60 l 0.13} {wn 0.80 wp 1.60 l 0.13}}
+        fine_driver   {wn 2.00 wp 2.00 l 0.13}
+        fine_load     {wn 0.15 wp 0.15 l 0.13}
+        fine_loads    31
+        output_buffer {{wn 0.30 wp 0.60 l 0.13} {wn 0.30 wp 0.60 l 0.13}}
+        hold          2
+        ref_ns        5.0
     }
 
     # --------------------------------------------------------------------
@@ -87,6 +129,11 @@ proc ::sizes::defaults {cell} {
         return [lindex [dict get $variants $cell] 1]
     }
     return [dict get $first_cut [base $cell]]
+}
+
+proc ::sizes::first_set {} {
+    variable first_set
+    return $first_set
 }
 
 proc ::sizes::ring {key} {
@@ -165,6 +212,14 @@ proc ::sizes::check {cell sizes {kit ihp-sg13g2}} {
     foreach key [dict keys $sizes] {
         if {$key ni [dict get $keys $cell]} {
             error "sizes: $cell has no size '$key'"
+        }
+    }
+    variable optional
+    if {[dict exists $optional $cell]} {
+        dict for {key fallback} [dict get $optional $cell] {
+            if {![dict exists $sizes $key] && [dict exists $sizes $fallback]} {
+                dict set sizes $key [dict get $sizes $fallback]
+            }
         }
     }
     set checked {}

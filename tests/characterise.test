@@ -437,6 +437,33 @@ test characterise-resistance-same_load {two points at one load are refused} -bod
 } -result refused
 
 # ----------------------------------------------------------------------------
+# Kit buffer deck
+# ----------------------------------------------------------------------------
+
+test characterise-driver-deck {the driver deck includes the kit cell library and places one buffer per load} -body {
+    set deck [dict get [::characterise::driver_job [corner_at tt]] deck]
+    set library [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    set buffers [regexp -all -line {^Xbuffer\d+ \S+ in vdd vss sg13g2_buf_1$} $deck]
+    list [expr {[string first ".include '$library'" $deck] >= 0}] $buffers \
+        [regexp -nocase {\.subckt} $deck]
+} -result {1 2 0}
+
+test characterise-driver-figures {the driver job has a figure of each edge at each load} -body {
+    set job [::characterise::driver_job [corner_at ss_hot]]
+    lsort [lmap {name entry} [dict get $job figures] {join [lindex $entry 0]}]
+} -result {{driver edge fall load_ff 10} {driver edge fall load_ff 30} {driver edge rise load_ff 10} {driver edge rise load_ff 30}}
+
+test characterise-driver-no_kit {a kit without the cell library fails the driver deck} -setup {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [file join $folder no_kit]
+    file mkdir [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice]
+} -body {
+    refused {::characterise::driver_job [corner_at tt]} "characterise: no kit cell library *sg13g2_stdcell.spice"
+} -cleanup {
+    set ::env(PDK_ROOT) $saved
+} -result refused
+
+# ----------------------------------------------------------------------------
 # Stage timing
 # ----------------------------------------------------------------------------
 
@@ -548,7 +575,7 @@ test characterise-run-garbled {a deck that ngspice cannot read fails with its ru
 test characterise-read-1 {the tt result holds records of every kind} -body {
     set result [::characterise::read_result [file join $char_folder tt.tcl]]
     lsort -unique [lmap record [dict get $result records] {dict get $record record}]
-} -result {drain gate nand_load resistance stage}
+} -result {drain driver gate nand_load resistance stage}
 
 proc result_with {name line} {
     return [write_case $name [join [list \
@@ -578,6 +605,8 @@ foreach {name line pattern} {
     missing_key  {resistance kind n l_um 0.13 w_um 0.3 delay_ps 10}         {line 6 has no 'load_ff'}
     garbled      {resistance kind n l_um 0.13 w_um 0.3x load_ff 3 delay_ps 10} {line 6 has w_um '0.3x', not a number}
     stage_extra  {stage context coarse extra_ff 3f stage dut edge 1 delay_ps 20} {line 6 has extra_ff '3f', not a number}
+    driver_delay {driver edge rise load_ff 10 delay_ps 81.2x}                 {line 6 has delay_ps '81.2x', not a number}
+    driver_load  {driver edge fall delay_ps 81.2}                             {line 6 has no 'load_ff'}
 } {
     test characterise-read-$name "a result with $name is refused" -body {
         set path [result_with $name.tcl $line]
@@ -660,7 +689,7 @@ test characterise-results-1 {every corner has a result with its own corner line 
             lappend wrong "$name corner line: $header"
         }
         set runs [lsort [lmap run [dict get $result runs] {dict get $run name}]]
-        if {$runs ne {capacitances coarse devices stages}} {
+        if {$runs ne {capacitances coarse devices driver stages}} {
             lappend wrong "$name runs: $runs"
         }
     }

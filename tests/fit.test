@@ -105,6 +105,23 @@ proc stage_records {context dut_slope next_slope {bend 0}} {
     return $records
 }
 
+# Delays of the kit buffer on both edges over loads of 10 and 30 fF, with
+# offsets of 40 and 45 ps
+proc driver_records {rise_ohm fall_ohm {order increasing}} {
+    set loads {10 30}
+    if {$order eq "decreasing"} {
+        set loads [lreverse $loads]
+    }
+    set records {}
+    foreach load $loads {
+        foreach {edge offset ohm} [list rise 40.0 $rise_ohm fall 45.0 $fall_ohm] {
+            lappend records [dict create record driver edge $edge load_ff $load \
+                delay_ps [expr {$offset + log(2) * $ohm * $load * 1e-3}]]
+        }
+    }
+    return $records
+}
+
 # ----------------------------------------------------------------------------
 # Fits on synthetic points
 # ----------------------------------------------------------------------------
@@ -230,6 +247,58 @@ test fit-fine-step {the fine step is the loop slope times C_on - C_off of one lo
     list [within [dict get $step delta_ff] 0.61 0.1] [within [dict get $step tap0_midtop] 2.44 0.1] \
         [within [dict get $step tap1_mid0] 3.05 0.1]
 } -result {ok ok ok}
+
+test fit-driver-1 {the kit buffer R of each edge and their mean come within 1 percent} -body {
+    set fit [::fit::driver [driver_records 4000 3200] tt]
+    list [within [dict get $fit rise_ohm] 4000 1] [within [dict get $fit fall_ohm] 3200 1] \
+        [within [dict get $fit ohm] 3600 1]
+} -result {ok ok ok}
+
+test fit-driver-2 {the two loads in either order give the same fit} -body {
+    set up [::fit::driver [driver_records 4000 3200] tt]
+    set down [::fit::driver [driver_records 4000 3200 decreasing] tt]
+    expr {$up eq $down ? "equal" : "$up against $down"}
+} -result equal
+
+foreach order {increasing decreasing} {
+    test fit-driver-missing_$order "a missing load is refused with the loads $order" -body {
+        set records [lmap record [driver_records 4000 3200 $order] {
+            expr {[dict get $record edge] eq "fall" && [dict get $record load_ff] == 30 ? [continue] : $record}}]
+        refused {::fit::driver $records ss_hot} {fit: ss_hot driver fall has fewer than two loads}
+    } -result refused
+}
+
+test fit-driver-garbled {a garbled delay is refused} -body {
+    set records [driver_records 4000 3200]
+    lset records 2 [dict replace [lindex $records 2] delay_ps 81.2x]
+    refused {::fit::driver $records tt} {fit: tt driver rise has delay_ps '81.2x', not a number}
+} -result refused
+
+test fit-driver-negative {a delay of zero and a delay falling with load are refused} -body {
+    set zero [driver_records 4000 3200]
+    lset zero 0 [dict replace [lindex $zero 0] delay_ps 0]
+    set falling [driver_records -1000 3200]
+    list [refused {::fit::driver $zero tt} {fit: tt driver rise has delay_ps 0, not above zero}] \
+        [refused {::fit::driver $falling tt} {fit: tt driver rise has a resistance of -1000 ohm}]
+} -result {refused refused}
+
+test fit-driver-double {two delays at one load are refused} -body {
+    set records [concat [driver_records 4000 3200] [lrange [driver_records 4100 3200] 0 0]]
+    refused {::fit::driver $records tt} {fit: tt driver rise has two delays at 10.0 fF}
+} -result refused
+
+test fit-driver-none {a result without driver records is refused} -body {
+    refused {::fit::driver [resistance_records n {0.13} {0.13 2300} 0] tt} {fit: no driver records}
+} -result refused
+
+test fit-driver-read {the mean R is read back from a written fit and refused when absent} -body {
+    set fit [::fit::read build/fit/tt.tcl]
+    dict set fit driver [::fit::driver [driver_records 4000 3200] tt]
+    set path [::fit::write [file join $::folder driver.tcl] $fit]
+    list [within [::fit::driver_ohm [::fit::read $path]] 3600 1] \
+        [refused {::fit::driver_ohm [dict remove $fit driver]} {fit: the fit has no driver resistance}] \
+        [refused {::fit::driver_ohm [dict set fit driver ohm 3.6k]} {fit: the driver resistance is '3.6k'}]
+} -result {ok refused refused}
 
 test fit-wire-1 {wire capacitance per length and at zero length} -body {
     set wires {}
@@ -397,6 +466,57 @@ test fit-kit-4 {fitted R at tt agrees with V / I of two DC points within 15 perc
     }
     set result
 } -result {{n 0.13} ok {n 0.5} ok {p 0.13} ok {p 0.5} ok}
+
+# DC points of the kit buffer at tt with its output held at half the supply
+# by a source, input high and then low. The switching R sits above this
+# figure, because the output devices are near saturation over the half
+# swing and a constant current would give 1 / ln 2 times (vdd / 2) / I.
+proc driver_hand_ohm {} {
+    set corner [dict get $::corners tt]
+    dict set corner name tt
+    set half [expr {[dict get $corner vdd] / 2.0}]
+    set job [::characterise::new_job driver_dc]
+    set lines [::characterise::header "fit.test kit buffer DC points" $corner]
+    lappend lines ".include '[::characterise::cell_library]'"
+    set prints {}
+    foreach {input level} {high vdd low vss} {
+        lappend lines "X$input out_$input $level vdd vss $::characterise::driver_cell"
+        lappend lines "Vout_$input out_$input 0 [format %g $half]"
+        set name [::characterise::figure job [list driver_dc input $input] current_a 1]
+        lappend prints "let $name = abs(i(Vout_$input))" "print $name"
+    }
+    lappend lines "" ".control" "op" {*}$prints "quit" ".endc" ".end"
+    dict set job deck [join $lines \n]\n
+    dict set job corner tt
+    set done [::characterise::run [list $job] [file join $::folder run] 1]
+    set sum 0.0
+    foreach record [dict get [lindex $done 0] records] {
+        set current [dict get [lrange $record 1 end] current_a]
+        if {$current <= 0} {
+            error "the kit buffer DC current is $current A"
+        }
+        set sum [expr {$sum + $half / $current}]
+    }
+    return [expr {$sum / 2}]
+}
+
+test fit-kit-driver {the fitted kit buffer R at tt agrees with its DC figure at half supply within 40 percent} -body {
+    set hand [driver_hand_ohm]
+    set fitted [::fit::driver_ohm [fit_of tt]]
+    puts [format "kit buffer at tt: fitted %.0f ohm, DC %.0f ohm" $fitted $hand]
+    within $fitted $hand 40
+} -result ok
+
+test fit-kit-driver_corners {every corner has a kit buffer R, and ss_hot is above tt and tt above ff_cold} -body {
+    set wrong {}
+    dict for {name corner} $::corners {
+        if {[catch {::fit::driver_ohm [fit_of $name]} message]} {
+            lappend wrong "$name: $message"
+        }
+    }
+    set order [lmap name {ss_hot tt ff_cold} {::fit::driver_ohm [fit_of $name]}]
+    list $wrong [expr {[lindex $order 0] > [lindex $order 1] && [lindex $order 1] > [lindex $order 2]}]
+} -result {{} 1}
 
 # Gate capacitance per width from the model card: the oxide capacitance
 # 3.9 e0 / toxo over the drawn length and one more overlap lov, because the

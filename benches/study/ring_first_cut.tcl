@@ -64,14 +64,14 @@ foreach wn $mid_widths {
 # Ring instances
 # ----------------------------------------------------------------------------
 
-# Every loop arc is kept as {from to inverting active} for the parity check,
-# where active is a Tcl expression in the selected tap.
+# Every loop arc is kept as {from to inverting condition} for the parity
+# trace of the netlist writer.
 
 set instances {}
 set arcs {}
 
 lappend instances "Xdriver mid en fine vdd vss dco_nand2"
-lappend arcs {mid fine 1 1}
+lappend arcs {mid fine 1 all}
 
 set bank_pins [list fine]
 for {set load 0} {$load < $fine_load} {incr load} {
@@ -86,7 +86,7 @@ lappend instances "Ctrunk fine vss $trunk_cap"
 for {set stage 1} {$stage < $taps} {incr stage} {
     set from [expr {$stage == 1 ? "fine" : "c_[expr {$stage - 1}]"}]
     lappend instances "Xcoarse$stage $from c_$stage vdd vss dco_csinv"
-    lappend arcs [list $from c_$stage 1 1]
+    lappend arcs [list $from c_$stage 1 all]
 }
 
 # Junction 15 has its b input at vss, so the idle tap chain above the
@@ -96,8 +96,8 @@ for {set junction 0} {$junction < $taps} {incr junction} {
     set b [expr {$junction == $taps - 1 ? "vss" : "r_[expr {$junction + 1}]"}]
     set cell [expr {$junction == 0 ? "dco_junction_wide" : "dco_junction"}]
     lappend instances "Xjunction$junction $a $b tap_$junction r_$junction vdd vss $cell"
-    lappend arcs [list $a r_$junction 1 "\$tap == $junction"]
-    lappend arcs [list $b r_$junction 1 "\$tap > $junction"]
+    lappend arcs [list $a r_$junction 1 [list exactly $junction]]
+    lappend arcs [list $b r_$junction 1 [list above $junction]]
 }
 
 lappend instances "Xmid r_0 mid vdd vss dco_inv_mid"
@@ -105,7 +105,7 @@ for {set unit 0} {$unit < $mid_units} {incr unit} {
     set name dco_tinv_[::sizes::nm dco_tinv wn [lindex $mid_widths $unit]]
     lappend instances "Xunit$unit r_0 mid_$unit mid vdd vss $name"
 }
-lappend arcs {r_0 mid 1 1}
+lappend arcs {r_0 mid 1 all}
 
 lappend instances "Xbuffer1 fine clkb vdd vss dco_inv"
 lappend instances "Xbuffer2 clkb clk vdd vss dco_inv"
@@ -114,34 +114,10 @@ lappend instances "Xbuffer2 clkb clk vdd vss dco_inv"
 # Loop parity
 # ----------------------------------------------------------------------------
 
-# Every path of active arcs from fine back to fine, with its inversions
-proc loops {arcs tap node count visited} {
-    set found {}
-    foreach arc $arcs {
-        lassign $arc from to inverting active
-        if {$from ne $node || ![expr [string map [list \$tap $tap] $active]]} {
-            continue
-        }
-        if {$to eq "fine"} {
-            lappend found [expr {$count + $inverting}]
-        } elseif {$to ni $visited} {
-            lappend found {*}[loops $arcs $tap $to [expr {$count + $inverting}] [concat $visited $to]]
-        }
-    }
-    return $found
-}
-
+set counts [::netlist::trace $arcs [expr {$taps - 1}]]
 set parity {}
 for {set tap 0} {$tap < $taps} {incr tap} {
-    set found [loops $arcs $tap fine 0 {}]
-    if {[llength $found] != 1} {
-        error "ring_first_cut: tap $tap closes [llength $found] loops"
-    }
-    set count [lindex $found 0]
-    if {$count % 2 == 0} {
-        error "ring_first_cut: tap $tap closes the loop over $count inversions"
-    }
-    lappend parity "$tap:$count"
+    lappend parity "$tap:[lindex $counts $tap]"
 }
 
 # ----------------------------------------------------------------------------
