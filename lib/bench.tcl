@@ -458,8 +458,8 @@ proc ::bench::deck {bench shape steps library header driver_ohm {held {}}} {
             "let current_ma = -charge / (end_0 - start_0) * 1e3" "print current_ma"
     }
     if {[llength $held]} {
-        lappend lines "meas tran held_start when v(xheld.fine)=\$&half rise=4" \
-            "meas tran held_end when v(xheld.fine)=\$&half rise=5" \
+        lappend lines "meas tran held_start when v(xheld.fine)=\$&half rise=3" \
+            "meas tran held_end when v(xheld.fine)=\$&half rise=4" \
             "let held_period = (held_end - held_start) * 1e12" "print held_period"
     }
     lappend lines ".endc" ".end"

@@ -54,7 +54,7 @@ foreach corner {tt ff_cold} {
 # ----------------------------------------------------------------------------
 # Step limit
 # ----------------------------------------------------------------------------
-# One fine step at the fine bench's 10 ps limit against a 1 ps limit.
+# One fine step at the fine bench limit against a 1 ps limit.
 
 proc fine_step {bench name} {
     set codes [list [list $::stages $::top_mid 0] [list $::stages $::top_mid 1]]
@@ -63,10 +63,10 @@ proc fine_step {bench name} {
     return [expr {[lindex $periods 0] - [lindex $periods 1]}]
 }
 
-test bench-limit-1 "a fine step at the 10 ps limit agrees with a 1 ps limit within 0.05 ps" -body {
-    set coarse [fine_step fine limit_10ps]
+test bench-limit-1 "a fine step at the fine bench limit agrees with a 1 ps limit within 0.05 ps" -body {
+    set coarse [fine_step fine limit_bench]
     set fine [fine_step fine_fine limit_1ps]
-    puts "bench_sim: first fine step at the top mid code, tt: [format %.4f $coarse] ps at 10 ps, [format %.4f $fine] ps at 1 ps"
+    puts "bench_sim: first fine step at the top mid code, tt: [format %.4f $coarse] ps at the bench limit, [format %.4f $fine] ps at 1 ps"
     expr {abs($coarse - $fine) <= 0.05}
 } -result 1
 
