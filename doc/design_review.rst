@@ -141,3 +141,60 @@ The same runs showed two departures from the first-cut figures of the plan. They
      - The CI time table must be rebuilt before the benches are added, as finding 6 requires.
 
 The highest code gave 579.7 ps against the 544 ps of the plan, and the first fine step 1.81 ps against 1.71 ps. The plan leaves the mid unit spread, the enable inverter sizes and the output buffer load open, so that difference was not traced.
+
+4. Second Round of the Plan Review
+==================================
+
+After the unit cells landed the plan was reviewed again. The three findings and the two cases of that round are given below with the runs that now cover them. The runs are the schematic runs of the benches at commit 5a6b60a and the own tests, and none was made after extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 32 30
+
+   * - No.
+     - Finding or case
+     - Run
+     - Status
+   * - R2-1
+     - The fine bench dropped the lowest mid code, where the step is largest.
+     - The fine and fine_tap_1 benches sweep every fine code at mid 0 and at the top mid code. With the driver buffer the first-cut step at tt is 1.20 ps at mid 0 against 1.21 ps at the top mid code (held runs at a 5 ps limit), against 2.06 and 1.17 ps without it.
+     - Run on the schematic at four corners. fine_tap_1 runs outside CI for its cost.
+   * - R2-2
+     - The jump bench started from the one code whose coarse chain holds no full-swing edges.
+     - The jump bench holds tap 1 at the top mid and fine codes for four periods and then takes code zero through the decoder's stop. The first full period after the restart was within 0.007 percent of a ring held at code zero at tt. The ss_cold run measured its held ring too late and gave no figure, which is mended.
+     - Row tap_jump on the schematic; the study at two jump phases and with ``en`` held high is not run.
+   * - R2-3
+     - The CI table broke its own cap.
+     - ``doc/ci_budget.rst`` gives the run times of every bench. The whole run took 176 core-minutes with two periods per code, so three benches run outside CI.
+     - Open: the budget is not met with every bench in CI.
+   * - Case 1
+     - A tap jump leaves extra edges in the long loop.
+     - Covered by the jump bench above at four corners.
+     - Open after extraction.
+   * - Case 2
+     - The fine step is measured only at tap 0.
+     - fine_tap_1 ran at four corners at a 10 ps limit; its least step was 0.37 ps at ff_cold.
+     - Open: the bench is outside CI and its rows are pending.
+
+The runs below now cover findings of the first round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - No.
+     - Run
+     - Outcome
+   * - 3
+     - ``tests/bench_sim.test`` steps one fine code and one mid and fine code at tt and ff_cold and compares the period with a ring held at that code from time zero, at the fine bench's 5 ps limit.
+     - At tt 0.01 and 0.11 ps apart, at ff_cold 0.06 and 0.11 ps, against 0.05 ps asked. Repeated periods of one held code also moved by about 0.1 ps, so the spread is taken for numerical rather than a late code, and a period later was not tried. Three cases are listed in ``tests/misses``. A fine step at 5 ps agreed with a 1 ps limit to 0.02 ps.
+   * - 4
+     - ``tests/decoder.test`` runs the decoder in Icarus over every value of every field, and the decks take their d_cosim port lists from the Verilated header.
+     - Code zero selects ``tap_K``. vlnggen lists ports by C type, ports of up to 8 bits ahead of wider ones, so the order of the Verilog declarations alone was wrong. The first deck that followed it drove ``done`` from a fine load bit.
+   * - 8
+     - ``tests/decoder.test`` checks the clamp of every coarse value above K to tap 0, and of mid and fine above their tops.
+     - Passed for K = 1, 4, 7 and 15. The schematic run from power-up with every control low is not run.
+   * - 11
+     - ``tests/bench.test`` searches a table with codes at 799.7 and 800.5 MHz in both orders for the code nearest 810 MHz.
+     - 800.5 MHz is taken in both orders. The power bench at tt found no code near 810 MHz, because the first tap step leaves a gap from 1144.6 to 1376.0 ps, and measured 0.184 mA at 875 MHz.
+

@@ -2,7 +2,7 @@
 
 temring sizes and lays out a ring digitally controlled oscillator (DCO) for an all-digital PLL on IHP SG13G2, with the 1.2 V devices sg13_lv_nmos and sg13_lv_pmos only. It is written in Tcl and drives ngspice, Magic and KLayout. The ring follows the 3G-DCO scheme of "Digital Controlled Oscillator (DCO) for All Digital Phase-Locked Loop (ADPLL): A Review" (Choong et al., Jurnal Teknologi, 2020, section 3.6): a coarse chain of current-starved inverters with a tap chain of 2:1 junctions, a mid stage of parallel tri-state inverters, and a bank of switchable NAND loads on the fine node.
 
-This release draws the seven unit cells of the ring, and junction 0 as a sized variant of the junction, and signs them off in DRC, LVS and extraction. It characterises the unit devices, the stages of the ring and the wiring at every corner of the corner set, and fits the equations that the sizing takes its sizes from. The top cell, the delay model, the sizing and the benches follow, and every specification row stays open in `signoff/pending` until it is met after extraction.
+This release draws the seven unit cells of the ring, and junction 0 as a sized variant of the junction, and signs them off in DRC, LVS and extraction. It characterises the unit devices, the stages of the ring and the wiring at every corner of the corner set, and fits the equations that the sizing takes its sizes from. It writes the top netlist of the ring from a size set, the Verilog decoder of the control word, and the testbenches that drive the block through the decoder, and signoff judges the specification rows on the schematic. The top layout, the delay model and the sizing search follow, and every row stays open in `signoff/pending` until it is met after extraction.
 
 ## 1. Commands
 
@@ -11,8 +11,11 @@ This release draws the seven unit cells of the ring, and junction 0 as a sized v
 | `make` | main job on the default specification; it writes the unit cell schematics to `build/cells/` and their layouts to `build/gds/`, characterises every corner into `build/char/` and fits it into `build/fit/` |
 | `make check` | builds every layout, netlist, characterisation and fit from source, runs the own tests (`make test`), runs `signoff run signoff/dco.toml` and prints `signoff/pending` |
 | `make report` | writes `doc/characterisation.rst` from the fits; it is run by hand after a change that moves them, and the document is committed |
+| `make emit` | writes the top netlist `build/dco/dco.spice` and the decoder `build/dco/dco_decoder.v` from the size set |
+| `make benches` | writes every bench deck, its code table and its d_cosim library under `build/dco/bench/` |
+| `make views` | copies the netlist and the decoder to `views/`, which are committed and compared with the rebuilt ones by signoff |
 
-`make check` is the test command of CI (`.ci/run`). The logic tests of the cells run twice, on the schematics and on the netlists that `signoff extract signoff/dco.toml` writes to `build/extracted/` from the layouts (`make extracted`). The own tests end with the line `N passed, M failed`. Tests listed in `tests/misses` are known failures that are run and counted but do not fail the run; the list is empty in this release.
+`make check` is the test command of CI (`.ci/run`). The logic tests of the cells run twice, on the schematics and on the netlists that `signoff extract signoff/dco.toml` writes to `build/extracted/` from the layouts (`make extracted`). The own tests end with the line `N passed, M failed`. Tests listed in `tests/misses` are known failures that are run and counted but do not fail the run, each with its measured figure.
 
 ## 2. Sign-off
 
@@ -26,7 +29,9 @@ The tools below must be on the PATH. `.ci/run` installs the Debian packages wher
 |---|---|
 | tclsh 8.6 with tcltest | the tool itself and its tests |
 | Magic 8.3 | cell layout, GDS output, the wiring test structure and its extraction |
-| ngspice 45 | cell logic tests, characterisation and, later, benches |
+| ngspice 45 | cell logic tests, characterisation and benches, with d_cosim and its `vlnggen` script |
+| Verilator 5 | the decoder and the bench sequencer as d_cosim libraries |
+| Icarus Verilog 13 | the decoder tests |
 | KLayout | drawn bounding boxes in the tests |
 | Netgen | LVS, through `signoff` |
 | signoff | sign-off |
@@ -82,11 +87,46 @@ The own tests compare the fitted R at tt with V / I of two DC points (within 15 
 
 | Path | Holds |
 |---|---|
-| `bin/temring` | command line (`temring cells`, `area`, `characterise`, `fit`, `report`) |
-| `lib/` | sizes, placer, netlist writer, specification reader, characterisation, fits and report |
+| `bin/temring` | command line (`temring cells`, `area`, `characterise`, `fit`, `report`, `emit`, `bench`) |
+| `lib/` | sizes, placer, netlist writer, decoder writer, benches, specification reader, characterisation, fits and report |
+| `benches/` | post script of the deck benches (`post.tcl`), the power bench (`power.tcl`) and the first-cut study |
+| `views/` | committed netlist and decoder of the top cell |
 | `specs/` | `dco.spec` and `corners.tcl`, the default inputs |
 | `cells/` | Magic Tcl procedures of the unit cells and the wiring test structure |
-| `signoff/` | `dco.toml`, the locked `dco.limits.toml` and `pending` |
+| `signoff/` | `dco.toml` (the CI run), `dco_full.toml` (every bench), the locked `dco.limits.toml` and `pending` |
 | `tests/` | tcltest suites, `tests/faults/` for planted faults, `tests/misses` for known failures |
 | `benches/study/` | schematic study of the first-cut ring at tt, run by hand with `benches/study/run_study.sh` |
 | `doc/` | design review table and the characterisation document |
+
+## 7. Top cell
+
+`lib/netlist.tcl` writes the subcircuit `dco` from one size set (`::sizes::first_set` in `lib/sizes.tcl`). It traces the loop of every tap and refuses an even inversion count, a missing or unknown size, more than 15 stages, more than 31 mid units or fine loads, and a kit other than ihp-sg13g2. The pins follow the order `en`, `tap_0` to `tap_K`, `mid_0` to `mid_(N_m-1)`, `fine_0` to `fine_(N_f-1)`, `clk`, `vdd`, `vss`.
+
+The size set is the first cut, sized by hand until the candidate search replaces it. It was brought from the landed first cut (K = 15) towards the budgets in the steps below, each run at tt on the schematic with every code held from time zero at a 5 ps step limit.
+
+| Cut | Highest code (ps) | Code zero (ps) | First / next tap step (ps) | Fine step, top mid / mid 0 (ps) |
+|---|---|---|---|---|
+| K = 7, first-cut cells | 530 | 4548 | 858 / 439 | 2.25 / 3.29 |
+| 0.15 um loads, junctions 0 and 1 tapered | 476 | 4426 | 812 / 488 | 1.17 / 2.06 |
+| the same with the driver buffer (0.3/0.6 and 0.8/1.6 um) | 667 | 4456 | 740 / 484 | 1.21 / 1.20 |
+| kept: junction 0 b side 2/4 um, junctions 1 and 2 at 1.0/2.0 and 0.6/1.2 um | 676 | not run | 693 / 527 | not run |
+
+The driver buffer is kept because it brings the fine step at mid 0 to that at the top mid code (1.20 against 1.21 ps), where without it the step spread by 1.76. It costs 191 ps at the highest code. The fine loads were halved to 0.15 um to bring the step near the 0.88 to 1.33 ps design window. The taper of junctions 0 to 2 moved the first tap step by less than 10 percent, so the cause of its excess over the others (the slow input edge of the first starved stage on the fine node is the likely one) is not settled, and `mid_covers_tap` stays open. The mid units are the landed first cut (23 units of 0.15 to 0.37 um), whose first step is far larger than the rest.
+
+## 8. Benches
+
+Each bench is a deck that instantiates `dco` and drives its control pins from the decoder, compiled with a bench sequencer by Verilator into a d_cosim library (`bin/temring bench NAME`). The bridges and d_cosim have 1 ps delays and 10 ps edges. Each control pin is driven through 3626 ohm, the switching resistance of the kit buffer sg13g2_buf_1 at tt from `bin/temring fit` (mean of the rising and falling edge). `ref` runs at 5 ns and the decoder holds `en` low for two of its cycles after every tap change.
+
+The sequencer moves to the next code right after a rising edge of `clk`, and the deck measures the next full period on the fine node. The first window of every code starts at the first rising edge after every changed pin, and `en` after a stop, has crossed mid-supply, and each deck prints those crossings and stops once its last period is measured. The period is taken on the fine node, because at 10 ps steps the interpolated crossing of the fast `clk` edge moved single fine steps by 0.3 ps. ngspice holds a measure to seven digits, so the decks print only differences in ps. vlnggen orders the library's ports as the Verilated header declares them, which puts ports of up to 8 bits ahead of wider ones, so the deck takes its port list from that header.
+
+| Bench | Codes | Step limit | Rows | In CI |
+|---|---|---|---|---|
+| range | code zero and the highest code, four periods each | 5 ps | f_lowest, f_highest, predicted_offset | yes |
+| fine | every fine code at mid 0 and the top mid code, tap 0 | 5 ps | fine_step, fine_monotonic, predicted_step, fine_gain_nonlinearity | yes |
+| fine_tap_1 | the same at tap 1 | 5 ps | fine_step_tap_1, fine_monotonic_tap_1 | no |
+| fine_mc | every fine code at the top mid code, tap 0, 40 samples | 5 ps | fine_monotonic_mc | no |
+| cover | every mid code at fine 0 and top at taps 0 and 1, every tap at mid 0 and top | 10 ps | fine_covers_mid, mid_covers_tap | no |
+| jump | tap 1 for four periods, then code zero through the stop, beside a ring held at code zero | 10 ps | tap_jump | yes |
+| power | search for the code nearest 810 MHz (taps, then mid, then fine, at 20 ps), then ten periods | 5 ps | supply_current, supply_current_freq | yes |
+
+The whole schematic run of every bench (commit 5a6b60a, with fine at 10 ps and fine_mc at 20 ps) took 1706 s on 8 cores and 176 core-minutes, past the budget of CI, so fine_tap_1, fine_mc and cover run only from `signoff/dco_full.toml`. `doc/ci_budget.rst` gives the figures.
