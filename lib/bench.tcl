@@ -812,9 +812,15 @@ proc ::bench::run_codes {folder name shape codes kind decoder header_path netlis
     set body [deck $kind $shape $steps [file join [file normalize $run] $name.so] $header $driver_ohm]
     set text "* dco $kind run $name\n.include $header_path\n.include $netlist_path\n[join [lrange [split $body \n] 1 end] \n]"
     write_text [file join $run $name.sp] $text
+    return [simulate $run $name $steps {}]
+}
+
+# Runs a written deck in its folder and returns {steps periods log}; an
+# ngspice error fails the run
+proc ::bench::simulate {run name steps environment} {
     set here [pwd]
     cd $run
-    set failed [catch {exec ngspice -b $name.sp > $name.log 2>@1}]
+    set failed [catch {exec env {*}$environment ngspice -b $name.sp > $name.log 2>@1}]
     cd $here
     set channel [open [file join $run $name.log]]
     set log [read $channel]
@@ -909,17 +915,5 @@ proc ::bench::run_local {folder name bench shape codes periods held corner decod
         "osdi '[file join $models osdi psp103.osdi]'" \
         "setcs sourcepath = ( \$sourcepath [file join $models models] )" \
         "set num_threads=1" "set numdgt=10"] \n]\n
-    set here [pwd]
-    cd $run
-    set failed [catch {exec env SPICE_USERINIT_DIR=$run ngspice -b $name.sp > $name.log 2>@1}]
-    cd $here
-    set channel [open [file join $run $name.log]]
-    set log [read $channel]
-    close $channel
-    if {$failed || [regexp -line {^Error} $log]} {
-        error "bench: the $name run failed; see [file join $run $name.log]"
-    }
-    set steps [steps $shape $codes $periods]
-    set parsed [read_log $log [llength $steps]]
-    return [list $steps [periods_of $parsed $steps] $parsed]
+    return [simulate $run $name [steps $shape $codes $periods] [list SPICE_USERINIT_DIR=$run]]
 }
