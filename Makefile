@@ -19,13 +19,13 @@ INPUTS  := specs/dco.spec specs/corners.tcl
 
 BENCHES := range fine fine_tap_1 fine_mc cover jump power
 
-.PHONY: all cells extracted characterise fits report emit benches views test signoff pending check clean
+.PHONY: all cells extracted characterise fits report emit layout benches views test signoff pending check clean
 
 # ----------------------------------------------------------------------------
 # Main job on the default specification
 # ----------------------------------------------------------------------------
 
-all: cells fits emit
+all: cells fits emit layout
 
 cells: $(CELLS:%=build/gds/%.gds)
 
@@ -69,15 +69,34 @@ emit: build/dco/dco.spice
 build/dco/dco.spice build/dco/dco_decoder.v: $(SOURCES)
 	bin/temring emit
 
+# ----------------------------------------------------------------------------
+# Top layout and LEF abstract
+# ----------------------------------------------------------------------------
+
+layout: build/gds/dco.gds
+
+build/dco/dco_layout.tcl build/dco/wires.tcl: $(SOURCES)
+	bin/temring layout
+
+build/gds/dco.gds build/dco/dco.lef: build/dco/dco_layout.tcl
+	@mkdir -p build/log build/gds
+	@rm -f build/gds/dco.gds build/dco/dco.lef
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+		build/dco/dco_layout.tcl > build/log/magic_dco.log 2>&1 < /dev/null || \
+		{ echo "magic failed on build/dco/dco_layout.tcl; see build/log/magic_dco.log"; exit 1; }
+	@test -s build/gds/dco.gds && test -s build/dco/dco.lef || \
+		{ echo "magic wrote no build/gds/dco.gds or build/dco/dco.lef"; exit 1; }
+
 benches: $(BENCHES:%=build/dco/bench/%.steps)
 
 build/dco/bench/%.steps: build/dco/dco.spice build/fit/stamp
 	bin/temring bench $*
 
 # Run by hand after a change to the size set; the views are committed
-views: emit
+views: emit layout
 	cp build/dco/dco.spice views/dco.spice
 	cp build/dco/dco_decoder.v views/dco_decoder.v
+	cp build/dco/dco.lef views/dco.lef
 
 # ----------------------------------------------------------------------------
 # Own tests, sign-off and the open list
@@ -86,7 +105,7 @@ views: emit
 test: extracted fits emit
 	$(TCLSH) tests/all.tcl
 
-signoff: cells emit
+signoff: cells emit layout
 	$(MAKE) --no-print-directory -j$$(nproc) benches
 	@mkdir -p build
 	$(SIGNOFF) run signoff/dco.toml | tee build/signoff.txt; exit $${PIPESTATUS[0]}

@@ -18,10 +18,7 @@ proc ::cells::plan_dco_csinv {size} {
         [col {X} [list G a $wn $l]] \
         [col {X} [list G vdd $wsn $ls]] \
         [col {X} {C vss}]]
-    set tracks [list {a 1920 {pG nG}}]
-    if {$fingers > 1} {
-        lappend tracks {y 1100 fC}
-    }
+    set tracks [list {a 1920 {pG nG}} {y 1100 fC}]
     return [dict create cell dco_csinv columns [::layout::fold $pattern $fingers] \
         tracks $tracks ports {a y vdd vss}]
 }

@@ -10,10 +10,8 @@ proc ::cells::plan_dco_inv {size} {
         [col {C vdd} {C vss}] \
         [col [list G a $wp $l] [list G a $wn $l]] \
         [col {C y} {C y}]]
-    set tracks {}
-    if {$fingers > 1} {
-        lappend tracks {a 2135 sG} {y 1100 fC}
-    }
+    # Every port has a metal 2 track, which the top cell reaches from above
+    set tracks {{a 2135 sG} {y 1100 fC}}
     return [dict create cell dco_inv columns [::layout::fold $pattern $fingers] \
         tracks $tracks ports {a y vdd vss}]
 }

@@ -33,10 +33,7 @@ proc ::cells::plan_dco_tinv {size} {
 
     set inverter [enable_inverter en enb [dict get $size wen] [dict get $size wep] $l]
     set pattern [tristate_finger a enb en y $wn $wp $l]
-    set tracks [list {en 1920 {sG nG}} {enb 2420 {fC pG}}]
-    if {$fingers > 1} {
-        lappend tracks {a 690 sG} {y 1100 fC}
-    }
+    set tracks [list {en 1920 {sG nG}} {enb 2420 {fC pG}} {a 690 sG} {y 3100 fC}]
     set columns [::layout::chain $inverter [::layout::fold $pattern $fingers]]
     return [dict create cell dco_tinv columns $columns tracks $tracks ports {a en y vdd vss}]
 }

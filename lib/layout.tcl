@@ -31,6 +31,9 @@ namespace eval ::layout {
     # ------------------------------------------------------------------------
     # Rules used by the placer
     # ------------------------------------------------------------------------
+    # A track ends track_edge short of the cell's side, so that tracks of
+    # abutting cells keep their spacing. A plan may ask for a least track
+    # length (track_least) to give the top cell room for its vias.
     variable rule {
         contact         160
         contact_space   180
@@ -51,6 +54,7 @@ namespace eval ::layout {
         m2_area         144000
         column_pitch    400
         rail_clearance  180
+        track_edge      115
     }
 }
 
@@ -234,11 +238,36 @@ proc ::layout::geometry {plan} {
     set xs [positions $columns]
     set width [expr {[lindex $xs end] + [get margin]}]
     set height [get height]
-    set rects {}
-    set labels {}
-    set count [llength $columns]
 
-    # Diffusion strips
+    # Devices
+    set rects [diffusion $plan $columns $xs]
+    lassign [terminals $columns $xs] device_rects pieces
+    lappend rects {*}$device_rects
+
+    # Stubs and tracks
+    set pieces [extend_to_rails [merge_same_net $pieces]]
+    lassign [route_tracks $plan $tracks $pieces $xs $width] pieces wires vias
+    check_connected $plan $pieces $vias
+    set pieces [grow_stubs $plan $pieces]
+    check_tracks_apart $plan $wires
+
+    # Drawn metal, wells and labels
+    lappend rects {*}[metal_rects $pieces $xs $wires $vias]
+    lappend rects {*}[well_rects $width]
+    set labels [port_labels $plan $ports $pieces $xs $wires $width]
+
+    return [dict create cell [dict get $plan cell] width $width height $height \
+        rects $rects labels $labels xs $xs wires $wires]
+}
+
+# ----------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------
+
+# Diffusion strips
+proc ::layout::diffusion {plan columns xs} {
+    set rects {}
+    set count [llength $columns]
     foreach strip {n p} layer {ndiff pdiff} {
         for {set index 0} {$index < $count} {incr index} {
             set column [lindex $columns $index]
@@ -272,8 +301,14 @@ proc ::layout::geometry {plan} {
             lappend rects [list $layer $left $low $right $high]
         }
     }
+    return $rects
+}
 
-    # Gates, pads and contacts, with the metal 1 pieces of each column
+# Gates, pads and contacts, with the metal 1 pieces of each column
+# A piece is {net low high kind}, one stub of metal 1 in its column.
+proc ::layout::terminals {columns xs} {
+    set rects {}
+    set count [llength $columns]
     set pieces [lrepeat $count {}]
     for {set index 0} {$index < $count} {incr index} {
         set column [lindex $columns $index]
@@ -327,8 +362,17 @@ proc ::layout::geometry {plan} {
         }
         lset pieces $index $own
     }
+    return [list $rects $pieces]
+}
 
-    # Same net twice in a column: one stub
+# ----------------------------------------------------------------------------
+# Stubs and tracks
+# ----------------------------------------------------------------------------
+# A via is {net x y column wire}, where wire indexes its track in wires.
+
+# Same net twice in a column: one stub
+proc ::layout::merge_same_net {pieces} {
+    set count [llength $pieces]
     for {set index 0} {$index < $count} {incr index} {
         set own [lindex $pieces $index]
         if {[llength $own] == 2 && [lindex $own 0 0] eq [lindex $own 1 0]} {
@@ -338,10 +382,14 @@ proc ::layout::geometry {plan} {
             lset pieces $index [list [list [lindex $first 0] $low $high fC]]
         }
     }
+    return $pieces
+}
 
-    # Rails
-    lassign [get vss_rail] vss_low vss_high
-    lassign [get vdd_rail] vdd_low vdd_high
+# Supply stubs reach into their rails
+proc ::layout::extend_to_rails {pieces} {
+    set vss_high [lindex [get vss_rail] 1]
+    set vdd_low [lindex [get vdd_rail] 0]
+    set count [llength $pieces]
     for {set index 0} {$index < $count} {incr index} {
         set own {}
         foreach piece [lindex $pieces $index] {
@@ -356,8 +404,12 @@ proc ::layout::geometry {plan} {
         }
         lset pieces $index $own
     }
+    return $pieces
+}
 
-    # Tracks and pins on metal 2
+# Tracks and pins on metal 2, each stretching the stubs it reaches
+proc ::layout::route_tracks {plan tracks pieces xs width} {
+    set count [llength $pieces]
     set wires {}
     set vias {}
     foreach track $tracks {
@@ -395,17 +447,31 @@ proc ::layout::geometry {plan} {
         } else {
             set left [expr {$first - [get via] / 2 - [get via_endcap]}]
             set right [expr {$last + [get via] / 2 + [get via_endcap]}]
-            set least [expr {[get m2_area] / [get m2_width]}]
+            set reach [expr {[dict exists $plan track_least] ? [dict get $plan track_least] : 0}]
+            set least [expr {max([get m2_area] / [get m2_width], $reach)}]
             if {$right - $left < $least} {
                 set grow [expr {(($least - ($right - $left) + 9) / 10) * 5}]
                 set left [expr {$left - $grow}]
                 set right [expr {$right + $grow}]
             }
+            set keep [get track_edge]
+            if {$left < $keep} {
+                set right [expr {min($right + $keep - $left, $width - $keep)}]
+                set left $keep
+            }
+            if {$right > $width - $keep} {
+                set left [expr {max($left - ($right - $width + $keep), $keep)}]
+                set right [expr {$width - $keep}]
+            }
             lappend wires [list $name $left [expr {$y - $half}] $right [expr {$y + $half}]]
         }
     }
+    return [list $pieces $wires $vias]
+}
 
-    # Every net must be one piece: its columns joined through its tracks
+# Every net must be one piece: its columns joined through its tracks
+proc ::layout::check_connected {plan pieces vias} {
+    set count [llength $pieces]
     set columns_of {}
     for {set index 0} {$index < $count} {incr index} {
         foreach piece [lindex $pieces $index] {
@@ -440,8 +506,13 @@ proc ::layout::geometry {plan} {
             }
         }
     }
+}
 
-    # Metal 1 area and spacing within each column
+# Metal 1 area and spacing within each column
+proc ::layout::grow_stubs {plan pieces} {
+    set vss_high [lindex [get vss_rail] 1]
+    set vdd_low [lindex [get vdd_rail] 0]
+    set count [llength $pieces]
     set least [expr {([get m1_area] + 159) / 160}]
     for {set index 0} {$index < $count} {incr index} {
         set own [lsort -real -index 1 [lindex $pieces $index]]
@@ -484,8 +555,11 @@ proc ::layout::geometry {plan} {
         }
         lset pieces $index $grown
     }
+    return $pieces
+}
 
-    # Tracks apart
+# Tracks apart
+proc ::layout::check_tracks_apart {plan wires} {
     for {set one 0} {$one < [llength $wires]} {incr one} {
         for {set two [expr {$one + 1}]} {$two < [llength $wires]} {incr two} {
             lassign [lindex $wires $one] name_a ax1 ay1 ax2 ay2
@@ -500,8 +574,16 @@ proc ::layout::geometry {plan} {
             }
         }
     }
+}
 
-    # Metal 1 stubs and via pads
+# ----------------------------------------------------------------------------
+# Drawn metal, wells and labels
+# ----------------------------------------------------------------------------
+
+# Metal 1 stubs and via pads, then metal 2 and the vias
+proc ::layout::metal_rects {pieces xs wires vias} {
+    set rects {}
+    set count [llength $pieces]
     for {set index 0} {$index < $count} {incr index} {
         set x [lindex $xs $index]
         foreach piece [lindex $pieces $index] {
@@ -523,8 +605,15 @@ proc ::layout::geometry {plan} {
         set half [expr {[get via] / 2}]
         lappend rects [list v1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
     }
+    return $rects
+}
 
-    # Wells, ties and rails
+# Wells, ties and rails
+proc ::layout::well_rects {width} {
+    set height [get height]
+    lassign [get vss_rail] vss_low vss_high
+    lassign [get vdd_rail] vdd_low vdd_high
+    set rects {}
     lassign [get ptap] tap_low tap_high
     set inset [get ptap_inset]
     lappend rects [list psd $inset $tap_low [expr {$width - $inset}] $tap_high]
@@ -540,8 +629,15 @@ proc ::layout::geometry {plan} {
     lappend rects [list nwell 0 [get nwell] $width $height]
     lappend rects [list m1 0 $vss_low $width $vss_high]
     lappend rects [list m1 0 $vdd_low $width $vdd_high]
+    return $rects
+}
 
-    # Port labels: a track, else the net's first stub, rails for supplies
+# Port labels: a track, else the net's first stub, rails for supplies
+proc ::layout::port_labels {plan ports pieces xs wires width} {
+    lassign [get vss_rail] vss_low vss_high
+    lassign [get vdd_rail] vdd_low vdd_high
+    set count [llength $pieces]
+    set labels {}
     foreach port $ports {
         if {$port eq "vss"} {
             lappend labels [list vss m1 [expr {$width / 2}] [expr {($vss_low + $vss_high) / 2}]]
@@ -576,9 +672,7 @@ proc ::layout::geometry {plan} {
             error "layout: [dict get $plan cell] port $port has no metal"
         }
     }
-
-    return [dict create cell [dict get $plan cell] width $width height $height \
-        rects $rects labels $labels xs $xs wires $wires]
+    return $labels
 }
 
 # ----------------------------------------------------------------------------

@@ -1,0 +1,434 @@
+# ============================================================================
+# route.tcl  Over-the-cell router of the DCO top cell
+# ============================================================================
+# Cells hold metal 1 and metal 2. A net of the ring runs as metal 3 columns
+# from a via on each pin's metal 2 track to one metal 4 trunk. A control
+# net runs as one metal 3 column from its pin down to a metal 2 pin at the
+# lower edge. A column that meets a fine bank trunk crosses it on a short
+# metal 4 bridge. All figures are whole nm.
+
+namespace eval ::route {
+    variable half      100
+    variable via_end   150
+    variable space     230
+    variable track_space 210
+    variable least_len 720
+    variable step      40
+    variable pitch     480
+    variable pad_y     450
+    variable pad_top   900
+
+    # Shapes placed so far: {net layer x1 y1 x2 y2 hop}
+    variable shapes {}
+}
+
+proc ::route::reset {fixed} {
+    variable shapes
+    set shapes {}
+    foreach item $fixed {
+        lassign $item net layer box hop
+        lappend shapes [list $net $layer {*}$box $hop]
+    }
+}
+
+proc ::route::near {a b gap} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    set dx [expr {max($bx1 - $ax2, $ax1 - $bx2)}]
+    set dy [expr {max($by1 - $ay2, $ay1 - $by2)}]
+    return [expr {max($dx, $dy) < $gap}]
+}
+
+# Shapes on LAYER too close to BOX: of other nets, or of the same net
+# without touching it, which would leave a notch. With hops 0 the bank
+# trunks of other nets are left out, because a column bridges them.
+proc ::route::blocked {net layer box {hops 1} {space {}}} {
+    variable shapes
+    if {$space eq ""} {
+        set space $::route::space
+    }
+    foreach shape $shapes {
+        lassign $shape other kind x1 y1 x2 y2 hop
+        if {$kind ne $layer || ($other ne $net && !$hops && $hop)} {
+            continue
+        }
+        set other_box [list $x1 $y1 $x2 $y2]
+        if {$other eq $net && [near $box $other_box 1]} {
+            continue
+        }
+        if {[near $box $other_box $space]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# ----------------------------------------------------------------------------
+# One metal 3 column with its bridges
+# ----------------------------------------------------------------------------
+
+# Bank trunks of other nets that a column at X from LOW to HIGH crosses
+proc ::route::crossings {net x low high} {
+    variable shapes
+    variable half
+    variable space
+    set found {}
+    foreach shape $shapes {
+        lassign $shape other kind x1 y1 x2 y2 hop
+        if {$other eq $net || $kind ne "m3" || !$hop} {
+            continue
+        }
+        if {$x + $half + $space <= $x1 || $x - $half - $space >= $x2} {
+            continue
+        }
+        if {$y2 + $space < $low || $y1 - $space > $high} {
+            continue
+        }
+        lappend found [list $y1 $y2]
+    }
+    return [lsort -integer -index 0 $found]
+}
+
+# Pieces {layer x1 y1 x2 y2} of a column from via LOW to via HIGH, or an
+# empty list where it can't be drawn
+proc ::route::column {net x low high} {
+    variable half
+    variable via_end
+    variable space
+    variable least_len
+    set pieces {}
+    set vias {}
+    set start $low
+    set start_free 1
+    foreach crossing [crossings $net $x $low $high] {
+        lassign $crossing y1 y2
+        set below [expr {$y1 - $space - $via_end}]
+        set above [expr {$y2 + $space + $via_end}]
+        if {$below - $start < 0 || $above > $high} {
+            return {}
+        }
+        lappend pieces [list m3 $start $below $start_free 0]
+        lappend pieces [list m4 $below $above 0 0]
+        lappend vias [list v3 $below] [list v3 $above]
+        set start $above
+        set start_free 0
+    }
+    lappend pieces [list m3 $start $high $start_free 1]
+
+    # Short pieces grow at their free ends to the least area
+    set rects {}
+    foreach piece $pieces {
+        lassign $piece layer from to low_free high_free
+        set y1 [expr {$from - $via_end}]
+        set y2 [expr {$to + $via_end}]
+        set short [expr {$least_len - ($y2 - $y1)}]
+        if {$short > 0} {
+            set grow [expr {(($short + 19) / 20) * 10}]
+            if {$low_free && $high_free} {
+                set y1 [expr {$y1 - $grow}]
+                set y2 [expr {$y2 + $grow}]
+            } elseif {$low_free} {
+                set y1 [expr {$y1 - 2 * $grow}]
+            } elseif {$high_free} {
+                set y2 [expr {$y2 + 2 * $grow}]
+            } else {
+                return {}
+            }
+        }
+        set box [list [expr {$x - $half}] $y1 [expr {$x + $half}] $y2]
+        if {[blocked $net $layer $box 0]} {
+            return {}
+        }
+        lappend rects [list $layer {*}$box]
+    }
+    foreach via $vias {
+        lassign $via layer y
+        lappend rects [list $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+    }
+    return $rects
+}
+
+proc ::route::keep {net rects} {
+    variable shapes
+    foreach rect $rects {
+        lappend shapes [list $net {*}$rect 0]
+    }
+}
+
+proc ::route::via {layer x y} {
+    variable half
+    return [list $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+}
+
+# Column places along a pin, nearest to AIM first; a standing pin has one
+proc ::route::places {pin aim} {
+    variable via_end
+    variable half
+    variable step
+    lassign $pin layer x1 y1 x2 y2
+    if {$y2 - $y1 > $x2 - $x1} {
+        return [list [expr {(($x1 + $x2) / 20) * 10}]]
+    }
+    set inset [expr {$layer eq "m2" ? $via_end : $half}]
+    set low [expr {$x1 + $inset}]
+    set high [expr {$x2 - $inset}]
+    if {$low > $high} {
+        return {}
+    }
+    set aim [expr {min(max($aim, $low), $high)}]
+    set aim [expr {$low + (($aim - $low) / 10) * 10}]
+    set xs [list $aim]
+    for {set offset $step} {$aim - $offset >= $low || $aim + $offset <= $high} {incr offset $step} {
+        if {$aim - $offset >= $low} {
+            lappend xs [expr {$aim - $offset}]
+        }
+        if {$aim + $offset <= $high} {
+            lappend xs [expr {$aim + $offset}]
+        }
+    }
+    return $xs
+}
+
+proc ::route::middle {pin} {
+    lassign $pin layer x1 y1 x2 y2
+    return [list [expr {(($x1 + $x2) / 20) * 10}] [expr {(($y1 + $y2) / 20) * 10}]]
+}
+
+# ----------------------------------------------------------------------------
+# Nets
+# ----------------------------------------------------------------------------
+
+# A column from a pin to height Y, with the via onto the pin's metal 2
+proc ::route::drop {net pin x y} {
+    lassign [middle $pin] mx my
+    set layer [lindex $pin 0]
+    if {abs($my - $y) < 2 * $::route::via_end + $::route::space} {
+        return {}
+    }
+    set rects [column $net $x [expr {min($my, $y)}] [expr {max($my, $y)}]]
+    if {[llength $rects] == 0} {
+        return {}
+    }
+    if {$layer eq "m2"} {
+        lappend rects [via v2 $x $my]
+    }
+    return $rects
+}
+
+# A ring net: PINS is a list of {layer x1 y1 x2 y2}. Returns its rects.
+proc ::route::net {net pins bottom top} {
+    variable pitch
+    variable half
+    variable via_end
+    variable shapes
+
+    # Aim at the pins' mean, trunk near their middle height
+    set xs {}
+    set ys {}
+    foreach pin $pins {
+        lassign [middle $pin] x y
+        lappend xs $x
+        lappend ys $y
+    }
+    set aim [expr {([tcl::mathop::+ {*}$xs] / [llength $xs] / 10) * 10}]
+    set ys [lsort -integer $ys]
+    set prefer [lindex $ys [expr {[llength $ys] / 2}]]
+    set heights {}
+    for {set y [expr {$bottom + $pitch}]} {$y < $top - $pitch} {incr y $pitch} {
+        lappend heights $y
+    }
+    set heights [lsort -command [list ::route::closer $prefer] $heights]
+
+    # Narrow pins choose first
+    set order [lsort -command ::route::narrower $pins]
+    set saved $shapes
+    foreach y $heights {
+        set shapes $saved
+        set rects {}
+        set columns {}
+        set failed 0
+        foreach pin $order {
+            set done 0
+            foreach x [places $pin $aim] {
+                set drawn [drop $net $pin $x $y]
+                if {[llength $drawn]} {
+                    lappend drawn [via v3 $x $y]
+                    keep $net $drawn
+                    lappend rects {*}$drawn
+                    lappend columns $x
+                    set done 1
+                    break
+                }
+            }
+            if {!$done} {
+                set failed 1
+                break
+            }
+        }
+        if {$failed} {
+            continue
+        }
+        set left [expr {[tcl::mathfunc::min {*}$columns] - $via_end}]
+        set right [expr {[tcl::mathfunc::max {*}$columns] + $via_end}]
+        if {$right - $left < $::route::least_len} {
+            set left [expr {$left - ($::route::least_len - ($right - $left)) / 2}]
+            set right [expr {$left + $::route::least_len}]
+        }
+        set trunk [list $left [expr {$y - $half}] $right [expr {$y + $half}]]
+        if {[blocked $net m4 $trunk]} {
+            continue
+        }
+        keep $net [list [list m4 {*}$trunk]]
+        lappend rects [list m4 {*}$trunk]
+        return $rects
+    }
+    set shapes $saved
+    error "route: no way found for net $net over [llength $pins] pins"
+}
+
+# A control net from its one pin to a metal 2 pin at the lower edge.
+# Returns its rects and the pin box. A column that can't go straight down
+# steps aside on a metal 4 jog near its pin.
+proc ::route::exit {net pin} {
+    variable pad_y
+    variable half
+    variable via_end
+    variable shapes
+    lassign [middle $pin] aim pin_y
+
+    foreach x [places $pin $aim] {
+        set pad [down $net $x $pad_y]
+        if {[llength $pad] == 0} {
+            continue
+        }
+        set rest [drop $net $pin $x $pad_y]
+        if {[llength $rest]} {
+            set rects [concat $rest [list [via v2 $x $pad_y]] $pad]
+            keep $net $rects
+            return [list $rects [lrange [lindex $pad 0] 1 end]]
+        }
+    }
+
+    # Jog: up to three columns off the pin, four heights, then the nearest
+    # free column down within the reach
+    set starts {}
+    set saved $shapes
+    foreach x [places $pin $aim] {
+        foreach jog [jog_heights $pin_y] {
+            set first [drop $net $pin $x $jog]
+            if {[llength $first]} {
+                lappend starts [list $x $jog $first]
+            }
+        }
+    }
+    foreach start $starts {
+        lassign $start x jog first
+        set shapes $saved
+        keep $net $first
+        foreach offset [reach] {
+            set other [expr {$x + $offset}]
+            set low [expr {min($x, $other) - $via_end}]
+            set high [expr {max($x, $other) + $via_end}]
+            set bar [list $low [expr {$jog - $half}] $high [expr {$jog + $half}]]
+            if {[blocked $net m4 $bar]} {
+                continue
+            }
+            set drawn [down $net $other $pad_y]
+            if {[llength $drawn] == 0} {
+                continue
+            }
+            set second [column $net $other $pad_y $jog]
+            if {[llength $second] == 0} {
+                continue
+            }
+            set rects [concat $first [list [via v3 $x $jog] [list m4 {*}$bar] [via v3 $other $jog]] \
+                $second [list [via v2 $other $pad_y] [lindex $drawn 0]]]
+            set shapes $saved
+            keep $net $rects
+            return [list $rects [lrange [lindex $drawn 0] 1 end]]
+        }
+    }
+    set shapes $saved
+    error "route: no way down to the lower edge for $net"
+}
+
+# The metal 2 pin at the lower edge under column X, if it is free
+proc ::route::down {net x pad_y} {
+    variable half
+    variable pad_top
+    set pad [list [expr {$x - $half}] 0 [expr {$x + $half}] $pad_top]
+    if {[blocked $net m2 $pad]} {
+        return {}
+    }
+    return [list [list m2 {*}$pad]]
+}
+
+proc ::route::jog_heights {y} {
+    set heights {}
+    foreach offset {-600 600 -1000 1000 -1600 1600 -2200 2200} {
+        lappend heights [expr {$y + $offset}]
+    }
+    return $heights
+}
+
+# Column offsets of a jog, nearest first, both ways
+proc ::route::reach {} {
+    variable step
+    set offsets {}
+    for {set offset $step} {$offset <= 12000} {incr offset $step} {
+        lappend offsets $offset -$offset
+    }
+    return $offsets
+}
+
+proc ::route::closer {aim a b} {
+    return [expr {abs($a - $aim) - abs($b - $aim)}]
+}
+
+proc ::route::narrower {a b} {
+    set wa [expr {[lindex $a 3] - [lindex $a 1]}]
+    set wb [expr {[lindex $b 3] - [lindex $b 1]}]
+    return [expr {$wa - $wb}]
+}
+
+# ----------------------------------------------------------------------------
+# Tracks joined along a row
+# ----------------------------------------------------------------------------
+
+# Tracks of one net at one height in neighbouring cells are joined on
+# metal 2 where nothing else lies between, so that a row of mid units
+# carries r_0 and mid as one line each. Returns the merged pins and the
+# joining rects.
+proc ::route::join {net pins} {
+    set flat {}
+    set rest {}
+    foreach pin $pins {
+        lassign $pin layer x1 y1 x2 y2
+        if {$layer eq "m2" && $x2 - $x1 > $y2 - $y1} {
+            lappend flat $pin
+        } else {
+            lappend rest $pin
+        }
+    }
+    set flat [lsort -integer -index 2 [lsort -integer -index 1 $flat]]
+    set merged {}
+    set rects {}
+    foreach pin $flat {
+        set last [lindex $merged end]
+        if {[llength $last]} {
+            lassign $last layer lx1 ly1 lx2 ly2
+            lassign $pin layer x1 y1 x2 y2
+            if {$ly1 == $y1 && $ly2 == $y2 && $x1 > $lx2} {
+                set gap [list $lx2 $y1 $x1 $y2]
+                if {![blocked $net m2 $gap 1 $::route::track_space]} {
+                    keep $net [list [list m2 {*}$gap]]
+                    lappend rects [list m2 {*}$gap]
+                    lset merged end [list m2 $lx1 $y1 [expr {max($x2, $lx2)}] $y2]
+                    continue
+                }
+            }
+        }
+        lappend merged $pin
+    }
+    return [list [concat $merged $rest] $rects]
+}

@@ -1,0 +1,371 @@
+# ============================================================================
+# floorplan.test  Router primitives, top cell placement and Magic script
+# ============================================================================
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+source [file join $root cells cells.tcl]
+source [file join $root lib netlist.tcl]
+source [file join $root lib route.tcl]
+source [file join $root lib floorplan.tcl]
+
+set set [::sizes::first_set]
+
+proc refused {script pattern} {
+    if {![catch {uplevel 1 $script} message]} {
+        return accepted
+    }
+    if {![string match $pattern $message]} {
+        return "refused with '$message'"
+    }
+    return refused
+}
+
+proc with {key value} {
+    set changed $::set
+    dict set changed $key $value
+    return $changed
+}
+
+# Rects of one layer kind from a route, as {layer x1 y1 x2 y2}
+proc on {layer rects} {
+    return [lsearch -all -inline -index 0 $rects $layer]
+}
+
+# The first set is built once here, because a build takes about 20 s. A
+# failed build leaves an empty layout, so its tests fail one by one.
+if {[catch {::floorplan::build $set} layout]} {
+    puts "floorplan.test: the first set does not build: $layout"
+    set layout {}
+}
+
+# ----------------------------------------------------------------------------
+# Router primitives
+# ----------------------------------------------------------------------------
+
+test route-near-1 "touching, under, at and past the gap in x" -body {
+    set a {0 0 100 100}
+    list [::route::near $a {100 0 200 100} 1] \
+        [::route::near $a {329 0 429 100} 230] \
+        [::route::near $a {330 0 430 100} 230] \
+        [::route::near $a {331 0 431 100} 230]
+} -result {1 1 0 0}
+
+test route-near-2 "touching, under, at and past the gap in y" -body {
+    set a {0 0 100 100}
+    list [::route::near $a {0 100 100 200} 1] \
+        [::route::near $a {0 -329 100 -229} 230] \
+        [::route::near $a {0 -330 100 -230} 230] \
+        [::route::near $a {0 -331 100 -231} 230]
+} -result {1 1 0 0}
+
+test route-blocked-1 "another net just inside and just outside 230 nm" -body {
+    ::route::reset {{other m3 {0 0 200 1000} 0}}
+    list [::route::blocked n1 m3 {429 0 629 1000}] \
+        [::route::blocked n1 m3 {430 0 630 1000}] \
+        [::route::blocked n1 m4 {300 0 500 1000}]
+} -result {1 0 0}
+
+test route-blocked-2 "the same net touches freely but leaves no notch" -body {
+    ::route::reset {{n1 m3 {0 0 200 1000} 0}}
+    list [::route::blocked n1 m3 {200 0 400 1000}] \
+        [::route::blocked n1 m3 {300 0 500 1000}]
+} -result {0 1}
+
+test route-blocked-3 "a bank trunk of another net blocks only with hops" -body {
+    ::route::reset {{fine m3 {0 5000 10000 5240} 1}}
+    list [::route::blocked n1 m3 {1000 4500 1200 5740} 0] \
+        [::route::blocked n1 m3 {1000 4500 1200 5740} 1]
+} -result {0 1}
+
+test route-places-1 "a standing pin gives one place at its middle" -body {
+    ::route::places {m2 1000 0 1200 900} 0
+} -result 1100
+
+test route-places-2 "a flat pin keeps 150 nm from each end" -body {
+    set xs [::route::places {m2 0 0 1000 200} 500]
+    list [lindex $xs 0] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+} -result {500 180 820}
+
+test route-places-3 "an aim outside the pin is clamped to its ends" -body {
+    list [lindex [::route::places {m2 0 0 1000 200} -500] 0] \
+        [lindex [::route::places {m2 0 0 1000 200} 5000] 0]
+} -result {150 850}
+
+test route-column-1 "a bank trunk is crossed on an m4 bridge" -body {
+    ::route::reset {{fine m3 {0 5000 10000 5240} 1}}
+    ::route::column n1 2000 1000 9000
+} -result {{m3 1900 850 2100 4770} {m4 1900 4470 2100 5770} {m3 1900 5470 2100 9150} {v3 1900 4520 2100 4720} {v3 1900 5520 2100 5720}}
+
+test route-column-2 "a bank trunk at the low end leaves no column" -body {
+    ::route::reset {{fine m3 {0 5000 10000 5240} 1}}
+    ::route::column n1 2000 4800 9000
+} -result {}
+
+test route-net-1 "three free pins give one trunk and a column each" -body {
+    set pins {{m2 0 1000 2000 1200} {m2 3000 1000 5000 1200} {m2 6000 2000 7000 2200}}
+    ::route::reset [lmap pin $pins {list n1 m2 [lrange $pin 1 end] 0}]
+    set rects [::route::net n1 $pins 0 10000]
+    lassign [lindex [on m4 $rects] 0] layer left low right high
+    set columns [lmap rect [on m3 $rects] {expr {([lindex $rect 1] + [lindex $rect 3]) / 2}}]
+    list [llength [on m4 $rects]] [llength [on v2 $rects]] [llength [on v3 $rects]] \
+        [llength $columns] [expr {$high - $low}] \
+        [expr {$left <= [tcl::mathfunc::min {*}$columns] - 100 && $right >= [tcl::mathfunc::max {*}$columns] + 100}]
+} -result {1 3 3 3 200 1}
+
+test route-net-2 "a pin boxed in by another net is refused" -body {
+    ::route::reset {{n1 m2 {0 1000 400 1200} 0} {other m3 {-500 0 -100 10000} 0} {other m3 {500 0 900 10000} 0}}
+    refused {::route::net n1 {{m2 0 1000 400 1200} {m2 3000 1000 5000 1200}} 0 10000} {*no way found for net n1*}
+} -result refused
+
+test route-exit-1 "a clear pin drops straight to an m2 pad" -body {
+    ::route::reset {{en m2 {1000 3000 1400 3200} 0}}
+    lassign [::route::exit en {m2 1000 3000 1400 3200}] rects pad
+    list $pad [on m2 $rects] [llength [on m4 $rects]]
+} -result {{1100 0 1300 900} {{m2 1100 0 1300 900}} 0}
+
+test route-exit-2 "a blocked column jogs aside on m4" -body {
+    ::route::reset {{en m2 {1000 3000 1400 3200} 0} {other m3 {-5000 1500 2500 1700} 0}}
+    lassign [::route::exit en {m2 1000 3000 1400 3200}] rects pad
+    set jogs [lmap rect [on m4 $rects] {expr {[lindex $rect 4] - [lindex $rect 2]}}]
+    set columns [lsort -unique [lmap rect [on m3 $rects] {lindex $rect 1}]]
+    lassign $pad x1 y1 x2 y2
+    list $jogs [llength $columns] $y1 $y2
+} -result {200 2 0 900}
+
+test route-exit-3 "no free pad within reach is refused" -body {
+    ::route::reset {{en m2 {1000 3000 1400 3200} 0} {other m2 {-20000 0 20000 900} 0}}
+    refused {::route::exit en {m2 1000 3000 1400 3200}} {*no way down to the lower edge for en*}
+} -result refused
+
+test route-join-1 "two tracks at one height are joined across the gap" -body {
+    ::route::reset {}
+    ::route::join n1 {{m2 1500 1000 2500 1200} {m2 0 1000 1000 1200}}
+} -result {{{m2 0 1000 2500 1200}} {{m2 1000 1000 1500 1200}}}
+
+test route-join-2 "another net 200 nm off the gap keeps them apart" -body {
+    ::route::reset {{other m2 {1100 1400 1400 1600} 0}}
+    ::route::join n1 {{m2 1500 1000 2500 1200} {m2 0 1000 1000 1200}}
+} -result {{{m2 0 1000 1000 1200} {m2 1500 1000 2500 1200}} {}}
+
+test route-join-3 "another net 210 nm off the gap allows the join" -body {
+    ::route::reset {{other m2 {1100 1410 1400 1610} 0}}
+    lindex [::route::join n1 {{m2 1500 1000 2500 1200} {m2 0 1000 1000 1200}}] 1
+} -result {{m2 1000 1000 1500 1200}}
+
+test route-join-4 "tracks at two heights stay apart" -body {
+    ::route::reset {}
+    ::route::join n1 {{m2 0 1000 1000 1200} {m2 1500 1400 2500 1600}}
+} -result {{{m2 0 1000 1000 1200} {m2 1500 1400 2500 1600}} {}}
+
+# ----------------------------------------------------------------------------
+# Placement of the first set
+# ----------------------------------------------------------------------------
+
+test floorplan-place-1 "every instance is placed exactly once" -body {
+    lassign [::netlist::dco_parts [dict get $layout checked]] models lines arcs
+    set wanted {Xbank_a Xbank_b}
+    foreach line $lines {
+        set name [lindex [split [string trim $line]] 0]
+        if {$name ne "Xbank"} {
+            lappend wanted $name
+        }
+    }
+    set placed [concat {*}[dict get $layout rows]]
+    list [expr {[lsort $placed] eq [lsort $wanted]}] \
+        [expr {[lsort [dict keys [dict get $layout places]]] eq [lsort $wanted]}] \
+        [expr {[llength $placed] == [llength [lsort -unique $placed]]}]
+} -result {1 1 1}
+
+test floorplan-place-2 "the banks hold 16 and 15 loads, the whole set" -body {
+    set loads {}
+    foreach instance [dict get $layout instances] {
+        if {[dict exists $instance loads]} {
+            lappend loads [dict get $instance name] [dict get $instance loads]
+        }
+    }
+    list $loads [expr {[dict get $loads Xbank_a] + [dict get $loads Xbank_b] == [dict get $set fine_loads]}]
+} -result {{Xbank_a 16 Xbank_b 15} 1}
+
+test floorplan-place-3 "rows sit 4480 nm apart and odd rows are flipped" -body {
+    set wrong {}
+    set row 0
+    foreach names [dict get $layout rows] {
+        foreach name $names {
+            lassign [dict get $layout places $name] x y flip
+            if {$y != $row * 4480 || $flip != $row % 2} {
+                lappend wrong [list $name $y $flip]
+            }
+        }
+        incr row
+    }
+    set wrong
+} -result {}
+
+test floorplan-place-4 "no two instances of a row overlap" -body {
+    set cell_of {}
+    foreach instance [dict get $layout instances] {
+        dict set cell_of [dict get $instance name] [dict get $instance cell]
+    }
+    set overlaps {}
+    foreach names [dict get $layout rows] {
+        set spans {}
+        foreach name $names {
+            set x [lindex [dict get $layout places $name] 0]
+            set width [dict get $layout shapes [dict get $cell_of $name] width]
+            lappend spans [list $name $x [expr {$x + $width}]]
+        }
+        set spans [lsort -integer -index 1 $spans]
+        foreach left [lrange $spans 0 end-1] right [lrange $spans 1 end] {
+            if {[lindex $left 2] > [lindex $right 1]} {
+                lappend overlaps [list [lindex $left 0] [lindex $right 0]]
+            }
+        }
+    }
+    set overlaps
+} -result {}
+
+test floorplan-place-5 "the last junction takes the _end cell and no b" -body {
+    set last Xjunction[dict get $set stages]
+    set instance [lsearch -inline -index 1 [dict get $layout instances] $last]
+    list [string match *_end [dict get $instance cell]] [dict exists $instance nets b]
+} -result {1 0}
+
+# ----------------------------------------------------------------------------
+# Pins and routes of the first set
+# ----------------------------------------------------------------------------
+
+test floorplan-pins-1 "each signal port has one m2 port label at the lower edge" -body {
+    set wrong {}
+    foreach port [dict get $layout ports] {
+        if {$port in {vdd vss}} {
+            continue
+        }
+        set found [lsearch -all -inline -index 0 [dict get $layout labels] $port]
+        set found [lsearch -all -inline -index 4 $found port]
+        if {[llength $found] != 1} {
+            lappend wrong [list $port [llength $found] labels]
+            continue
+        }
+        lassign [lindex $found 0] name layer x y
+        if {$layer ne "m2" || $y >= 1000} {
+            lappend wrong [list $port $layer $y]
+        }
+    }
+    set wrong
+} -result {}
+
+test floorplan-pins-2 "the supplies are labelled on m1" -body {
+    lmap net {vdd vss} {
+        lsort -unique [lmap label [lsearch -all -inline -index 0 [dict get $layout labels] $net] {lindex $label 1}]
+    }
+} -result {m1 m1}
+
+test floorplan-routes-1 "no two nets come within 210 nm on m3 or m4" -body {
+    set metal {}
+    dict for {net rects} [dict get $layout routes] {
+        foreach rect $rects {
+            if {[lindex $rect 0] in {m3 m4}} {
+                lappend metal [list $net {*}$rect]
+            }
+        }
+    }
+    set close {}
+    set count [llength $metal]
+    for {set first 0} {$first < $count} {incr first} {
+        lassign [lindex $metal $first] net layer ax1 ay1 ax2 ay2
+        for {set second [expr {$first + 1}]} {$second < $count} {incr second} {
+            lassign [lindex $metal $second] other kind bx1 by1 bx2 by2
+            if {$other eq $net || $kind ne $layer} {
+                continue
+            }
+            set dx [expr {max($bx1 - $ax2, $ax1 - $bx2)}]
+            set dy [expr {max($by1 - $ay2, $ay1 - $by2)}]
+            if {$dx < 210 && $dy < 210} {
+                lappend close [list $layer $net $other $dx $dy]
+            }
+        }
+    }
+    list [expr {$count > 0}] $close
+} -result {1 {}}
+
+test floorplan-report-1 "the wire report has the block and every routed net" -body {
+    set lines [split [::floorplan::report $layout] \n]
+    set missing {}
+    dict for {net rects} [dict get $layout routes] {
+        if {[llength [lsearch -all -regexp $lines "^net $net +m2"]] != 1} {
+            lappend missing $net
+        }
+    }
+    list [llength [lsearch -all -regexp $lines {^block width_um}]] \
+        [expr {[llength [lsearch -all -regexp $lines {^net }]] == [dict size [dict get $layout routes]]}] \
+        $missing
+} -result {1 1 {}}
+
+test floorplan-lengths-1 "drawn lengths add up per layer, vias left out" -body {
+    ::floorplan::lengths {{m3 0 0 200 1000} {m3 500 0 700 2500} {m4 0 0 3000 200} {v3 0 0 200 200}}
+} -result {m2 0.0 m3 3.5 m4 3.0}
+
+# ----------------------------------------------------------------------------
+# Magic script
+# ----------------------------------------------------------------------------
+
+proc script_lines {} {
+    split [::floorplan::script $::layout build/gds/dco.gds build/lef/dco.lef] \n
+}
+
+test floorplan-script-1 "the top cell is loaded and written to the given paths" -body {
+    set lines [script_lines]
+    list [llength [lsearch -all -exact $lines "load dco -silent"]] \
+        [llength [lsearch -all -exact $lines "gds write build/gds/dco.gds"]] \
+        [llength [lsearch -all -glob $lines "lef write build/lef/dco.lef*"]]
+} -result {1 1 1}
+
+test floorplan-script-2 "one getcell per placed instance and per bank load" -body {
+    set lines [script_lines]
+    expr {[llength [lsearch -all -glob $lines "getcell *"]] - [dict size [dict get $layout places]]}
+} -result [dict get $set fine_loads]
+
+test floorplan-script-3 "top ports are numbered in the netlist pin order" -body {
+    set lines [script_lines]
+    set top [lrange $lines [lsearch -exact $lines "load dco -silent"] end]
+    set wrong {}
+    set en {}
+    foreach line [lrange $top 0 end-1] next [lrange $top 1 end] {
+        if {[regexp {^label (\S+) c \S+$} $line -> name] && [regexp {^port make (\d+)$} $next -> number]} {
+            if {$name eq "en"} {
+                set en $number
+            }
+            if {$number != [lsearch -exact [dict get $layout ports] $name] + 1} {
+                lappend wrong [list $name $number]
+            }
+        }
+    }
+    list $en $wrong
+} -result {1 {}}
+
+# ----------------------------------------------------------------------------
+# Refusals
+# ----------------------------------------------------------------------------
+
+test floorplan-refuse-1 "a set of no stages is refused" -body {
+    refused {::floorplan::build [with stages 0]} {*stages is '0'*}
+} -result refused
+
+test floorplan-refuse-2 "a garbled bank count is refused" -body {
+    refused {::floorplan::build [with fine_loads x]} {*fine_loads is 'x'*}
+} -result refused
+
+test floorplan-refuse-3 "an unknown kit is refused" -body {
+    refused {::floorplan::build $set nokit} {*unknown kit 'nokit'*}
+} -result refused
+
+test floorplan-refuse-4 "a bank row is not shaped as a unit cell" -body {
+    set cells [::floorplan::cells [dict get $layout checked]]
+    refused {::floorplan::shape $cells dco_fine_loads_a} {*shaped by bank_shape*}
+} -result refused
+
+cleanupTests
