@@ -5,65 +5,53 @@ Ring DCO Testbenches: Simulation Cost
 1. Runs
 =======
 
-The benches of the ring DCO run on the schematic of the first-cut size set (K = 7, 23 mid units, 31 fine loads, driver buffer) through the decoder and a bench sequencer in d_cosim. Each code costs two periods, the one in which the code changes and the measured one, because the sequencer changes the code right after a rising edge of ``clk`` and the bench measures the next full period. A tap change adds up to one ``ref`` cycle of running ring and two ``ref`` cycles of 5 ns with the ring stopped, and every deck starts with three ``ref`` cycles before ``en`` rises.
+The benches of the ring DCO run on the block as Magic extracted it from the top layout, with the first-cut size set (K = 7, 23 mid units, 31 fine loads, driver buffer). The extracted netlist holds 430 kit devices and 1859 wiring capacitors. Each code costs two periods, the one in which the code changes and the measured one, because the sequencer changes the code right after a rising edge of ``clk`` and the bench measures the next full period. A tap change adds up to one ``ref`` cycle of running ring and two ``ref`` cycles of 5 ns with the ring stopped, and every deck starts with three ``ref`` cycles before ``en`` rises.
 
-The table below gives the wall time of every run of the whole schematic run of commit 5a6b60a (``signoff run signoff/dco.toml`` with every bench in it). Eight runs shared 8 cores with three runs of the own tests, so each ngspice ran on less than a core and the seconds are CPU seconds inflated by that load. The step limits were then 10 ps for fine and fine_tap_1 and 20 ps for fine_mc and cover.
+The table below gives the wall time, the simulated time and their ratio for every run of ``make signoff`` of commit 55aa7e8, in which range, fine, jump and power ran on the extracted block. Up to nine runs shared 8 cores with two held-code probes, so each ngspice ran on about one core and the seconds stand for CPU seconds. The step limits were 5 ps for range and fine and 10 ps for jump.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 12 12 12 12 12
+   :widths: 14 14 18 18 18 18
 
    * - Bench
-     - tt (s)
-     - ss_hot (s)
-     - ss_cold (s)
-     - ff_cold (s)
-     - Sum (s)
+     - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
    * - range
-     - 156
-     - 193
-     - 329
-     - 112
-     - 790
+     - s, ns, s/ns
+     - 249, 65.1, 3.83
+     - 341, 93.2, 3.66
+     - 707, 93.5, 7.56
+     - 179, 48.3, 3.71
    * - fine
-     - 261
-     - 366
-     - 706
-     - 201
-     - 1534
-   * - fine_tap_1
-     - 436
-     - 643
-     - 955
-     - 304
-     - 2338
-   * - cover
-     - 560
-     - 698
-     - 1057
-     - 497
-     - 2812
+     - s, ns, s/ns
+     - 727, 217.5, 3.34
+     - 1063, 356.6, 2.98
+     - past 1800, not finished
+     - 554, 140.3, 3.95
    * - jump
-     - 156
-     - 170
-     - 238
-     - 102
-     - 666
-   * - fine_mc, 40 samples at tt
-     - 3001
+     - s, ns, s/ns
+     - 161, 43.0, 3.74
+     - 230, 61.7, 3.73
+     - 433, 60.4, 7.17
+     - 129, 38.4, 3.36
+   * - power
+     - s
+     - 505
      -
      -
      -
-     - 3001
 
-The run took 1706 s on 8 cores and 10566 CPU seconds (176 core-minutes, from ``time`` on the signoff command), against the 120 core-minutes that CI may take on a machine of two cores. ss_cold costs two to three times tt, because every period there is 1.5 to 1.7 times longer.
+The extracted block costs about 3.5 s per simulated ns at 5 ps and about twice that at ss_cold, against the 2.6 s that the plan assumed. Its periods are also 1.6 to 2 times those of the schematic (``doc/extraction.rst``), so every deck simulates that much longer. The fine deck at ss_cold stopped at the 30 minute limit of signoff.
 
-2. Step Limit
-=============
-
-One deck of the fine bench at tt was run three times on 3 cores, each on its own core. At 20 ps it took 94 s and single fine steps lay between -0.6 and 2.9 ps. At 20 ps with ``reltol`` at 1e-4 it took 161 s and the steps still lay between 0.1 and 2.3 ps. At 5 ps it took 242 s (about 1.9 s per simulated ns) and the steps lay between 0.9 and 1.34 ps with a smooth trend. Held rings at ff_cold at 10 ps moved by 0.4 ps from period to period at one code. The fine benches therefore run at 5 ps, and cover at 10 ps.
-
-3. What CI Runs
+2. What CI Runs
 ===============
 
-CI runs range, fine, jump and power at the four corners. fine_tap_1, fine_mc and cover run from ``signoff/dco_full.toml`` by hand, and their rows stay open in ``signoff/pending``. No code, corner or sample of a bench was cut. The figures of the CI run that follows this change are printed by ``.ci/run`` as wall time and core-minutes.
+CI runs range, jump and power at the four corners on the extracted block, with the faults drc_spacing and fine_short_lvs. The benches above then take 1476 s (range), 953 s (jump) and 505 s (power), 49 core-minutes in all. The whole ``make signoff`` of commit 55aa7e8, with fine in it, took 1926 s on 8 cores and 117 core-minutes. fine, fine_tap_1, fine_mc and cover run from ``signoff/dco_full.toml`` by hand with a 120 minute limit per run, and their rows stay open in ``signoff/pending``. No code, corner or sample of a bench was cut. The figures of the CI run that follows this change are printed by ``.ci/run`` as wall time and core-minutes.
+
+3. Step Limit
+=============
+
+One deck of the fine bench on the schematic at tt was run three times on 3 cores, each on its own core. At 20 ps it took 94 s and single fine steps lay between -0.6 and 2.9 ps. At 20 ps with ``reltol`` at 1e-4 it took 161 s and the steps still lay between 0.1 and 2.3 ps. At 5 ps it took 242 s (about 1.9 s per simulated ns) and the steps lay between 0.9 and 1.34 ps with a smooth trend. The fine benches therefore run at 5 ps, and cover at 10 ps.

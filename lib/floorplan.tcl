@@ -43,8 +43,10 @@ proc ::floorplan::cells {checked} {
     dict for {size name} $kinds {
         dict set cells $name [list dco_tinv [::netlist::in_um $size]]
     }
-    foreach index {1 2} inverter $driver_buffer {
-        dict set cells dco_driver_buffer_$index [list dco_inv [::netlist::in_um $inverter]]
+    if {[llength $driver_buffer]} {
+        foreach index {1 2} inverter $driver_buffer {
+            dict set cells dco_driver_buffer_$index [list dco_inv [::netlist::in_um $inverter]]
+        }
     }
     return $cells
 }

@@ -347,6 +347,15 @@ test floorplan-script-3 "top ports are numbered in the netlist pin order" -body 
     list $en $wrong
 } -result {1 {}}
 
+test floorplan-no-buffer-1 "a set without the driver buffer places no buffer" -body {
+    set checked [::netlist::check_set [with driver_buffer {}]]
+    set instances [::floorplan::instances $checked]
+    set shapes [::floorplan::shapes $checked $instances]
+    set rows [::floorplan::rows $checked $shapes $instances]
+    list [lsearch -all -inline [dict keys [::floorplan::cells $checked]] dco_driver_buffer*] \
+        [lsearch -all -inline [concat {*}$rows] Xbuffer*] [expr {"Xdriver" in [concat {*}$rows]}]
+} -result {{} {} 1}
+
 # ----------------------------------------------------------------------------
 # Refusals
 # ----------------------------------------------------------------------------

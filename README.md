@@ -2,7 +2,7 @@
 
 temring sizes and lays out a ring digitally controlled oscillator (DCO) for an all-digital PLL on IHP SG13G2, with the 1.2 V devices sg13_lv_nmos and sg13_lv_pmos only. It is written in Tcl and drives ngspice, Magic and KLayout. The ring follows the 3G-DCO scheme of "Digital Controlled Oscillator (DCO) for All Digital Phase-Locked Loop (ADPLL): A Review" (Choong et al., Jurnal Teknologi, 2020, section 3.6): a coarse chain of current-starved inverters with a tap chain of 2:1 junctions, a mid stage of parallel tri-state inverters, and a bank of switchable NAND loads on the fine node.
 
-This release draws the seven unit cells of the ring, and junction 0 as a sized variant of the junction, and signs them off in DRC, LVS and extraction. It characterises the unit devices, the stages of the ring and the wiring at every corner of the corner set, and fits the equations that the sizing takes its sizes from. It writes the top netlist of the ring from a size set, the Verilog decoder of the control word, and the testbenches that drive the block through the decoder, and signoff judges the specification rows on the schematic. The top layout, the delay model and the sizing search follow, and every row stays open in `signoff/pending` until it is met after extraction.
+This release draws the seven unit cells of the ring, and junction 0 as a sized variant of the junction, and signs them off in DRC, LVS and extraction. It characterises the unit devices, the stages of the ring and the wiring at every corner of the corner set, and fits the equations that the sizing takes its sizes from. It writes the top netlist of the ring from a size set, the Verilog decoder of the control word, the top layout with its LEF abstract, and the testbenches that drive the block through the decoder, and signoff judges the specification rows on the block as Magic extracted it. The delay model and the sizing search follow, and every row that is not met stays open in `signoff/pending` with its figure.
 
 ## 1. Commands
 
@@ -12,8 +12,9 @@ This release draws the seven unit cells of the ring, and junction 0 as a sized v
 | `make check` | builds every layout, netlist, characterisation and fit from source, runs the own tests (`make test`), runs `signoff run signoff/dco.toml` and prints `signoff/pending` |
 | `make report` | writes `doc/characterisation.rst` from the fits; it is run by hand after a change that moves them, and the document is committed |
 | `make emit` | writes the top netlist `build/dco/dco.spice` and the decoder `build/dco/dco_decoder.v` from the size set |
+| `make layout` | writes the Magic layout script `build/dco/dco_layout.tcl` and the wire lengths `build/dco/wires.tcl`, and runs Magic on the script to `build/gds/dco.gds` and the LEF abstract `build/dco/dco.lef` |
 | `make benches` | writes every bench deck, its code table and its d_cosim library under `build/dco/bench/` |
-| `make views` | copies the netlist and the decoder to `views/`, which are committed and compared with the rebuilt ones by signoff |
+| `make views` | copies the netlist, the decoder and the LEF abstract to `views/`, which are committed and compared with the rebuilt ones by signoff |
 
 `make check` is the test command of CI (`.ci/run`). The logic tests of the cells run twice, on the schematics and on the netlists that `signoff extract signoff/dco.toml` writes to `build/extracted/` from the layouts (`make extracted`). The own tests end with the line `N passed, M failed`. Tests listed in `tests/misses` are known failures that are run and counted but do not fail the run, each with its measured figure.
 
@@ -28,7 +29,7 @@ The tools below must be on the PATH. `.ci/run` installs the Debian packages wher
 | Tool | Use |
 |---|---|
 | tclsh 8.6 with tcltest | the tool itself and its tests |
-| Magic 8.3 | cell layout, GDS output, the wiring test structure and its extraction |
+| Magic 8.3 | cell and top layout, GDS and LEF output, the wiring test structure and its extraction |
 | ngspice 45 | cell logic tests, characterisation and benches, with d_cosim and its `vlnggen` script |
 | Verilator 5 | the decoder and the bench sequencer as d_cosim libraries |
 | Icarus Verilog 13 | the decoder tests |
@@ -62,7 +63,7 @@ The delays below were measured by `tests/cells_logic.test` (test csinv-2) at tt,
 | dco_inv | 28.6 / 27.3 | 30.9 / 29.0 |
 | dco_csinv | 55.3 / 68.2 | 66.8 / 85.7 |
 
-The architecture gives no widths for the starved stage, so its first cut repeats the inverter's widths at the starving length of 0.5 um. In the fine bank the load inputs `a` are joined by a metal 3 trunk (`fine`), and the controls `fine_0` to `fine_30` leave on metal 2 at the lower edge.
+The architecture gives no widths for the starved stage, so its first cut repeats the inverter's widths at the starving length of 0.5 um. In the fine bank the load inputs `a` are joined by a metal 3 trunk (`fine`), and the controls `fine_0` to `fine_30` leave on metal 2 at the lower edge. Every other port of a cell has a metal 2 track, which the top cell reaches from above, and in the top cell the tracks are drawn at least 1.6 um long to give the router room for its vias.
 
 ## 5. Characterisation
 
@@ -87,10 +88,10 @@ The own tests compare the fitted R at tt with V / I of two DC points (within 15 
 
 | Path | Holds |
 |---|---|
-| `bin/temring` | command line (`temring cells`, `area`, `characterise`, `fit`, `report`, `emit`, `bench`) |
-| `lib/` | sizes, placer, netlist writer, decoder writer, benches, specification reader, characterisation, fits and report |
+| `bin/temring` | command line (`temring cells`, `area`, `characterise`, `fit`, `report`, `emit`, `layout`, `bench`) |
+| `lib/` | sizes, column placer (`layout.tcl`), top floorplan (`floorplan.tcl`) and router (`route.tcl`), netlist writer, decoder writer, benches, specification reader, characterisation, fits and report |
 | `benches/` | post script of the deck benches (`post.tcl`), the power bench (`power.tcl`) and the first-cut study |
-| `views/` | committed netlist and decoder of the top cell |
+| `views/` | committed netlist, decoder and LEF abstract of the top cell |
 | `specs/` | `dco.spec` and `corners.tcl`, the default inputs |
 | `cells/` | Magic Tcl procedures of the unit cells and the wiring test structure |
 | `signoff/` | `dco.toml` (the CI run), `dco_full.toml` (every bench), the locked `dco.limits.toml` and `pending` |
@@ -122,11 +123,38 @@ The sequencer moves to the next code right after a rising edge of `clk`, and the
 | Bench | Codes | Step limit | Rows | In CI |
 |---|---|---|---|---|
 | range | code zero and the highest code, four periods each | 5 ps | f_lowest, f_highest, predicted_offset | yes |
-| fine | every fine code at mid 0 and the top mid code, tap 0 | 5 ps | fine_step, fine_monotonic, predicted_step, fine_gain_nonlinearity | yes |
+| fine | every fine code at mid 0 and the top mid code, tap 0 | 5 ps | fine_step, fine_monotonic, predicted_step, fine_gain_nonlinearity | no |
 | fine_tap_1 | the same at tap 1 | 5 ps | fine_step_tap_1, fine_monotonic_tap_1 | no |
 | fine_mc | every fine code at the top mid code, tap 0, 40 samples | 5 ps | fine_monotonic_mc | no |
 | cover | every mid code at fine 0 and top at taps 0 and 1, every tap at mid 0 and top | 10 ps | fine_covers_mid, mid_covers_tap | no |
 | jump | tap 1 for four periods, then code zero through the stop, beside a ring held at code zero | 10 ps | tap_jump | yes |
 | power | search for the code nearest 810 MHz (taps, then mid, then fine, at 20 ps), then ten periods | 5 ps | supply_current, supply_current_freq | yes |
 
-The whole schematic run of every bench (commit 5a6b60a, with fine at 10 ps and fine_mc at 20 ps) took 1706 s on 8 cores and 176 core-minutes, past the budget of CI, so fine_tap_1, fine_mc and cover run only from `signoff/dco_full.toml`. `doc/ci_budget.rst` gives the figures.
+The benches run on the block as Magic extracted it from the top layout. There the fine deck at ss_cold ran past the 30 minute limit of signoff on its own (make signoff of commit 55aa7e8), so fine, fine_tap_1, fine_mc and cover run only from `signoff/dco_full.toml`, and their rows stay open. `doc/ci_budget.rst` gives the cost of every run.
+
+## 9. Top layout
+
+`bin/temring layout` writes the Magic Tcl script of the block from the same size set as the netlist, and `make layout` runs it. The script draws every unit cell at its sizes, places the cells in rows of one height, and routes the block over the cells. Every other row is flipped, so neighbouring rows share a rail, and the substrate ties of two rows that share vss are merged into one strip. The rows are given below, from the lower edge.
+
+| Row | Cells |
+|---|---|
+| 0 | output buffer, fine loads 0 to 15 (`Xbank_a`) |
+| 1 | coarse stage 1, fine driver, fine loads 16 to 30 (`Xbank_b`) |
+| 2 | junction 0, mid main inverter, half of the mid units |
+| 3 | driver buffer, the other mid units |
+| 4 | junctions 1 to 7 |
+| 5 | coarse stages 2 to 7 |
+
+The two bank rows face each other across their shared vdd rail, and junction 0 sits above the fine driver beside the mid stage. A vss strap on the left and a vdd strap on the right join the rails of all rows on metal 1. The router (`lib/route.tcl`) runs each net of the ring as metal 3 columns from a via on each pin's metal 2 track to one metal 4 trunk. Tracks of one net at one height in neighbouring cells are joined on metal 2, which carries r_0 and mid along each mid row. A control net runs as one metal 3 column from its pin to a metal 2 pin at the lower edge, where every control pin and `clk` leave, and steps aside on a metal 4 jog where the straight column is taken. A column crosses the metal 3 trunk of a bank row on a short metal 4 bridge.
+
+The block measures 45.68 by 26.88 um without the straps and 1281.6 um2 with them, against the 12000 um2 of the specification. It passes drc, lvs, pex and lef in `make signoff`. `build/dco/wires.tcl` holds the drawn lengths of every routed net. The wiring capacitance that Magic extracts on the nets of the highest code is given below (`signoff extract signoff/dco.toml dco` of commit 55aa7e8, wiring only, to every other net).
+
+| Net | Drawn m2 / m3 / m4 (um) | Wiring capacitance (fF) |
+|---|---|---|
+| fine | 1.4 / 14.3 / 10.7, with the two bank trunks | 44.1 |
+| r_0 | 29.4 / 11.2 / 8.3 | 34.3 |
+| mid | 29.4 / 9.7 / 14.1 | 24.7 |
+| mid_c | 0 / 13.1 / 3.7 | 6.7 |
+| mid_b | 0 / 4.5 / 1.9 | 2.8 |
+
+The fine bank alone, as signed off in one row of 31 loads, carries 25.6 fF on `fine`. In a first routing, extracted but never committed, the y track of each mid unit ran 210 nm beside its a track, so r_0 and mid, the input and output of one inverting stage, coupled by 17 fF. The y track of the mid unit now sits at 3.1 um, which cut that to 2.9 fF. `doc/extraction.rst` compares the schematic and the extracted block corner by corner.
