@@ -34,7 +34,7 @@ build/gds/%.gds: $(SOURCES)
 
 extracted: build/extracted/stamp
 
-build/extracted/stamp: $(CELLS:%=build/gds/%.gds)
+build/extracted/stamp: $(CELLS:%=build/gds/%.gds) build/dco/dco.spice build/gds/dco.gds
 	$(SIGNOFF) extract signoff/dco.toml
 	@touch $@
 
@@ -75,10 +75,10 @@ build/dco/dco.spice build/dco/dco_decoder.v: $(SOURCES)
 
 layout: build/gds/dco.gds
 
-build/dco/dco_layout.tcl build/dco/wires.tcl: $(SOURCES)
+build/dco/dco_layout.tcl build/dco/wires.tcl &: $(SOURCES)
 	bin/temring layout
 
-build/gds/dco.gds build/dco/dco.lef: build/dco/dco_layout.tcl
+build/gds/dco.gds build/dco/dco.lef &: build/dco/dco_layout.tcl
 	@mkdir -p build/log build/gds
 	@rm -f build/gds/dco.gds build/dco/dco.lef
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \

@@ -2,12 +2,12 @@
 # floorplan.tcl  Top cell rows, placement and pins of the ring DCO
 # ============================================================================
 # The block is a stack of unit cell rows of one height, every other row
-# flipped so that neighbours share a rail. From the bottom: the first half
-# of the fine bank, the fine driver with the second half (so the two trunks
-# face each other across the shared vdd rail), junction 0 beside the mid
-# stage, the rest of the mid stage with the driver buffer, the coarse chain
-# with the output buffer, and the tap chain above the coarse chain. All
-# figures are whole nm.
+# flipped so that neighbours share a rail. From the bottom: the output
+# buffer with the first half of the fine bank, the first coarse stage and
+# the fine driver with the second half (so the two trunks face each other
+# across the shared vdd rail), junction 0 beside the mid stage, the rest of
+# the mid stage with the driver buffer, the tap chain, and the other coarse
+# stages above it. All figures are whole nm.
 
 namespace eval ::floorplan {
     variable strap_width 500
