@@ -29,7 +29,7 @@ The table below gives the wall time, the simulated time and their ratio for ever
      - s, ns, s/ns
      - 727, 217.5, 3.34
      - 1063, 356.6, 2.98
-     - past 1800, not finished
+     - 2354, 372.3, 6.32 (signoff sim)
      - 554, 140.3, 3.95
    * - jump
      - s, ns, s/ns
@@ -44,12 +44,12 @@ The table below gives the wall time, the simulated time and their ratio for ever
      -
      -
 
-The extracted block costs about 3.5 s per simulated ns at 5 ps and about twice that at ss_cold, against the 2.6 s that the plan assumed. Its periods are also 1.6 to 2 times those of the schematic (``doc/extraction.rst``), so every deck simulates that much longer. The fine deck at ss_cold stopped at the 30 minute limit of signoff.
+The extracted block costs about 3.5 s per simulated ns at 5 ps and about twice that at ss_cold, against the 2.6 s that the plan assumed. Its periods are also 1.6 to 2 times those of the schematic (``doc/extraction.rst``), so every deck simulates that much longer. The fine deck at ss_cold stopped at the 30 minute limit of signoff, and its figures come from ``signoff sim signoff/dco_full.toml fine --corner ss_cold`` of the same commit, which shared the cores with three other runs.
 
 2. What CI Runs
 ===============
 
-CI runs range, jump and power at the four corners on the extracted block, with the faults drc_spacing and fine_short_lvs. The benches above then take 1476 s (range), 953 s (jump) and 505 s (power), 49 core-minutes in all. The whole ``make signoff`` of commit 55aa7e8, with fine in it, took 1926 s on 8 cores and 117 core-minutes. fine, fine_tap_1, fine_mc and cover run from ``signoff/dco_full.toml`` by hand with a 120 minute limit per run, and their rows stay open in ``signoff/pending``. No code, corner or sample of a bench was cut. The figures of the CI run that follows this change are printed by ``.ci/run`` as wall time and core-minutes.
+CI runs range, jump and power at the four corners on the extracted block, with the faults drc_spacing and fine_short_lvs. The benches above then take 1476 s (range), 953 s (jump) and 505 s (power), 49 core-minutes in all. The whole ``make signoff`` of commit 55aa7e8, with fine in it, took 1926 s on 8 cores and 117 core-minutes. fine, fine_tap_1, fine_mc and cover run from ``signoff/dco_full.toml`` by hand with a 120 minute limit per run, and their rows stay open in ``signoff/pending``. No code, corner or sample of a bench was cut. The clean-clone ``.ci/run`` of commit ff09795, with these benches only, took 1323 s on 8 cores and 64.3 core-minutes, under the 100 core-minutes of a quiet machine. The figures of every later CI run are printed by ``.ci/run`` as wall time and core-minutes.
 
 3. Step Limit
 =============

@@ -5,7 +5,7 @@ Ring DCO: Schematic and Extracted Block Compared
 1. Runs
 =======
 
-The block is the first-cut size set (K = 7, 23 mid units, 31 fine loads of 0.15 um, driver buffer of 0.3/0.6 and 0.8/1.6 um) as laid out by ``make layout`` of commit 55aa7e8. The extracted figures come from ``make signoff`` of that commit, where signoff ran the benches on the netlist that Magic extracted from the GDS, with wiring capacitance and no wire resistance. The schematic figures come from ``signoff sim ... --schematic`` of the range and fine benches on the same netlist, run on the same commit. All runs used a 5 ps step limit.
+The block is the first-cut size set (K = 7, 23 mid units, 31 fine loads of 0.15 um, driver buffer of 0.3/0.6 and 0.8/1.6 um) as laid out by ``make layout`` of commit 55aa7e8. The extracted figures come from ``make signoff`` of that commit, where signoff ran the benches on the netlist that Magic extracted from the GDS, with wiring capacitance and no wire resistance. The fine deck at ss_cold, which ran past the 30 minute limit there, was run again alone by ``signoff sim signoff/dco_full.toml fine --corner ss_cold`` with a 120 minute limit. The schematic figures come from ``signoff sim ... --schematic`` of the range and fine benches on the same netlist, run on the same commit. All runs used a 5 ps step limit.
 
 2. Range
 ========
@@ -69,17 +69,17 @@ The first and last fine step at mid 0 and at the top mid code, tap 0, are given 
      - 1.70 / 1.40
      - 2.70 / 2.20
    * - ss_cold
-     - not finished
-     - not finished
-     - not finished
-     - not finished
+     - 1.80 / 1.40
+     - 3.21 / 2.40
+     - 1.70 / 1.40
+     - 3.20 / 2.30
    * - ff_cold
      - 0.92 / 0.70
      - 1.65 / 1.17
      - 0.94 / 0.74
      - 1.37 / 1.00
 
-The extracted steps are 1.5 to 2 times those of the schematic. The loads are the same, so the growth comes from the slower edge on the fine node, which makes the gate after it more sensitive to each load. The largest extracted step (3.60 ps at ss_hot, at mid 0) lies past the 3 ps limit, and the least (0.90 ps at ff_cold) keeps above 0.5 ps. No step was negative at the three corners that finished. The fine deck at ss_cold ran past the 30 minute limit of signoff on the extracted block, and the schematic run at ss_cold was not finished when this document was written.
+The extracted steps are 1.5 to 2 times those of the schematic. The loads are the same, so the growth comes from the slower edge on the fine node, which makes the gate after it more sensitive to each load. The largest extracted steps lie past the 3 ps limit at both slow corners (3.60 ps at ss_hot and 3.40 ps at ss_cold, at mid 0), and the least (0.90 ps at ff_cold) keeps above 0.5 ps. No step was negative at any corner.
 
 4. Coverage
 ===========
