@@ -180,10 +180,6 @@ proc ::floorplan::rows {checked shapes instances} {
             set high_width [expr {$high_width + [dict get $width_of $name]}]
         }
     }
-    set low_units [lsort -dictionary [lsearch -all -inline $low Xunit*]]
-    set high_units [lsort -dictionary [lsearch -all -inline $high Xunit*]]
-    set low [concat {Xjunction0 Xmid} $low_units]
-    set high [concat $buffers $high_units]
 
     return [list {Xoutput1 Xoutput2 Xbank_a} {Xcoarse1 Xdriver Xbank_b} \
         $low $high $junctions [lrange $coarse 1 end]]
@@ -227,8 +223,8 @@ proc ::floorplan::moved {rect place height} {
 # Pins and fixed metal
 # ----------------------------------------------------------------------------
 
-# Metal of each placed cell: pins {net layer rect}, one per port, and every
-# metal 2 and metal 3 shape as {net layer rect hop}. Inner nets of a cell
+# Metal of each placed cell: pins {instance port net layer rect}, one per
+# port, and every metal 2 and metal 3 shape as {net layer rect hop}. Inner nets of a cell
 # are named after the instance, so that the router keeps clear of them.
 proc ::floorplan::metal {instances places shapes} {
     set height [::layout::get height]

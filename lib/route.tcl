@@ -141,9 +141,8 @@ proc ::route::column {net x low high} {
         }
         lappend rects [list $layer {*}$box]
     }
-    foreach via $vias {
-        lassign $via layer y
-        lappend rects [list $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+    foreach cut $vias {
+        lappend rects [via {*}[linsert $cut 1 $x]]
     }
     return $rects
 }
@@ -309,8 +308,8 @@ proc ::route::exit {net pin} {
         }
     }
 
-    # Jog: up to three columns off the pin, four heights, then the nearest
-    # free column down within the reach
+    # Jog: every column place along the pin at each jog height, then the
+    # nearest free column down within the reach
     set starts {}
     set saved $shapes
     foreach x [places $pin $aim] {
