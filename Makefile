@@ -19,7 +19,7 @@ INPUTS  := specs/dco.spec specs/corners.tcl
 
 BENCHES := range fine fine_tap_1 fine_mc cover jump power
 
-.PHONY: all cells extracted characterise fits report emit layout benches views test signoff pending check clean
+.PHONY: all cells extracted characterise fits report emit layout wiring benches views test signoff pending check clean
 
 # ----------------------------------------------------------------------------
 # Main job on the default specification
@@ -99,10 +99,19 @@ views: emit layout
 	cp build/dco/dco.lef views/dco.lef
 
 # ----------------------------------------------------------------------------
+# Wiring capacitance of the top cell, fitted to its extraction
+# ----------------------------------------------------------------------------
+
+wiring: build/fit/wiring.tcl
+
+build/fit/wiring.tcl: build/extracted/stamp build/dco/wires.tcl
+	bin/temring wiring
+
+# ----------------------------------------------------------------------------
 # Own tests, sign-off and the open list
 # ----------------------------------------------------------------------------
 
-test: extracted fits emit
+test: extracted fits emit wiring
 	$(TCLSH) tests/all.tcl
 
 signoff: cells emit layout

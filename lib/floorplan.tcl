@@ -2,12 +2,12 @@
 # floorplan.tcl  Top cell rows, placement and pins of the ring DCO
 # ============================================================================
 # The block is a stack of unit cell rows of one height, every other row
-# flipped so that neighbours share a rail. From the bottom: the output
-# buffer with the first half of the fine bank, the first coarse stage and
-# the fine driver with the second half (so the two trunks face each other
-# across the shared vdd rail), junction 0 beside the mid stage, the rest of
-# the mid stage with the driver buffer, the tap chain, and the other coarse
-# stages above it. All figures are whole nm.
+# flipped so that neighbours share a rail. From the bottom: the fine loads
+# as an array on both sides of a vertical fine spine, the core row with the
+# fine driver on the spine between the fine users and the driver buffer,
+# the mid stage, and the tap and coarse chain on top. Fine controls leave
+# the array sideways on metal 4, the core row's pins leave sideways, and
+# the mid and tap controls leave at the upper edge. All figures are whole nm.
 
 namespace eval ::floorplan {
     variable strap_width 500
@@ -15,6 +15,15 @@ namespace eval ::floorplan {
 
     # Least track length in the cells that the router reaches
     variable track_least 1600
+
+    # Rows of the fine array
+    variable array_rows  3
+
+    # Fine control tracks on metal 4, measured from the pin edge of a load
+    # row inwards, the longest track first. The load's a track lies at 2740,
+    # so the far heights come first.
+    variable exit_heights {930 1410 3810 1890 3330 2370}
+    variable exit_via     500
 }
 
 # ----------------------------------------------------------------------------
@@ -51,8 +60,9 @@ proc ::floorplan::cells {checked} {
     return $cells
 }
 
-# Instances of the netlist as {name cell nets}, nets keyed by port. The bank
-# is split into two rows, a and b; the last junction takes its _end cell.
+# Instances of the netlist as {name cell nets}, nets keyed by port. The
+# loads of the bank are placed one by one as Xload0 onwards; the last
+# junction takes its _end cell.
 proc ::floorplan::instances {checked} {
     lassign [::netlist::dco_parts $checked] models lines arcs
     set stages [dict get $checked stages]
@@ -81,15 +91,9 @@ proc ::floorplan::instances {checked} {
         lappend instances [dict create name $name cell $cell nets $pins]
     }
 
-    set count [dict get $checked fine_loads]
-    set half [expr {($count + 1) / 2}]
-    foreach side {a b} first [list 0 $half] last [list [expr {$half - 1}] [expr {$count - 1}]] {
-        set pins [dict create fine fine]
-        for {set index $first} {$index <= $last} {incr index} {
-            dict set pins fine_[expr {$index - $first}] fine_$index
-        }
-        lappend instances [dict create name Xbank_$side cell dco_fine_loads_$side nets $pins \
-            loads [expr {$last - $first + 1}]]
+    for {set index 0} {$index < [dict get $checked fine_loads]} {incr index} {
+        lappend instances [dict create name Xload$index cell dco_fine_load \
+            nets [dict create a fine b fine_$index]]
     }
     return $instances
 }
@@ -98,9 +102,11 @@ proc ::floorplan::instances {checked} {
 # Cell geometry
 # ----------------------------------------------------------------------------
 
-proc ::floorplan::shape {cells cell} {
-    if {[string match "dco_fine_loads_*" $cell]} {
-        error "floorplan: the bank rows are shaped by bank_shape"
+# A cell's geometry; the tracks of the ports in ROUTED, or of every track
+# where ROUTED is not given, are drawn at least track_least long
+proc ::floorplan::shape {cells cell {routed *}} {
+    if {![dict exists $cells $cell]} {
+        error "floorplan: no cell named $cell in the size set"
     }
     lassign [dict get $cells $cell] base sizes b_net
     if {$base eq "dco_junction" && $b_net ne ""} {
@@ -110,28 +116,32 @@ proc ::floorplan::shape {cells cell} {
     }
     dict set plan cell $cell
     dict set plan track_least $::floorplan::track_least
+    if {$routed ne "*"} {
+        dict set plan track_nets $routed
+    }
     return [::layout::geometry $plan]
 }
 
-# Shapes of every cell that the top cell places, the bank rows included
+# Shapes of every cell that the top cell places. Only the tracks of ports
+# that the top cell wires are drawn long, because a longer track of an
+# inner or unused net adds capacitance and no via room that is used.
 proc ::floorplan::shapes {checked instances} {
     set cells [cells $checked]
-    set shapes {}
-    dict for {cell entry} $cells {
-        if {$cell ne "dco_fine_load"} {
-            dict set shapes $cell [shape $cells $cell]
+    set routed {}
+    foreach instance $instances {
+        set cell [dict get $instance cell]
+        if {![dict exists $routed $cell]} {
+            dict set routed $cell {}
+        }
+        dict for {port net} [dict get $instance nets] {
+            if {$port ni {vdd vss} && $port ni [dict get $routed $cell]} {
+                dict lappend routed $cell $port
+            }
         }
     }
-    foreach instance $instances {
-        if {![dict exists $instance loads]} {
-            continue
-        }
-        set sizes [dict merge [lindex [dict get $cells dco_fine_load] 1] \
-            [dict create count [dict get $instance loads]]]
-        set bank [::cells::bank_shape $sizes]
-        dict set bank cell [dict get $instance cell]
-        dict set bank load cell dco_fine_load
-        dict set shapes [dict get $instance cell] $bank
+    set shapes {}
+    dict for {cell ports} $routed {
+        dict set shapes $cell [shape $cells $cell $ports]
     }
     return $shapes
 }
@@ -140,53 +150,186 @@ proc ::floorplan::shapes {checked instances} {
 # Rows
 # ----------------------------------------------------------------------------
 
-# Instance names row by row, bottom first
+proc ::floorplan::width_of {shapes instances name} {
+    foreach instance $instances {
+        if {[dict get $instance name] eq $name} {
+            return [dict get $shapes [dict get $instance cell] width]
+        }
+    }
+    error "floorplan: no instance named $name"
+}
+
+# Wire of a port in a placed cell, as {x1 y1 x2 y2} within the cell
+proc ::floorplan::wire_of {shape port} {
+    set best {}
+    foreach wire [dict get $shape wires] {
+        lassign $wire name x1 y1 x2 y2
+        if {$name eq $port && ($best eq "" || $x2 - $x1 > [lindex $best 2] - [lindex $best 0])} {
+            set best [list $x1 $y1 $x2 $y2]
+        }
+    }
+    if {$best eq ""} {
+        error "floorplan: [dict get $shape cell] has no metal 2 track of $port"
+    }
+    return $best
+}
+
+# Names row by row, bottom first, the x of every instance, the spine and
+# the side of every fine load. Rows are cut greedily at the block width.
 proc ::floorplan::rows {checked shapes instances} {
+    variable array_rows
     set stages [dict get $checked stages]
     set units [llength [dict get $checked mid_units]]
+    set loads [dict get $checked fine_loads]
+    set names [lmap instance $instances {dict get $instance name}]
+    set width {}
+    foreach name $names {
+        dict set width $name [width_of $shapes $instances $name]
+    }
+    set xs {}
+
+    # Core row: the output buffer, the first coarse stage and the driver
+    # buffer left of the fine driver, junction 0 right of it
+    set core [list Xoutput2 Xoutput1 Xcoarse1]
+    if {"Xbuffer1" in $names} {
+        lappend core Xbuffer1 Xbuffer2
+    }
+    lappend core Xdriver Xjunction0
+    set x 0
+    foreach name $core {
+        dict set xs $name $x
+        incr x [dict get $width $name]
+    }
+    set core_width $x
     set cell_of {}
     foreach instance $instances {
         dict set cell_of [dict get $instance name] [dict get $instance cell]
     }
-    set width_of {}
-    dict for {name cell} $cell_of {
-        dict set width_of $name [dict get $shapes $cell width]
-    }
+    lassign [wire_of [dict get $shapes [dict get $cell_of Xdriver]] y] x1 y1 x2 y2
+    set spine [expr {[dict get $xs Xdriver] + (($x1 + $x2) / 20) * 10}]
 
-    set buffers {}
-    if {[dict exists $cell_of Xbuffer1]} {
-        set buffers {Xbuffer2 Xbuffer1}
-    }
-    set coarse {}
-    set junctions {}
-    for {set stage 1} {$stage <= $stages} {incr stage} {
-        lappend coarse Xcoarse$stage
-        lappend junctions Xjunction$stage
-    }
+    # Spines of r_0 and mid: the near ends of junction 0's output and of
+    # the input that mid drives in the core row
+    set mid_input [expr {"Xbuffer1" in $names ? "Xbuffer1" : "Xdriver"}]
+    lassign [wire_of [dict get $shapes [dict get $cell_of $mid_input]] a] x1 y1 x2 y2
+    set mid_spine [expr {[dict get $xs $mid_input] + (($x1 + $x2) / 20) * 10}]
+    lassign [wire_of [dict get $shapes [dict get $cell_of Xjunction0]] y] x1 y1 x2 y2
+    set r_spine [expr {[dict get $xs Xjunction0] + $x1 + 300}]
 
-    # The mid units are shared between two rows so that both come out
-    # about as wide
-    set low [list Xjunction0 Xmid]
-    set high $buffers
-    set low_width [tcl::mathop::+ {*}[lmap name $low {dict get $width_of $name}]]
-    set high_width [tcl::mathop::+ 0 {*}[lmap name $high {dict get $width_of $name}]]
+    # Fine array: loads packed outwards from the spine, the larger half on
+    # the side where the core row is wider
+    set pitch [dict get $width Xload0]
+    set wider [expr {$spine > $core_width - $spine}]
+    set array {}
+    set sides {}
+    set load 0
+    for {set row 0} {$row < $array_rows} {incr row} {
+        set count [expr {($loads - $load + $array_rows - $row - 1) / ($array_rows - $row)}]
+        set left [expr {$wider ? ($count + 1) / 2 : $count / 2}]
+
+        # A row whose pin edge meets the pin edge of the row below moves by
+        # a quarter pitch, because their control pins would touch there
+        set shift [expr {$row % 2 == 0 && $row > 0 ? -(($pitch / 4 + 5) / 10) * 10 : 0}]
+        set names_of_row {}
+        for {set place 0} {$place < $count} {incr place} {
+            set name Xload$load
+            if {$place < $left} {
+                dict set xs $name [expr {$spine + $shift - ($place + 1) * $pitch}]
+                dict set sides $name [list left $place]
+            } else {
+                dict set xs $name [expr {$spine + $shift + ($place - $left) * $pitch}]
+                dict set sides $name [list right [expr {$place - $left}]]
+            }
+            lappend names_of_row $name
+            incr load
+        }
+        lappend array $names_of_row
+    }
+    set low [tcl::mathfunc::min 0 {*}[lmap name [concat {*}$array] {dict get $xs $name}]]
+    set high [tcl::mathfunc::max $core_width {*}[lmap name [concat {*}$array] {
+        expr {[dict get $xs $name] + $pitch}}]]
+    set span [expr {$high - $low}]
+
+    # Mid stage and the tap and coarse chain in signal order, each cut into
+    # rows no wider than the array and core. A row is cut before a cell
+    # whose middle passes the even share of the group.
+    set units_of {}
     for {set unit 0} {$unit < $units} {incr unit} {
-        set name Xunit$unit
-        if {$low_width <= $high_width} {
-            lappend low $name
-            set low_width [expr {$low_width + [dict get $width_of $name]}]
-        } else {
-            lappend high $name
-            set high_width [expr {$high_width + [dict get $width_of $name]}]
+        lappend units_of Xunit$unit
+    }
+    set chain {}
+    for {set stage 1} {$stage <= $stages} {incr stage} {
+        if {$stage > 1} {
+            lappend chain Xcoarse$stage
+        }
+        lappend chain Xjunction$stage
+    }
+    set upper {}
+    set chain_row {}
+    foreach group [list [concat Xmid $units_of] $chain] {
+        set chain_row [expr {$array_rows + 1 + [llength $upper]}]
+        set total [tcl::mathop::+ {*}[lmap name $group {dict get $width $name}]]
+        set count [expr {max(1, ($total + $span - 1) / $span)}]
+        set limit [expr {($total + $count - 1) / $count}]
+        set row {}
+        set x 0
+        foreach name $group {
+            set size [dict get $width $name]
+            if {[llength $row] && ($x + $size / 2 > $limit || $x + $size > $span)} {
+                lappend upper $row
+                set row {}
+                set x 0
+            }
+            lappend row $name
+            incr x $size
+        }
+        lappend upper $row
+    }
+
+    # The main inverter of the mid stage sits between the r_0 and mid
+    # spines in the first mid row
+    set first [lsearch -exact -inline -all -not [lindex $upper 0] Xmid]
+    set aim [expr {($mid_spine + $r_spine) / 2 - [dict get $width Xmid] / 2 - $low}]
+    set x 0
+    set at 0
+    foreach name $first {
+        if {$x + [dict get $width $name] / 2 > $aim} {
+            break
+        }
+        incr x [dict get $width $name]
+        incr at
+    }
+    lset upper 0 [linsert $first $at Xmid]
+    foreach row $upper {
+        set x $low
+        foreach name $row {
+            dict set xs $name $x
+            incr x [dict get $width $name]
         }
     }
 
-    return [list {Xoutput1 Xoutput2 Xbank_a} {Xcoarse1 Xdriver Xbank_b} \
-        $low $high $junctions [lrange $coarse 1 end]]
+    # The chain turns at the end of each row, so that neighbours in the
+    # signal order stay close
+    for {set row [expr {$chain_row - $array_rows - 1 + 1}]} {$row < [llength $upper]} {incr row 2} {
+        set names_of_row [lindex $upper $row]
+        set right [tcl::mathfunc::max {*}[lmap name $names_of_row {expr {[dict get $xs $name] + [dict get $width $name]}}]]
+        foreach name $names_of_row {
+            dict set xs $name [expr {$low + $right - [dict get $xs $name] - [dict get $width $name]}]
+        }
+    }
+
+    # Block from x = 0
+    dict for {name x} $xs {
+        dict set xs $name [expr {$x - $low}]
+    }
+    set rows [concat $array [list $core] $upper]
+    set aims [dict create fine [expr {$spine - $low}] r_0 [expr {$r_spine - $low}] mid [expr {$mid_spine - $low}]]
+    return [dict create rows $rows xs $xs spine [expr {$spine - $low}] aims $aims sides $sides \
+        array $array_rows core $array_rows chain $chain_row]
 }
 
 # Places every instance: {name {x y flip}}, and the block width and height
-proc ::floorplan::place {rows shapes instances} {
+proc ::floorplan::place {arrangement shapes instances} {
     set cell_of {}
     foreach instance $instances {
         dict set cell_of [dict get $instance name] [dict get $instance cell]
@@ -196,13 +339,12 @@ proc ::floorplan::place {rows shapes instances} {
     set width 0
     set y 0
     set flip 0
-    foreach row $rows {
-        set x 0
+    foreach row [dict get $arrangement rows] {
         foreach name $row {
+            set x [dict get $arrangement xs $name]
             dict set places $name [list $x $y $flip]
-            set x [expr {$x + [dict get $shapes [dict get $cell_of $name] width]}]
+            set width [expr {max($width, $x + [dict get $shapes [dict get $cell_of $name] width])}]
         }
-        set width [expr {max($width, $x)}]
         set y [expr {$y + $height}]
         set flip [expr {!$flip}]
     }
@@ -224,42 +366,17 @@ proc ::floorplan::moved {rect place height} {
 # ----------------------------------------------------------------------------
 
 # Metal of each placed cell: pins {instance port net layer rect}, one per
-# port, and every metal 2 and metal 3 shape as {net layer rect hop}. Inner nets of a cell
-# are named after the instance, so that the router keeps clear of them.
+# port, and every metal 2 shape as {net layer rect hop}. Inner nets of a
+# cell are named after the instance, so that the router keeps clear of them.
 proc ::floorplan::metal {instances places shapes} {
     set height [::layout::get height]
     set pins {}
     set fixed {}
     foreach instance $instances {
         set name [dict get $instance name]
-        set cell [dict get $instance cell]
-        set shape [dict get $shapes $cell]
+        set shape [dict get $shapes [dict get $instance cell]]
         set place [dict get $places $name]
         set nets [dict get $instance nets]
-        if {[dict exists $instance loads]} {
-            foreach rect [dict get $shape rects] {
-                lassign $rect layer x1 y1 x2 y2
-                if {$layer eq "m3"} {
-                    set box [moved [list $x1 $y1 $x2 $y2] $place $height]
-                    lappend fixed [list fine m3 $box 1]
-                    lappend pins [list $name fine fine m3 $box]
-                }
-            }
-            set pitch [dict get $shape pitch]
-            for {set index 0} {$index < [dict get $shape count]} {incr index} {
-                set offset [expr {$index * $pitch}]
-                foreach wire [dict get $shape load wires] {
-                    lassign $wire port x1 y1 x2 y2
-                    set net [expr {$port eq "a" ? "fine" : $port eq "b" ? [dict get $nets fine_$index] : "$name/$index/$port"}]
-                    set box [moved [list [expr {$x1 + $offset}] $y1 [expr {$x2 + $offset}] $y2] $place $height]
-                    lappend fixed [list $net m2 $box 0]
-                    if {$port eq "b"} {
-                        lappend pins [list $name fine_$index $net m2 $box]
-                    }
-                }
-            }
-            continue
-        }
 
         # Longest track of each port is its pin
         set best {}
@@ -278,7 +395,7 @@ proc ::floorplan::metal {instances places shapes} {
                 continue
             }
             if {![dict exists $best $port]} {
-                error "floorplan: port $port of $name ($cell) has no metal 2 track"
+                error "floorplan: port $port of $name ([dict get $instance cell]) has no metal 2 track"
             }
             lappend pins [list $name $port $net m2 [dict get $best $port]]
         }
@@ -292,15 +409,14 @@ proc ::floorplan::metal {instances places shapes} {
 
 # Rails and well of every row across the block, a vss strap on the left and
 # a vdd strap on the right that join the rails of all rows
-proc ::floorplan::supplies {rows width height} {
+proc ::floorplan::supplies {rows spans width height} {
     variable strap_width
     variable strap_gap
     set row_height [::layout::get height]
     lassign [::layout::get vss_rail] vss_low vss_high
     lassign [::layout::get vdd_rail] vdd_low vdd_high
     set well [::layout::get nwell]
-    set left [expr {-$strap_gap - $strap_width}]
-    set right [expr {$width + $strap_gap + $strap_width}]
+    lassign [edges $width] left right
     set rects {}
     for {set row 0} {$row < [llength $rows]} {incr row} {
         set y [expr {$row * $row_height}]
@@ -316,10 +432,15 @@ proc ::floorplan::supplies {rows width height} {
         lappend rects [list m1 $left [lindex $vss 0] $width [lindex $vss 1]]
 
         # The substrate ties of two rows that share vss merge into one strip
+        # over the cells of either row, and no further, because a tie strip
+        # must not run far from its contacts
         if {$row % 2 && $row < [llength $rows] - 1} {
             lassign [::layout::get ptap] tap_low tap_high
             set top [expr {$y + $row_height}]
-            lappend rects [list psd 0 [expr {$top - $tap_high}] $width [expr {$top + $tap_high}]]
+            lassign [lindex $spans $row] low_a high_a
+            lassign [lindex $spans $row+1] low_b high_b
+            lappend rects [list psd [expr {min($low_a, $low_b)}] [expr {$top - $tap_high}] \
+                [expr {max($high_a, $high_b)}] [expr {$top + $tap_high}]]
         }
         lappend rects [list m1 0 [lindex $vdd 0] $right [lindex $vdd 1]]
         lappend rects [list nwell 0 [lindex $nwell 0] $width [lindex $nwell 1]]
@@ -331,6 +452,59 @@ proc ::floorplan::supplies {rows width height} {
     return [list $rects $labels]
 }
 
+# Outer x of the block with its straps
+proc ::floorplan::edges {width} {
+    variable strap_width
+    variable strap_gap
+    return [list [expr {-$strap_gap - $strap_width}] [expr {$width + $strap_gap + $strap_width}]]
+}
+
+# ----------------------------------------------------------------------------
+# Fine array exits
+# ----------------------------------------------------------------------------
+
+# Each control pin of the array climbs on metal 3 from a via on its edge
+# pin to a metal 4 track of its own, which runs away from the spine to the
+# block edge. Returns {net rects label} per load.
+proc ::floorplan::array_exits {arrangement places pins_of width} {
+    variable exit_heights
+    variable exit_via
+    set height [::layout::get height]
+    lassign [edges $width] left right
+    set half 100
+    set via_end 150
+    set exits {}
+    dict for {name side} [dict get $arrangement sides] {
+        lassign $side direction place
+        if {$place >= [llength $exit_heights]} {
+            error "floorplan: $name is load $place from the spine; the array has [llength $exit_heights] exit tracks a side"
+        }
+        set index [string range $name 5 end]
+        set net fine_$index
+        lassign [lindex [dict get $pins_of $net] 0] layer x1 y1 x2 y2
+        lassign [dict get $places $name] x y flip
+        set column [expr {($x1 + $x2) / 2}]
+        set inward [expr {$flip ? -1 : 1}]
+        set edge [expr {$flip ? $y + $height : $y}]
+        set via [expr {$edge + $inward * $exit_via}]
+        set track [expr {$edge + $inward * [lindex $exit_heights $place]}]
+        set low [expr {min($via, $track) - $via_end}]
+        set high [expr {max($via, $track) + $via_end}]
+        set rects [list [::route::via v2 $column $via] \
+            [list m3 [expr {$column - $half}] $low [expr {$column + $half}] $high] \
+            [::route::via v3 $column $track]]
+        if {$direction eq "left"} {
+            lappend rects [list m4 $left [expr {$track - $half}] [expr {$column + $via_end}] [expr {$track + $half}]]
+            set label [list $net m4 [expr {$left + $half}] $track port]
+        } else {
+            lappend rects [list m4 [expr {$column - $via_end}] [expr {$track - $half}] $right [expr {$track + $half}]]
+            set label [list $net m4 [expr {$right - $half}] $track port]
+        }
+        lappend exits [list $net $rects $label]
+    }
+    return $exits
+}
+
 # ----------------------------------------------------------------------------
 # Whole block
 # ----------------------------------------------------------------------------
@@ -340,29 +514,49 @@ proc ::floorplan::build {set {kit ihp-sg13g2}} {
     set checked [::netlist::check_set $set $kit]
     set instances [instances $checked]
     set shapes [shapes $checked $instances]
-    set rows [rows $checked $shapes $instances]
-    lassign [place $rows $shapes $instances] places width height
+    set arrangement [rows $checked $shapes $instances]
+    set rows [dict get $arrangement rows]
+    lassign [place $arrangement $shapes $instances] places width height
     lassign [metal $instances $places $shapes] pins fixed
+    lassign [edges $width] left right
 
     set stages [dict get $checked stages]
     set ports [::netlist::dco_pins $stages [llength [dict get $checked mid_units]] [dict get $checked fine_loads]]
     set pins_of {}
+    set row_of {}
     foreach pin $pins {
         lassign $pin name port net layer box
         dict lappend pins_of $net [list $layer {*}$box]
+        dict set row_of $net [expr {[lindex [dict get $places $name] 1] / [::layout::get height]}]
     }
-
-    # The nets that set the highest code first, then the exits, the
-    # narrowest pin and then the lowest first, then the rest of the ring
     ::route::reset $fixed
     set routes {}
     set labels {}
     set lengths {}
-    set exits [lmap port $ports {expr {$port in {vdd vss} ? [continue] : $port}}]
+
+    # Fine controls first, then the loop of the highest code
+    foreach exit [array_exits $arrangement $places $pins_of $width] {
+        lassign $exit net rects label
+        ::route::keep $net $rects
+        dict set routes $net $rects
+        lappend labels $label
+    }
+    set loop {}
+    foreach net {fine r_0 mid mid_b mid_c} {
+        if {[dict exists $pins_of $net]} {
+            lappend loop $net
+        }
+    }
+    set exits [lmap port $ports {expr {$port in {vdd vss} || [dict exists $routes $port] ? [continue] : $port}}]
     set exits [lsort -command [list ::floorplan::higher $pins_of] $exits]
     set ring [lsort -command [list ::floorplan::busier $pins_of] \
-        [lmap net [dict keys $pins_of] {expr {$net in $ports || $net in {fine r_0 mid} ? [continue] : $net}}]]
-    foreach net [concat fine $exits r_0 mid $ring] {
+        [lmap net [dict keys $pins_of] {expr {$net in $ports || $net in $loop ? [continue] : $net}}]]
+    # Ports of the tap and coarse chain rise to the upper edge after the
+    # ring, because a rising column can jog and a ring net can't
+    set chain [dict get $arrangement chain]
+    set sides [lmap net $exits {expr {[dict get $row_of $net] >= $chain ? [continue] : $net}}]
+    set rises [lmap net $exits {expr {[dict get $row_of $net] >= $chain ? $net : [continue]}}]
+    foreach net [concat $loop $sides $ring $rises] {
         if {![dict exists $pins_of $net]} {
             error "floorplan: net $net reaches no cell"
         }
@@ -372,20 +566,21 @@ proc ::floorplan::build {set {kit ihp-sg13g2}} {
                 error "floorplan: port $net reaches [llength $own] pins"
             }
             set pin [lindex $own 0]
-            if {[lindex $pin 2] == 0} {
-                set rects [list [list m2 {*}[lrange $pin 1 end]]]
-                set pad [lrange $pin 1 end]
+
+            # Pins of the tap and coarse chain leave upwards, the rest sideways
+            if {[dict get $row_of $net] >= $chain} {
+                lassign [::route::rise $net $pin $height] rects label
             } else {
-                lassign [::route::exit $net $pin] rects pad
+                lassign [::route::side $net $pin $left $right] rects label
             }
-            lassign $pad x1 y1 x2 y2
-            lappend labels [list $net m2 [expr {($x1 + $x2) / 2}] [expr {$y1 + 100}] port]
+            lappend labels [concat [list $net] $label port]
         } else {
             if {[llength $own] < 2} {
                 error "floorplan: net $net reaches only one pin"
             }
+            set aim [expr {[dict exists $arrangement aims $net] ? [dict get $arrangement aims $net] : ""}]
             lassign [::route::join $net $own] own joins
-            set rects [concat $joins [::route::net $net $own 0 $height]]
+            set rects [concat $joins [::route::net $net $own 0 $height $aim]]
             set trunk [lsearch -inline -index 0 $rects m4]
             foreach rect $rects {
                 if {[lindex $rect 0] eq "m4" && [lindex $rect 4] - [lindex $rect 2] == 200} {
@@ -396,16 +591,33 @@ proc ::floorplan::build {set {kit ihp-sg13g2}} {
             lappend labels [list $net m4 [expr {$x1 + 100}] [expr {($y1 + $y2) / 2}] net]
         }
         dict set routes $net $rects
+    }
+    dict for {net rects} $routes {
         dict set lengths $net [lengths $rects]
     }
 
-    lassign [supplies $rows $width $height] rails supply_labels
+    set cell_of {}
+    foreach instance $instances {
+        dict set cell_of [dict get $instance name] [dict get $instance cell]
+    }
+    set spans {}
+    foreach row $rows {
+        set ends {}
+        foreach name $row {
+            set x [lindex [dict get $places $name] 0]
+            lappend ends $x [expr {$x + [dict get $shapes [dict get $cell_of $name] width]}]
+        }
+        lappend spans [list [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]]
+    }
+    lassign [supplies $rows $spans $width $height] rails supply_labels
     foreach label $supply_labels {
         lappend labels [concat $label port]
     }
     return [dict create checked $checked instances $instances shapes $shapes rows $rows \
         places $places width $width height $height routes $routes rails $rails \
-        labels $labels ports $ports lengths $lengths]
+        labels $labels ports $ports lengths $lengths fixed $fixed \
+        spine [dict get $arrangement spine] sides [dict get $arrangement sides] \
+        core_row [dict get $arrangement core]]
 }
 
 proc ::floorplan::higher {pins_of a b} {
@@ -421,18 +633,49 @@ proc ::floorplan::busier {pins_of a b} {
     return [expr {[llength [dict get $pins_of $b]] - [llength [dict get $pins_of $a]]}]
 }
 
-# Drawn length of a net's wires per layer, in um, vias left out
+# Drawn length of a net's wires per layer, in um, vias left out: the area
+# that its rects cover on each layer over the 200 nm wire width, so that
+# overlapping columns of one net count once
 proc ::floorplan::lengths {rects} {
-    set lengths {m2 0.0 m3 0.0 m4 0.0}
-    foreach rect $rects {
-        lassign $rect layer x1 y1 x2 y2
-        if {![dict exists $lengths $layer]} {
-            continue
-        }
-        set long [expr {max($x2 - $x1, $y2 - $y1) / 1000.0}]
-        dict set lengths $layer [expr {[dict get $lengths $layer] + $long}]
+    set lengths {}
+    foreach layer {m2 m3 m4} {
+        set own [lsearch -all -inline -index 0 $rects $layer]
+        dict set lengths $layer [expr {[covered $own] / 200.0 / 1000.0}]
     }
     return $lengths
+}
+
+# Area in nm2 that a list of {layer x1 y1 x2 y2} covers
+proc ::floorplan::covered {rects} {
+    set xs {}
+    foreach rect $rects {
+        lappend xs [lindex $rect 1] [lindex $rect 3]
+    }
+    set xs [lsort -integer -unique $xs]
+    set area 0
+    foreach left [lrange $xs 0 end-1] right [lrange $xs 1 end] {
+        set spans {}
+        foreach rect $rects {
+            lassign $rect layer x1 y1 x2 y2
+            if {$x1 <= $left && $x2 >= $right} {
+                lappend spans [list $y1 $y2]
+            }
+        }
+        set reach {}
+        foreach span [lsort -integer -index 0 $spans] {
+            lassign $span low high
+            if {$reach ne "" && $low <= $reach} {
+                if {$high > $reach} {
+                    incr area [expr {($right - $left) * ($high - $reach)}]
+                    set reach $high
+                }
+            } else {
+                incr area [expr {($right - $left) * ($high - $low)}]
+                set reach $high
+            }
+        }
+    }
+    return $area
 }
 
 # ----------------------------------------------------------------------------
@@ -481,22 +724,9 @@ proc ::floorplan::script {layout gds lef} {
         "# Written by bin/temring layout from the size set; do not edit." $rule "" \
         "drc off" ""]
 
-    # Unit cells at their sizes, the load first for the bank rows
-    set shapes [dict get $layout shapes]
-    set load [dict get [lindex [dict values [dict filter $shapes key dco_fine_loads_*]] 0] load]
-    set cells [list $load]
-    dict for {cell shape} $shapes {
-        lappend cells $shape
-    }
-    foreach shape $cells {
-        set cell [dict get $shape cell]
+    # Unit cells at their sizes
+    dict for {cell shape} [dict get $layout shapes] {
         lappend lines "# $cell" "load $cell -silent"
-        if {[dict exists $shape count]} {
-            for {set index 0} {$index < [dict get $shape count]} {incr index} {
-                set x [::layout::um [expr {$index * [dict get $shape pitch]}]]
-                lappend lines "box values $x 0 $x 0" "getcell dco_fine_load" "identify Xload$index"
-            }
-        }
         lappend lines {*}[paint [dict get $shape rects]] {*}[label_lines [dict get $shape labels]] ""
     }
 
@@ -529,8 +759,41 @@ proc ::floorplan::report {layout} {
     lappend lines [format "block width_um %.3f height_um %.3f" \
         [expr {[dict get $layout width] / 1000.0}] [expr {[dict get $layout height] / 1000.0}]]
     dict for {net lengths} [dict get $layout lengths] {
-        lappend lines [format "net %-8s m2 %7.3f m3 %7.3f m4 %7.3f" $net \
+        lappend lines [format "net %-8s class %-7s m2 %7.3f m3 %7.3f m4 %7.3f" $net [net_class $layout $net] \
             [dict get $lengths m2] [dict get $lengths m3] [dict get $lengths m4]]
     }
+    lappend lines ""
+    foreach instance [dict get $layout instances] {
+        dict for {port net} [dict get $instance nets] {
+            lappend lines [format "pin %-8s %-10s %-20s %s" $net [dict get $instance name] [dict get $instance cell] $port]
+        }
+    }
     return [join $lines \n]
+}
+
+# Wiring class of a net, by its part in the floorplan: the block's pins,
+# the fine spine, the input and output lines of the mid stage, the short
+# nets within the core row, and the other nets of the ring
+proc ::floorplan::net_class {layout net} {
+    if {$net in [dict get $layout ports]} {
+        return control
+    }
+    switch -- $net {
+        fine { return spine }
+        r_0  { return input }
+        mid  { return output }
+    }
+    set height [::layout::get height]
+    set rows {}
+    foreach instance [dict get $layout instances] {
+        dict for {port own} [dict get $instance nets] {
+            if {$own eq $net} {
+                lappend rows [expr {[lindex [dict get $layout places [dict get $instance name]] 1] / $height}]
+            }
+        }
+    }
+    if {[llength $rows] && [lsort -unique $rows] eq [list [dict get $layout core_row]]} {
+        return core
+    }
+    return ring
 }

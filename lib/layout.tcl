@@ -33,7 +33,8 @@ namespace eval ::layout {
     # ------------------------------------------------------------------------
     # A track ends track_edge short of the cell's side, so that tracks of
     # abutting cells keep their spacing. A plan may ask for a least track
-    # length (track_least) to give the top cell room for its vias.
+    # length (track_least) to give the top cell room for its vias, on the
+    # nets that it names in track_nets, or on every net without that key.
     variable rule {
         contact         160
         contact_space   180
@@ -370,7 +371,9 @@ proc ::layout::terminals {columns xs} {
 # ----------------------------------------------------------------------------
 # A via is {net x y column wire}, where wire indexes its track in wires.
 
-# Same net twice in a column: one stub
+# Same net twice in a column: one stub. Two contacts become a full column
+# (fC); a gate and a contact keep both their kinds, so that a track asking
+# for either still reaches the stub.
 proc ::layout::merge_same_net {pieces} {
     set count [llength $pieces]
     for {set index 0} {$index < $count} {incr index} {
@@ -379,10 +382,22 @@ proc ::layout::merge_same_net {pieces} {
             lassign $own first second
             set low [expr {min([lindex $first 1], [lindex $second 1])}]
             set high [expr {max([lindex $first 2], [lindex $second 2])}]
-            lset pieces $index [list [list [lindex $first 0] $low $high fC]]
+            set kinds [list [lindex $first 3] [lindex $second 3]]
+            set kind [expr {[lsort $kinds] eq {nC pC} ? "fC" : $kinds}]
+            lset pieces $index [list [list [lindex $first 0] $low $high $kind]]
         }
     }
     return $pieces
+}
+
+# A piece whose kind, or one of its kinds, is in KINDS
+proc ::layout::kind_in {what kinds} {
+    foreach one $what {
+        if {$one in $kinds} {
+            return 1
+        }
+    }
+    return 0
 }
 
 # Supply stubs reach into their rails
@@ -419,7 +434,7 @@ proc ::layout::route_tracks {plan tracks pieces xs width} {
             set own [lindex $pieces $index]
             for {set which 0} {$which < [llength $own]} {incr which} {
                 lassign [lindex $own $which] piece_net low high what
-                if {$piece_net ne $name || $what ni $kinds} {
+                if {$piece_net ne $name || ![kind_in $what $kinds]} {
                     continue
                 }
                 set via_low [expr {$y - [get via] / 2 - [get via_endcap]}]
@@ -448,6 +463,9 @@ proc ::layout::route_tracks {plan tracks pieces xs width} {
             set left [expr {$first - [get via] / 2 - [get via_endcap]}]
             set right [expr {$last + [get via] / 2 + [get via_endcap]}]
             set reach [expr {[dict exists $plan track_least] ? [dict get $plan track_least] : 0}]
+            if {[dict exists $plan track_nets] && $name ni [dict get $plan track_nets]} {
+                set reach 0
+            }
             set least [expr {max([get m2_area] / [get m2_width], $reach)}]
             if {$right - $left < $least} {
                 set grow [expr {(($least - ($right - $left) + 9) / 10) * 5}]
@@ -651,7 +669,7 @@ proc ::layout::port_labels {plan ports pieces xs wires width} {
         foreach wire $wires {
             lassign $wire name x1 y1 x2 y2
             if {$name eq $port && !$placed} {
-                if {$y1 == 0} {
+                if {$y1 == 0 && $y2 - $y1 > $x2 - $x1} {
                     lappend labels [list $port m2 [expr {($x1 + $x2) / 2}] [expr {$y1 + 100}]]
                 } else {
                     lappend labels [list $port m2 [expr {$x1 + 40}] [expr {($y1 + $y2) / 2}]]

@@ -3,9 +3,10 @@
 # ============================================================================
 # Cells hold metal 1 and metal 2. A net of the ring runs as metal 3 columns
 # from a via on each pin's metal 2 track to one metal 4 trunk. A control
-# net runs as one metal 3 column from its pin down to a metal 2 pin at the
-# lower edge. A column that meets a fine bank trunk crosses it on a short
-# metal 4 bridge. All figures are whole nm.
+# net runs as one metal 3 column from its pin to the upper edge, to a metal
+# 2 pin at the lower edge, or to a metal 4 track that leaves at a side. A
+# column that meets a fine bank trunk crosses it on a short metal 4 bridge.
+# All figures are whole nm.
 
 namespace eval ::route {
     variable half      100
@@ -168,9 +169,11 @@ proc ::route::places {pin aim} {
     if {$y2 - $y1 > $x2 - $x1} {
         return [list [expr {(($x1 + $x2) / 20) * 10}]]
     }
+    # Columns sit on a 10 nm grid of the block, so that columns of one net
+    # from different pins line up
     set inset [expr {$layer eq "m2" ? $via_end : $half}]
-    set low [expr {$x1 + $inset}]
-    set high [expr {$x2 - $inset}]
+    set low [expr {(($x1 + $inset + 9) / 10) * 10}]
+    set high [expr {(($x2 - $inset) / 10) * 10}]
     if {$low > $high} {
         return {}
     }
@@ -215,13 +218,14 @@ proc ::route::drop {net pin x y} {
 }
 
 # A ring net: PINS is a list of {layer x1 y1 x2 y2}. Returns its rects.
-proc ::route::net {net pins bottom top} {
+# The columns aim at AIM where given, else at the pins' mean.
+proc ::route::net {net pins bottom top {aim {}}} {
     variable pitch
     variable half
     variable via_end
     variable shapes
 
-    # Aim at the pins' mean, trunk near their middle height
+    # Trunk near the pins' middle height
     set xs {}
     set ys {}
     foreach pin $pins {
@@ -229,11 +233,13 @@ proc ::route::net {net pins bottom top} {
         lappend xs $x
         lappend ys $y
     }
-    set aim [expr {([tcl::mathop::+ {*}$xs] / [llength $xs] / 10) * 10}]
+    if {$aim eq ""} {
+        set aim [expr {([tcl::mathop::+ {*}$xs] / [llength $xs] / 10) * 10}]
+    }
     set ys [lsort -integer $ys]
     set prefer [lindex $ys [expr {[llength $ys] / 2}]]
     set heights {}
-    for {set y [expr {$bottom + $pitch}]} {$y < $top - $pitch} {incr y $pitch} {
+    for {set y [expr {$bottom + $pitch}]} {$y <= $top - $via_end} {incr y $pitch} {
         lappend heights $y
     }
     set heights [lsort -command [list ::route::closer $prefer] $heights]
@@ -351,6 +357,89 @@ proc ::route::exit {net pin} {
     error "route: no way down to the lower edge for $net"
 }
 
+# A control net from its pin to the upper edge on metal 3, stepping aside
+# on a metal 4 jog where the straight column is taken. Returns its rects
+# and the label place {layer x y}.
+proc ::route::rise {net pin top} {
+    variable half
+    variable via_end
+    variable shapes
+    lassign [middle $pin] aim pin_y
+    set end [expr {$top - $via_end}]
+    foreach x [places $pin $aim] {
+        set rects [drop $net $pin $x $end]
+        if {[llength $rects]} {
+            keep $net $rects
+            return [list $rects [list m3 $x [expr {$top - $half}]]]
+        }
+    }
+
+    set saved $shapes
+    foreach x [places $pin $aim] {
+        foreach jog [jog_heights $pin_y] {
+            set shapes $saved
+            set first [drop $net $pin $x $jog]
+            if {[llength $first] == 0} {
+                continue
+            }
+            keep $net $first
+            foreach offset [reach] {
+                set other [expr {$x + $offset}]
+                set bar [list [expr {min($x, $other) - $via_end}] [expr {$jog - $half}] \
+                    [expr {max($x, $other) + $via_end}] [expr {$jog + $half}]]
+                if {[blocked $net m4 $bar]} {
+                    continue
+                }
+                set second [column $net $other $jog $end]
+                if {[llength $second] == 0} {
+                    continue
+                }
+                set rects [concat $first [list [via v3 $x $jog] [list m4 {*}$bar] [via v3 $other $jog]] $second]
+                set shapes $saved
+                keep $net $rects
+                return [list $rects [list m3 $other [expr {$top - $half}]]]
+            }
+        }
+    }
+    set shapes $saved
+    error "route: no way up to the upper edge for $net"
+}
+
+# A control net from its pin to the nearer side of the block: a column to a
+# free height near the pin and a metal 4 track from there to the edge at
+# LEFT or RIGHT. Returns its rects and the label place {layer x y}.
+proc ::route::side {net pin left right} {
+    variable half
+    variable via_end
+    lassign [middle $pin] middle pin_y
+    set ways [expr {$middle - $left <= $right - $middle ? {left right} : {right left}}]
+    foreach way $ways {
+        set edge [expr {$way eq "left" ? $left : $right}]
+        foreach x [places $pin $edge] {
+            foreach y [side_heights $pin_y] {
+                set first [drop $net $pin $x $y]
+                if {[llength $first] == 0} {
+                    continue
+                }
+                if {$way eq "left"} {
+                    set bar [list $left [expr {$y - $half}] [expr {$x + $via_end}] [expr {$y + $half}]]
+                    set label [list m4 [expr {$left + $half}] $y]
+                } else {
+                    set bar [list [expr {$x - $via_end}] [expr {$y - $half}] $right [expr {$y + $half}]]
+                    set label [list m4 [expr {$right - $half}] $y]
+                }
+                if {[blocked $net m4 $bar]} {
+                    continue
+                }
+                set rects [concat $first [list [via v3 $x $y] [list m4 {*}$bar]]]
+                keep $net $rects
+                return [list $rects $label]
+            }
+        }
+    }
+    error "route: no way to a side of the block for $net"
+}
+
 # The metal 2 pin at the lower edge under column X, if it is free
 proc ::route::down {net x pad_y} {
     variable half
@@ -360,6 +449,16 @@ proc ::route::down {net x pad_y} {
         return {}
     }
     return [list [list m2 {*}$pad]]
+}
+
+# Metal 4 heights of a side track, nearest the pin first, one pitch apart
+proc ::route::side_heights {y} {
+    variable pitch
+    set heights {}
+    foreach step {1 -1 2 -2 3 -3 4 -4} {
+        lappend heights [expr {$y + $step * $pitch}]
+    }
+    return $heights
 }
 
 proc ::route::jog_heights {y} {

@@ -167,7 +167,10 @@ test route-join-4 "tracks at two heights stay apart" -body {
 
 test floorplan-place-1 "every instance is placed exactly once" -body {
     lassign [::netlist::dco_parts [dict get $layout checked]] models lines arcs
-    set wanted {Xbank_a Xbank_b}
+    set wanted {}
+    for {set load 0} {$load < [dict get $set fine_loads]} {incr load} {
+        lappend wanted Xload$load
+    }
     foreach line $lines {
         set name [lindex [split [string trim $line]] 0]
         if {$name ne "Xbank"} {
@@ -180,15 +183,30 @@ test floorplan-place-1 "every instance is placed exactly once" -body {
         [expr {[llength $placed] == [llength [lsort -unique $placed]]}]
 } -result {1 1 1}
 
-test floorplan-place-2 "the banks hold 16 and 15 loads, the whole set" -body {
-    set loads {}
-    foreach instance [dict get $layout instances] {
-        if {[dict exists $instance loads]} {
-            lappend loads [dict get $instance name] [dict get $instance loads]
+test floorplan-place-2 "the array rows hold 11, 10 and 10 loads, the odd one on the wider side of the core row" -body {
+    set counts {}
+    foreach names [lrange [dict get $layout rows] 0 2] {
+        set left 0
+        set right 0
+        foreach name $names {
+            lassign [dict get $layout places $name] x
+            if {$x + 2520 <= [dict get $layout spine] + 1000} {
+                incr left
+            } else {
+                incr right
+            }
         }
+        lappend counts [list [llength $names] $left $right]
     }
-    list $loads [expr {[dict get $loads Xbank_a] + [dict get $loads Xbank_b] == [dict get $set fine_loads]}]
-} -result {{Xbank_a 16 Xbank_b 15} 1}
+    set counts
+} -result {{11 5 6} {10 5 5} {10 5 5}}
+
+test floorplan-place-6 "the fine driver sits on the spine, in the row above the array" -body {
+    lassign [dict get $layout places Xdriver] x y flip
+    set track [::floorplan::wire_of [dict get $layout shapes dco_fine_driver] y]
+    set spine [dict get $layout spine]
+    list [expr {$y / 4480}] [expr {$x + [lindex $track 0] < $spine && $spine < $x + [lindex $track 2]}]
+} -result {3 1}
 
 test floorplan-place-3 "rows sit 4480 nm apart and odd rows are flipped" -body {
     set wrong {}
@@ -238,7 +256,13 @@ test floorplan-place-5 "the last junction takes the _end cell and no b" -body {
 # Pins and routes of the first set
 # ----------------------------------------------------------------------------
 
-test floorplan-pins-1 "each signal port has one m2 port label at the lower edge" -body {
+# Every pin leaves at an edge of the block: the side edges on metal 4, the
+# upper edge on metal 3. The edge pins of the bank rows and the lower-edge
+# pads of the first top layout were of two heights; a pin here must reach
+# the outline itself.
+test floorplan-pins-1 "each signal port has one label on metal that reaches an edge" -body {
+    lassign [::floorplan::edges [dict get $layout width]] left right
+    set top [dict get $layout height]
     set wrong {}
     foreach port [dict get $layout ports] {
         if {$port in {vdd vss}} {
@@ -251,11 +275,87 @@ test floorplan-pins-1 "each signal port has one m2 port label at the lower edge"
             continue
         }
         lassign [lindex $found 0] name layer x y
-        if {$layer ne "m2" || $y >= 1000} {
-            lappend wrong [list $port $layer $y]
+        set edge 0
+        foreach rect [dict get $layout routes $port] {
+            lassign $rect kind x1 y1 x2 y2
+            if {$kind eq $layer && $x1 <= $x && $x <= $x2 && $y1 <= $y && $y <= $y2 &&
+                    ($x1 == $left || $x2 == $right || $y2 == $top)} {
+                set edge 1
+            }
+        }
+        if {$layer ni {m3 m4} || !$edge} {
+            lappend wrong [list $port $layer $x $y]
         }
     }
     set wrong
+} -result {}
+
+test floorplan-pins-3 "fine controls leave on metal 4 on the side of their load, away from the spine" -body {
+    lassign [::floorplan::edges [dict get $layout width]] left right
+    set spine [dict get $layout spine]
+    set wrong {}
+    dict for {name side} [dict get $layout sides] {
+        set net fine_[string range $name 5 end]
+        set tracks [lsearch -all -inline -index 0 [dict get $layout routes $net] m4]
+        lassign [lindex $tracks 0] kind x1 y1 x2 y2
+        set away [expr {[lindex $side 0] eq "left" ? $x1 == $left && $x2 < $spine : $x2 == $right && $x1 > $spine}]
+        if {[llength $tracks] != 1 || !$away} {
+            lappend wrong [list $net $side $tracks]
+        }
+    }
+    list [dict size [dict get $layout sides]] $wrong
+} -result [list [dict get $set fine_loads] {}]
+
+test floorplan-pins-4 "no control line crosses the fine spine" -body {
+    set spine [dict get $layout spine]
+    set ports [dict get $layout ports]
+    set columns [lsearch -all -inline -index 0 [dict get $layout routes fine] m3]
+    set columns [lsearch -all -inline -index 1 $columns [expr {$spine - 100}]]
+    set sx1 [expr {$spine - 100}]
+    set sx2 [expr {$spine + 100}]
+    set sy1 [tcl::mathfunc::min {*}[lmap column $columns {lindex $column 2}]]
+    set sy2 [tcl::mathfunc::max {*}[lmap column $columns {lindex $column 4}]]
+    set crossing {}
+    dict for {net rects} [dict get $layout routes] {
+        if {$net ni $ports} {
+            continue
+        }
+        foreach rect $rects {
+            lassign $rect kind x1 y1 x2 y2
+            if {$x1 < $sx2 && $x2 > $sx1 && $y1 < $sy2 && $y2 > $sy1} {
+                lappend crossing [list $net $rect]
+            }
+        }
+    }
+    list [expr {$sy2 - $sy1 > 8960}] $crossing
+} -result {1 {}}
+
+test floorplan-pins-5 "cell metal 2 of two nets keeps 210 nm across neighbouring cells" -body {
+    set boxes [lmap item [dict get $layout fixed] {
+        lassign $item net layer box
+        expr {$layer eq "m2" ? [list $net {*}$box] : [continue]}
+    }]
+    set boxes [lsort -integer -index 1 $boxes]
+    set close {}
+    set count [llength $boxes]
+    for {set first 0} {$first < $count} {incr first} {
+        lassign [lindex $boxes $first] net ax1 ay1 ax2 ay2
+        for {set second [expr {$first + 1}]} {$second < $count} {incr second} {
+            lassign [lindex $boxes $second] other bx1 by1 bx2 by2
+            if {$bx1 - $ax2 >= 210} {
+                break
+            }
+            if {$other eq $net} {
+                continue
+            }
+            set dx [expr {max($bx1 - $ax2, $ax1 - $bx2)}]
+            set dy [expr {max($by1 - $ay2, $ay1 - $by2)}]
+            if {max($dx, $dy) < 210} {
+                lappend close [list $net $other $dx $dy]
+            }
+        }
+    }
+    set close
 } -result {}
 
 test floorplan-pins-2 "the supplies are labelled on m1" -body {
@@ -296,7 +396,7 @@ test floorplan-report-1 "the wire report has the block and every routed net" -bo
     set lines [split [::floorplan::report $layout] \n]
     set missing {}
     dict for {net rects} [dict get $layout routes] {
-        if {[llength [lsearch -all -regexp $lines "^net $net +m2"]] != 1} {
+        if {[llength [lsearch -all -regexp $lines "^net $net +class \\S+ +m2"]] != 1} {
             lappend missing $net
         }
     }
@@ -308,6 +408,17 @@ test floorplan-report-1 "the wire report has the block and every routed net" -bo
 test floorplan-lengths-1 "drawn lengths add up per layer, vias left out" -body {
     ::floorplan::lengths {{m3 0 0 200 1000} {m3 500 0 700 2500} {m4 0 0 3000 200} {v3 0 0 200 200}}
 } -result {m2 0.0 m3 3.5 m4 3.0}
+
+test floorplan-lengths-2 "overlapping columns of one net count once, in either order" -body {
+    list [::floorplan::lengths {{m3 0 0 200 3000} {m3 0 1000 200 5000} {m3 0 4000 200 4500}}] \
+        [::floorplan::lengths {{m3 0 4000 200 4500} {m3 0 1000 200 5000} {m3 0 0 200 3000}}]
+} -result {{m2 0.0 m3 5.0 m4 0.0} {m2 0.0 m3 5.0 m4 0.0}}
+
+test floorplan-class-1 "nets fall into the wiring classes of the model" -body {
+    lmap net {fine r_0 mid mid_b mid_c clk_b c_1 r_3 en fine_7 tap_4} {
+        ::floorplan::net_class $layout $net
+    }
+} -result {spine input output core core core ring ring control control control}
 
 # ----------------------------------------------------------------------------
 # Magic script
@@ -324,10 +435,11 @@ test floorplan-script-1 "the top cell is loaded and written to the given paths" 
         [llength [lsearch -all -glob $lines "lef write build/lef/dco.lef*"]]
 } -result {1 1 1}
 
-test floorplan-script-2 "one getcell per placed instance and per bank load" -body {
+test floorplan-script-2 "one getcell per placed instance, the loads included" -body {
     set lines [script_lines]
-    expr {[llength [lsearch -all -glob $lines "getcell *"]] - [dict size [dict get $layout places]]}
-} -result [dict get $set fine_loads]
+    list [expr {[llength [lsearch -all -glob $lines "getcell *"]] - [dict size [dict get $layout places]]}] \
+        [llength [lsearch -all -glob $lines "identify Xload*"]]
+} -result [list 0 [dict get $set fine_loads]]
 
 test floorplan-script-3 "top ports are numbered in the netlist pin order" -body {
     set lines [script_lines]
@@ -351,7 +463,7 @@ test floorplan-no-buffer-1 "a set without the driver buffer places no buffer" -b
     set checked [::netlist::check_set [with driver_buffer {}]]
     set instances [::floorplan::instances $checked]
     set shapes [::floorplan::shapes $checked $instances]
-    set rows [::floorplan::rows $checked $shapes $instances]
+    set rows [dict get [::floorplan::rows $checked $shapes $instances] rows]
     list [lsearch -all -inline [dict keys [::floorplan::cells $checked]] dco_driver_buffer*] \
         [lsearch -all -inline [concat {*}$rows] Xbuffer*] [expr {"Xdriver" in [concat {*}$rows]}]
 } -result {{} {} 1}
@@ -372,9 +484,17 @@ test floorplan-refuse-3 "an unknown kit is refused" -body {
     refused {::floorplan::build $set nokit} {*unknown kit 'nokit'*}
 } -result refused
 
-test floorplan-refuse-4 "a bank row is not shaped as a unit cell" -body {
+test floorplan-refuse-4 "a cell that the size set does not hold is refused" -body {
     set cells [::floorplan::cells [dict get $layout checked]]
-    refused {::floorplan::shape $cells dco_fine_loads_a} {*shaped by bank_shape*}
+    refused {::floorplan::shape $cells dco_fine_loads_a} {*no cell named dco_fine_loads_a*}
+} -result refused
+
+test floorplan-refuse-5 "more loads a side than the array has exit tracks is refused" -body {
+    set saved $::floorplan::array_rows
+    set ::floorplan::array_rows 2
+    set outcome [refused {::floorplan::build $set} {*exit tracks a side*}]
+    set ::floorplan::array_rows $saved
+    set outcome
 } -result refused
 
 cleanupTests

@@ -15,6 +15,7 @@ This release draws the seven unit cells of the ring, and junction 0 as a sized v
 | `make layout` | writes the Magic layout script `build/dco/dco_layout.tcl` and the wire lengths `build/dco/wires.tcl`, and runs Magic on the script to `build/gds/dco.gds` and the LEF abstract `build/dco/dco.lef` |
 | `make benches` | writes every bench deck, its code table and its d_cosim library under `build/dco/bench/` |
 | `make views` | copies the netlist, the decoder and the LEF abstract to `views/`, which are committed and compared with the rebuilt ones by signoff |
+| `make wiring` | fits the wiring capacitance per um of the top cell to its extraction into `build/fit/wiring.tcl` (section 10) |
 
 `make check` is the test command of CI (`.ci/run`). The logic tests of the cells run twice, on the schematics and on the netlists that `signoff extract signoff/dco.toml` writes to `build/extracted/` from the layouts (`make extracted`). The own tests end with the line `N passed, M failed`. Tests listed in `tests/misses` are known failures that are run and counted but do not fail the run, each with its measured figure.
 
@@ -63,7 +64,7 @@ The delays below were measured by `tests/cells_logic.test` (test csinv-2) at tt,
 | dco_inv | 28.6 / 27.3 | 30.9 / 29.0 |
 | dco_csinv | 55.3 / 68.2 | 66.8 / 85.7 |
 
-The architecture gives no widths for the starved stage, so its first cut repeats the inverter's widths at the starving length of 0.5 um. In the fine bank the load inputs `a` are joined by a metal 3 trunk (`fine`), and the controls `fine_0` to `fine_30` leave on metal 2 at the lower edge. Every other port of a cell has a metal 2 track, which the top cell reaches from above, and in the top cell the tracks are drawn at least 1.6 um long to give the router room for its vias.
+The architecture gives no widths for the starved stage, so its first cut repeats the inverter's widths at the starving length of 0.5 um. In the fine bank cell the load inputs `a` are joined by a metal 3 trunk (`fine`), and the controls `fine_0` to `fine_30` leave on metal 2 at the lower edge. The top cell places the loads one by one (section 9). Every other port of a cell has a metal 2 track, which the top cell reaches from above, and in the top cell the tracks of the ports that it wires are drawn at least 1.6 um long to give the router room for its vias.
 
 ## 5. Characterisation
 
@@ -88,7 +89,7 @@ The own tests compare the fitted R at tt with V / I of two DC points (within 15 
 
 | Path | Holds |
 |---|---|
-| `bin/temring` | command line (`temring cells`, `area`, `characterise`, `fit`, `report`, `emit`, `layout`, `bench`) |
+| `bin/temring` | command line (`temring cells`, `area`, `characterise`, `fit`, `report`, `emit`, `layout`, `bench`, `wiring`) |
 | `lib/` | sizes, column placer (`layout.tcl`), top floorplan (`floorplan.tcl`) and router (`route.tcl`), netlist writer, decoder writer, benches, specification reader, characterisation, fits and report |
 | `benches/` | post script of the deck benches (`post.tcl`), the power bench (`power.tcl`) and the first-cut study |
 | `views/` | committed netlist, decoder and LEF abstract of the top cell |
@@ -134,27 +135,65 @@ The benches run on the block as Magic extracted it from the top layout. There th
 
 ## 9. Top layout
 
-`bin/temring layout` writes the Magic Tcl script of the block from the same size set as the netlist, and `make layout` runs it. The script draws every unit cell at its sizes, places the cells in rows of one height, and routes the block over the cells. Every other row is flipped, so neighbouring rows share a rail, and the substrate ties of two rows that share vss are merged into one strip. The rows are given below, from the lower edge.
+`bin/temring layout` writes the Magic Tcl script of the block from the same size set as the netlist, and `make layout` runs it. The script draws every unit cell at its sizes, places the cells in rows of one height, and routes the block over the cells. Every other row is flipped, so neighbouring rows share a rail, and the substrate ties of two rows that share vss are merged into one strip over the cells of either row. The floorplan is built around the nets of the shortest loop (`fine`, `r_0`, `mid`, `mid_b` and `mid_c`). The rows are given below, from the lower edge.
 
 | Row | Cells |
 |---|---|
-| 0 | output buffer, fine loads 0 to 15 (`Xbank_a`) |
-| 1 | coarse stage 1, fine driver, fine loads 16 to 30 (`Xbank_b`) |
-| 2 | junction 0, mid main inverter, half of the mid units |
-| 3 | driver buffer, the other mid units |
-| 4 | junctions 1 to 7 |
-| 5 | coarse stages 2 to 7 |
+| 0 to 2 | fine loads 0 to 10, 11 to 20 and 21 to 30, five or six on each side of the fine spine |
+| 3 | output buffer, coarse stage 1 and driver buffer left of the fine driver, junction 0 right of it |
+| 4 to 6 | mid units 0 to 6 with the mid main inverter, mid units 7 to 14, mid units 15 to 22 |
+| 7 to 9 | junctions 1 to 7 and coarse stages 2 to 7 in signal order, the middle row running right to left |
 
-The two bank rows face each other across their shared vdd rail, and junction 0 sits above the fine driver beside the mid stage. A vss strap on the left and a vdd strap on the right join the rails of all rows on metal 1. The router (`lib/route.tcl`) runs each net of the ring as metal 3 columns from a via on each pin's metal 2 track to one metal 4 trunk. Tracks of one net at one height in neighbouring cells are joined on metal 2, which carries r_0 and mid along each mid row. A control net runs as one metal 3 column from its pin to a metal 2 pin at the lower edge, where every control pin and `clk` leave, and steps aside on a metal 4 jog where the straight column is taken. A column crosses the metal 3 trunk of a bank row on a short metal 4 bridge.
+The fine loads are placed one by one as an array about a vertical metal 3 spine of `fine`. The `a` tracks of each array row are joined on metal 2 into one branch, and the spine lands on every branch and on the output track of the fine driver. The array row whose control pins face those of the row below is moved by a quarter of the load pitch, because the two rows' pins would otherwise touch at their shared rail. Each fine control climbs on metal 3 from its pin to a metal 4 track of its own, and the track leaves the block at the side of its load, away from the spine. No control line crosses the spine or runs over a branch. The fine users of the core row (output buffer, coarse stage 1 and junction 0) join the spine through one metal 4 trunk.
 
-The block measures 45.68 by 26.88 um without the straps and 1281.6 um2 with them, against the 12000 um2 of the specification. It passes drc, lvs, pex and lef in `make signoff`. `build/dco/wires.tcl` holds the drawn lengths of every routed net. The wiring capacitance that Magic extracts on the nets of the highest code is given below (`signoff extract signoff/dco.toml dco` of commit 55aa7e8, wiring only, to every other net).
+The fine driver sits at the upper end of the spine rather than at its middle. Signoff extracts capacitance without wire resistance, so the place of the driver along the spine does not change the load it sees, and the end place keeps `mid_c` and the fine users of the core row short.
 
-| Net | Drawn m2 / m3 / m4 (um) | Wiring capacitance (fF) |
+The mid units fill three rows above the core row, and their `r_0` and `mid` tracks are joined along each row on metal 2. `r_0` rises from junction 0 and `mid` from the input of the driver buffer as one metal 3 spine each, about 10 um apart, with the main inverter of the mid stage between them. Each mid control leaves at the nearer side on a metal 4 track within its own row. The tap and coarse controls rise to the upper edge on metal 3, with a metal 4 jog where the straight column is taken. The other nets of the ring run as metal 3 columns from a via on each pin to one metal 4 trunk (`lib/route.tcl`). Columns lie on a 10 nm grid of the block, so that the columns of one net from different pins line up into one spine. In the cells of the top cell only the tracks of ports that the top cell wires are drawn at least 1.6 um long, because a longer inner track adds capacitance and gives no via room that is used.
+
+The pins of the block are given below.
+
+| Pins | Edge | Layer |
 |---|---|---|
-| fine | 1.4 / 14.3 / 10.7, with the two bank trunks | 44.1 |
-| r_0 | 29.4 / 11.2 / 8.3 | 34.3 |
-| mid | 29.4 / 9.7 / 14.1 | 24.7 |
-| mid_c | 0 / 13.1 / 3.7 | 6.7 |
-| mid_b | 0 / 4.5 / 1.9 | 2.8 |
+| `fine_0` to `fine_30` | left or right, on the side of the load | metal 4 |
+| `en`, `clk`, `tap_0`, `mid_0` to `mid_22` | the nearer side | metal 4 |
+| `tap_1` to `tap_7` | upper | metal 3 |
+| `vss`, `vdd` | strap on the left and on the right | metal 1 |
 
-The fine bank alone, as signed off in one row of 31 loads, carries 25.6 fF on `fine`. In a first routing, extracted but never committed, the y track of each mid unit ran 210 nm beside its a track, so r_0 and mid, the input and output of one inverting stage, coupled by 17 fF. The y track of the mid unit now sits at 3.1 um, which cut that to 2.9 fF. `doc/extraction.rst` compares the schematic and the extracted block corner by corner.
+The block measures 28.62 by 44.80 um without the straps and 1371.8 um2 with them, against the 12000 um2 of the specification. It passes drc, lvs, pex and lef in `make signoff`. `build/dco/wires.tcl` holds the drawn length of every routed net by layer, its wiring class and the pins of every placed cell. The capacitance that Magic extracts on the loop nets is given below, for the first top layout (commit 2e85355) and for this floorplan. Block is every capacitor on the net, in-cell is the part that the placed cells carry when each is extracted alone, and wiring is the rest.
+
+| Net | Block, first layout (fF) | Block (fF) | In-cell (fF) | Wiring (fF) |
+|---|---|---|---|---|
+| fine | 44.0 | 35.2 | 31.0 | 4.2 |
+| r_0 | 34.3 | 31.5 | 26.7 | 4.8 |
+| mid | 24.7 | 23.7 | 16.7 | 7.1 |
+| mid_b | 2.8 | 2.2 | 1.5 | 0.7 |
+| mid_c | 6.6 | 2.7 | 2.0 | 0.7 |
+| all five, every capacitor once | 107.1 | 90.0 | | |
+
+The wiring of the five nets fell from about 37 fF to 17 fF, but the cells themselves carry about 78 fF on them: the 23 mid units 35 fF on `r_0` and `mid`, the 31 fine loads 24 fF on `fine` and junction 0 10 fF. The budget of 40 fF for the five nets is therefore out of reach of any floorplan at the first-cut sizes, and it stays open in `signoff/pending` for the candidate search, which sets the count and widths of the mid units and loads. `doc/extraction.rst` gives the periods of the extracted block at every corner and the cost of each fF of loop-net capacitance.
+
+## 10. Wiring model
+
+`bin/temring wiring` (`make wiring`) fits the capacitance per um of top-level wire to the extracted block, so that the delay model can take the wiring of every net from the drawn lengths of the floorplan of any size set (`::wires::read_wiring`, then `::wires::model_wiring` for one net or `::wires::model_nets` for a lengths file, in `lib/wires.tcl`). It reads `build/dco/wires.tcl`, `build/gds/dco.gds` and `build/extracted/dco.spice`, and writes `build/fit/wiring.tcl`. Because the lengths are written with the layout script, lengths newer than the GDS and a GDS newer than the extraction are refused.
+
+The in-cell capacitance of a net is the sum, over its pins, of every capacitor on the port in the netlist of the placed cell extracted alone. Magic extracts each cell named in the pin lines from the block's GDS into `build/wiring/`, with the settings of `signoff extract` (`extract do local`, `extract all`, `ext2spice lvs`, `ext2spice hierarchy off`, `ext2spice subcircuit top on`, `ext2spice cthresh 0`). The block capacitance of a net is the sum of every capacitor on it in the extracted block, and its extracted wiring is the block capacitance less the in-cell capacitance.
+
+Every net falls into one class by its part in the floorplan, as given below.
+
+| Class | Nets |
+|---|---|
+| spine | `fine`: array branches, spine and core-row trunk |
+| input | `r_0`: mid-stage input lines and spine |
+| output | `mid`: mid-stage output lines and spine |
+| core | nets whose pins all lie in the core row (`mid_b`, `mid_c`, `clk_b`) |
+| ring | the other nets of the ring (`c_1` to `c_K`, `r_1` to `r_K`) |
+| control | the pins of the block |
+
+Each class is fitted by least squares through the origin. A class gets one coefficient per layer when every layer that it uses carries wire on at least three of its nets, it has more nets than layers, and its normal matrix, scaled to a unit diagonal, has a determinant of at least 0.01. Otherwise one coefficient covers all layers, and a layer that a per-layer class does not use takes that coefficient too. A class without drawn length and a negative or infinite coefficient are refused. The lines of `build/fit/wiring.tcl` are given below.
+
+| Line | Holds |
+|---|---|
+| `class` | class, fit (`layers` or `lumped`), number of nets, and the coefficients of m2, m3 and m4 in fF/um |
+| `net` | class, drawn m2, m3 and m4 length in um, and the in-cell, extracted and modelled wiring in fF |
+
+The command prints the loop nets with the error of their model, and the block capacitance of the loop with every capacitor counted once. `tests/wiring.test` holds the model of each loop net within 15 percent of its extracted wiring. Note that `fine`, `r_0` and `mid` are each the only net of their class, so at the first cut their model equals their extraction by construction, and the check tests them only for a fault in the lengths, the cell extraction or the fit. `mid_b` and `mid_c` share their fit with `clk_b`, within 7.2 and 2.8 percent at the first cut. A single set of per-layer coefficients over every net of the ring missed `fine` by 56 percent and `mid` by 26 percent, because the same metal carries very different coupling over the fine array, over the mid units and in the tap chain.
