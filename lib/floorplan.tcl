@@ -4,10 +4,10 @@
 # The block is a stack of unit cell rows of one height, every other row
 # flipped so that neighbours share a rail. From the bottom: the fine loads
 # as an array on both sides of a vertical fine spine, the core row with the
-# fine driver on the spine between the fine users and the driver buffer,
-# the mid stage, and the tap and coarse chain on top. Fine controls leave
-# the array sideways on metal 4, the core row's pins leave sideways, and
-# the mid and tap controls leave at the upper edge. All figures are whole nm.
+# fine driver on the spine between the driver buffer and junction 0, the
+# mid stage, and the tap and coarse chain on top. The controls of the tap
+# and coarse chain leave at the upper edge, every other control at a side
+# on metal 4. All figures are whole nm.
 
 namespace eval ::floorplan {
     variable strap_width 500
@@ -17,12 +17,13 @@ namespace eval ::floorplan {
     variable track_least 1600
 
     # Rows of the fine array
-    variable array_rows  3
+    variable array_rows  4
 
     # Fine control tracks on metal 4, measured from the pin edge of a load
-    # row inwards, the longest track first. The load's a track lies at 2740,
-    # so the far heights come first.
-    variable exit_heights {930 1410 3810 1890 3330 2370}
+    # row inwards, the longest track first. Their metal 3 climbs stay clear
+    # of the metal 3 branch over the load's a track at 2740, and the lowest
+    # track stacks its two vias on the pin.
+    variable exit_heights {500 930 1410 1890}
     variable exit_via     500
 }
 
@@ -134,6 +135,9 @@ proc ::floorplan::shapes {checked instances} {
             dict set routed $cell {}
         }
         dict for {port net} [dict get $instance nets] {
+            if {[string match Xload* [dict get $instance name]] && $port eq "a"} {
+                continue
+            }
             if {$port ni {vdd vss} && $port ni [dict get $routed $cell]} {
                 dict lappend routed $cell $port
             }
@@ -310,7 +314,7 @@ proc ::floorplan::rows {checked shapes instances} {
 
     # The chain turns at the end of each row, so that neighbours in the
     # signal order stay close
-    for {set row [expr {$chain_row - $array_rows - 1 + 1}]} {$row < [llength $upper]} {incr row 2} {
+    for {set row [expr {$chain_row - $array_rows}]} {$row < [llength $upper]} {incr row 2} {
         set names_of_row [lindex $upper $row]
         set right [tcl::mathfunc::max {*}[lmap name $names_of_row {expr {[dict get $xs $name] + [dict get $width $name]}}]]
         foreach name $names_of_row {
@@ -323,8 +327,9 @@ proc ::floorplan::rows {checked shapes instances} {
         dict set xs $name [expr {$x - $low}]
     }
     set rows [concat $array [list $core] $upper]
+    set array_names $array
     set aims [dict create fine [expr {$spine - $low}] r_0 [expr {$r_spine - $low}] mid [expr {$mid_spine - $low}]]
-    return [dict create rows $rows xs $xs spine [expr {$spine - $low}] aims $aims sides $sides \
+    return [dict create rows $rows xs $xs spine [expr {$spine - $low}] aims $aims sides $sides array_names $array_names \
         array $array_rows core $array_rows chain $chain_row]
 }
 
@@ -490,6 +495,13 @@ proc ::floorplan::array_exits {arrangement places pins_of width} {
         set track [expr {$edge + $inward * [lindex $exit_heights $place]}]
         set low [expr {min($via, $track) - $via_end}]
         set high [expr {max($via, $track) + $via_end}]
+        if {$high - $low < $::route::least_len} {
+            if {$flip} {
+                set low [expr {$high - $::route::least_len}]
+            } else {
+                set high [expr {$low + $::route::least_len}]
+            }
+        }
         set rects [list [::route::via v2 $column $via] \
             [list m3 [expr {$column - $half}] $low [expr {$column + $half}] $high] \
             [::route::via v3 $column $track]]
@@ -503,6 +515,39 @@ proc ::floorplan::array_exits {arrangement places pins_of width} {
         lappend exits [list $net $rects $label]
     }
     return $exits
+}
+
+# Metal 3 branch of fine over each array row, with a via on the a track of
+# every load. A branch on metal 2 would run along the y track of every load
+# and couple the switching output of each load that is on into fine.
+# Returns the branch rects of every row and the branches as pins.
+proc ::floorplan::array_branches {arrangement places pins} {
+    set half 100
+    set via_end 150
+    set rects {}
+    set branches {}
+    foreach row [dict get $arrangement array_names] {
+        set xs {}
+        set level {}
+        foreach pin $pins {
+            lassign $pin name port net layer box
+            if {$name in $row && $port eq "a"} {
+                lassign $box x1 y1 x2 y2
+                set x [expr {(($x1 + $x2) / 20) * 10}]
+                set level [expr {($y1 + $y2) / 2}]
+                lappend xs $x
+                lappend rects [::route::via v2 $x $level]
+            }
+        }
+        if {[llength $xs] == 0} {
+            continue
+        }
+        set box [list [expr {[tcl::mathfunc::min {*}$xs] - $via_end}] [expr {$level - $half}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + $via_end}] [expr {$level + $half}]]
+        lappend rects [list m3 {*}$box]
+        lappend branches [list m3 {*}$box]
+    }
+    return [list $rects $branches]
 }
 
 # ----------------------------------------------------------------------------
@@ -541,6 +586,17 @@ proc ::floorplan::build {set {kit ihp-sg13g2}} {
         dict set routes $net $rects
         lappend labels $label
     }
+    lassign [array_branches $arrangement $places $pins] branch_rects branches
+    ::route::keep fine $branch_rects
+    set own_fine {}
+    foreach pin $pins {
+        lassign $pin name port net layer box
+        if {$net eq "fine" && ![string match Xload* $name]} {
+            lappend own_fine [list $layer {*}$box]
+        }
+    }
+    dict set pins_of fine [concat $branches $own_fine]
+
     set loop {}
     foreach net {fine r_0 mid mid_b mid_c} {
         if {[dict exists $pins_of $net]} {
@@ -581,6 +637,9 @@ proc ::floorplan::build {set {kit ihp-sg13g2}} {
             set aim [expr {[dict exists $arrangement aims $net] ? [dict get $arrangement aims $net] : ""}]
             lassign [::route::join $net $own] own joins
             set rects [concat $joins [::route::net $net $own 0 $height $aim]]
+            if {$net eq "fine"} {
+                set rects [concat $branch_rects $rects]
+            }
             set trunk [lsearch -inline -index 0 $rects m4]
             foreach rect $rects {
                 if {[lindex $rect 0] eq "m4" && [lindex $rect 4] - [lindex $rect 2] == 200} {

@@ -3,9 +3,9 @@
 # ============================================================================
 # Cells hold metal 1 and metal 2. A net of the ring runs as metal 3 columns
 # from a via on each pin's metal 2 track to one metal 4 trunk. A control
-# net runs as one metal 3 column from its pin to the upper edge, to a metal
-# 2 pin at the lower edge, or to a metal 4 track that leaves at a side. A
-# column that meets a fine bank trunk crosses it on a short metal 4 bridge.
+# net runs as one metal 3 column from its pin to the upper edge, or to a
+# metal 4 track that leaves at a side. A column that meets a bank trunk on
+# metal 3 crosses it on a short metal 4 bridge.
 # All figures are whole nm.
 
 namespace eval ::route {
@@ -16,8 +16,6 @@ namespace eval ::route {
     variable least_len 720
     variable step      40
     variable pitch     480
-    variable pad_y     450
-    variable pad_top   900
 
     # Shapes placed so far: {net layer x1 y1 x2 y2 hop}
     variable shapes {}
@@ -291,72 +289,6 @@ proc ::route::net {net pins bottom top {aim {}}} {
     error "route: no way found for net $net over [llength $pins] pins"
 }
 
-# A control net from its one pin to a metal 2 pin at the lower edge.
-# Returns its rects and the pin box. A column that can't go straight down
-# steps aside on a metal 4 jog near its pin.
-proc ::route::exit {net pin} {
-    variable pad_y
-    variable half
-    variable via_end
-    variable shapes
-    lassign [middle $pin] aim pin_y
-
-    foreach x [places $pin $aim] {
-        set pad [down $net $x $pad_y]
-        if {[llength $pad] == 0} {
-            continue
-        }
-        set rest [drop $net $pin $x $pad_y]
-        if {[llength $rest]} {
-            set rects [concat $rest [list [via v2 $x $pad_y]] $pad]
-            keep $net $rects
-            return [list $rects [lrange [lindex $pad 0] 1 end]]
-        }
-    }
-
-    # Jog: every column place along the pin at each jog height, then the
-    # nearest free column down within the reach
-    set starts {}
-    set saved $shapes
-    foreach x [places $pin $aim] {
-        foreach jog [jog_heights $pin_y] {
-            set first [drop $net $pin $x $jog]
-            if {[llength $first]} {
-                lappend starts [list $x $jog $first]
-            }
-        }
-    }
-    foreach start $starts {
-        lassign $start x jog first
-        set shapes $saved
-        keep $net $first
-        foreach offset [reach] {
-            set other [expr {$x + $offset}]
-            set low [expr {min($x, $other) - $via_end}]
-            set high [expr {max($x, $other) + $via_end}]
-            set bar [list $low [expr {$jog - $half}] $high [expr {$jog + $half}]]
-            if {[blocked $net m4 $bar]} {
-                continue
-            }
-            set drawn [down $net $other $pad_y]
-            if {[llength $drawn] == 0} {
-                continue
-            }
-            set second [column $net $other $pad_y $jog]
-            if {[llength $second] == 0} {
-                continue
-            }
-            set rects [concat $first [list [via v3 $x $jog] [list m4 {*}$bar] [via v3 $other $jog]] \
-                $second [list [via v2 $other $pad_y] [lindex $drawn 0]]]
-            set shapes $saved
-            keep $net $rects
-            return [list $rects [lrange [lindex $drawn 0] 1 end]]
-        }
-    }
-    set shapes $saved
-    error "route: no way down to the lower edge for $net"
-}
-
 # A control net from its pin to the upper edge on metal 3, stepping aside
 # on a metal 4 jog where the straight column is taken. Returns its rects
 # and the label place {layer x y}.
@@ -438,17 +370,6 @@ proc ::route::side {net pin left right} {
         }
     }
     error "route: no way to a side of the block for $net"
-}
-
-# The metal 2 pin at the lower edge under column X, if it is free
-proc ::route::down {net x pad_y} {
-    variable half
-    variable pad_top
-    set pad [list [expr {$x - $half}] 0 [expr {$x + $half}] $pad_top]
-    if {[blocked $net m2 $pad]} {
-        return {}
-    }
-    return [list [list m2 {*}$pad]]
 }
 
 # Metal 4 heights of a side track, nearest the pin first, one pitch apart

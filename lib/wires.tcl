@@ -727,19 +727,20 @@ proc ::wires::fit_class {class records} {
         set product_sum [expr {$product_sum + $length * [dict get $record wiring_ff]}]
     }
     set lumped [coefficient $class all [expr {$product_sum / $length_sum}]]
-    set result [dict create fit lumped nets [llength $records]]
+    set result [dict create fit lumped nets [llength $records] pin 0.0]
     foreach metal $metals {
         dict set result $metal $lumped
     }
+    set simple [pin_form $class $records $result]
 
     # One coefficient per layer where every layer in use has enough nets
     set fitted [dict keys $used]
     if {[llength $fitted] < 2 || [llength $records] <= [llength $fitted]} {
-        return $result
+        return $simple
     }
     foreach metal $fitted {
         if {[dict get $used $metal] < $layer_nets} {
-            return $result
+            return $simple
         }
     }
     set gram {}
@@ -761,16 +762,83 @@ proc ::wires::fit_class {class records} {
         lappend moments $moment
     }
     if {[posedness $gram] < $posed} {
-        return $result
+        return $simple
+    }
+
+    # A negative layer coefficient trades one layer against another within
+    # the noise of a few nets, so the class falls back to the simpler form
+    set solution [solve $gram $moments]
+    foreach value $solution {
+        if {![string is double -strict $value] || $value < 0} {
+            return $simple
+        }
     }
     dict set result fit layers
-    foreach metal $fitted value [solve $gram $moments] {
+    foreach metal $fitted value $solution {
         dict set result $metal [coefficient $class $metal $value]
+    }
+
+    # Of the per-layer and the per-pin form, the one that fits better
+    if {[dict get $simple fit] eq "pins" && [residual $simple $records] < [residual $result $records]} {
+        return $simple
     }
     return $result
 }
 
-# Coefficients of every class in RECORDS (dicts of class, lengths and
+# Sum of squared misses of a class's coefficients over its records
+proc ::wires::residual {coefficients records} {
+    set sum 0.0
+    foreach record $records {
+        set pins [expr {[dict exists $record pins] ? [dict get $record pins] : 0}]
+        set model [expr {[dict get $coefficients pin] * $pins}]
+        foreach metal {m2 m3 m4} {
+            set model [expr {$model + [dict get $coefficients $metal] * [dict get $record lengths $metal]}]
+        }
+        set sum [expr {$sum + ($model - [dict get $record wiring_ff]) ** 2}]
+    }
+    return $sum
+}
+
+# One capacitance per pin and one per um over all layers, for a class of at
+# least three nets. The pin term holds the via stack and landing of each
+# pin, which dominate the short nets of the core row. RESULT, the single
+# coefficient, is kept where the pair is ill posed or goes negative.
+proc ::wires::pin_form {class records result} {
+    variable layer_nets
+    variable posed
+    if {[llength $records] < $layer_nets} {
+        return $result
+    }
+    set gram {{0.0 0.0} {0.0 0.0}}
+    set moments {0.0 0.0}
+    foreach record $records {
+        if {![dict exists $record pins]} {
+            return $result
+        }
+        set row [list [dict get $record pins] [tcl::mathop::+ {*}[dict values [dict get $record lengths]]]]
+        foreach one {0 1} {
+            foreach other {0 1} {
+                lset gram $one $other [expr {[lindex $gram $one $other] + [lindex $row $one] * [lindex $row $other]}]
+            }
+            lset moments $one [expr {[lindex $moments $one] + [lindex $row $one] * [dict get $record wiring_ff]}]
+        }
+    }
+    if {[lindex $gram 0 0] <= 0 || [lindex $gram 1 1] <= 0 || [posedness $gram] < $posed} {
+        return $result
+    }
+    lassign [solve $gram $moments] pin length
+    if {$pin < 0 || $length < 0} {
+        return $result
+    }
+    dict set result fit pins
+    dict set result pin [coefficient $class pin $pin]
+    foreach metal {m2 m3 m4} {
+        dict set result $metal [coefficient $class $metal $length]
+    }
+    return $result
+}
+
+# Coefficients of every class in RECORDS (dicts of class, lengths, pins and
 # wiring_ff), keyed by class
 proc ::wires::fit {records} {
     variable classes
@@ -791,12 +859,17 @@ proc ::wires::fit {records} {
 }
 
 # Wiring capacitance in fF of a net of CLASS with LENGTHS (m2, m3, m4 in um)
-proc ::wires::model_wiring {coefficients class lengths} {
+# and PINS pins
+proc ::wires::model_wiring {coefficients class lengths {pins 0}} {
     variable metals
     if {![dict exists $coefficients $class]} {
         error "wires: no fitted coefficients for class $class"
     }
-    set sum 0.0
+    set pin [expr {[dict exists $coefficients $class pin] ? [dict get $coefficients $class pin] : 0.0}]
+    if {$pin > 0 && $pins < 1} {
+        error "wires: a net of class $class needs its pin count"
+    }
+    set sum [expr {$pin * $pins}]
     foreach metal $metals {
         if {![dict exists $lengths $metal]} {
             error "wires: no $metal length for a net of class $class"
@@ -808,11 +881,23 @@ proc ::wires::model_wiring {coefficients class lengths} {
 
 # Modelled wiring in fF of every net of a wire lengths file
 proc ::wires::model_nets {coefficients lengths_path} {
+    set drawn [drawn $lengths_path]
+    set counts [pin_counts [dict get $drawn pins]]
     set modelled {}
-    dict for {net item} [dict get [drawn $lengths_path] nets] {
-        dict set modelled $net [model_wiring $coefficients [dict get $item class] [dict get $item lengths]]
+    dict for {net item} [dict get $drawn nets] {
+        set pins [expr {[dict exists $counts $net] ? [dict get $counts $net] : 0}]
+        dict set modelled $net [model_wiring $coefficients [dict get $item class] [dict get $item lengths] $pins]
     }
     return $modelled
+}
+
+# Pins of every net, supplies left out
+proc ::wires::pin_counts {pins} {
+    set counts {}
+    foreach pin $pins {
+        dict incr counts [dict get $pin net]
+    }
+    return $counts
 }
 
 # Error of a modelled value against the extracted one, in percent
@@ -866,6 +951,7 @@ proc ::wires::wiring {lengths_path gds spice {folder {}}} {
     set capacitors [dict get $block capacitors]
     set totals [node_totals $capacitors]
 
+    set counts [pin_counts $pins]
     set records {}
     dict for {net item} [dict get $drawn nets] {
         if {![dict exists $totals $net]} {
@@ -874,14 +960,16 @@ proc ::wires::wiring {lengths_path gds spice {folder {}}} {
         set in_cell [expr {[dict exists $own $net] ? [dict get $own $net] : 0.0}]
         set block_ff [dict get $totals $net]
         lappend records [dict create net $net class [dict get $item class] \
-            lengths [dict get $item lengths] block_ff $block_ff in_cell_ff $in_cell \
+            lengths [dict get $item lengths] pins [expr {[dict exists $counts $net] ? [dict get $counts $net] : 0}] \
+            block_ff $block_ff in_cell_ff $in_cell \
             wiring_ff [expr {$block_ff - $in_cell}]]
     }
 
     set coefficients [fit $records]
     set modelled {}
     foreach record $records {
-        dict set record model_ff [model_wiring $coefficients [dict get $record class] [dict get $record lengths]]
+        dict set record model_ff [model_wiring $coefficients [dict get $record class] [dict get $record lengths] \
+            [dict get $record pins]]
         lappend modelled $record
     }
     return [dict create coefficients $coefficients records $modelled capacitors $capacitors \
@@ -915,7 +1003,8 @@ proc ::wires::write_wiring {path result} {
         "# Written by bin/temring wiring from the extracted block; do not edit." $rule "" \
         "# Layout [dict get $result gds] of [dict get $result layout]" ""]
     dict for {class item} [dict get $result coefficients] {
-        set line [format "class %-7s fit %-6s nets %3d" $class [dict get $item fit] [dict get $item nets]]
+        set line [format "class %-7s fit %-6s nets %3d pin_ff %.5f" $class [dict get $item fit] [dict get $item nets] \
+            [dict get $item pin]]
         foreach metal $metals {
             append line [format " %s_ff_per_um %.5f" $metal [dict get $item $metal]]
         }
@@ -924,7 +1013,7 @@ proc ::wires::write_wiring {path result} {
     lappend text ""
     foreach record [dict get $result records] {
         dict with record {
-            set line [format "net %-8s class %-7s" $net $class]
+            set line [format "net %-8s class %-7s pins %3d" $net $class $pins]
             foreach metal $metals {
                 append line [format " %s %7.3f" $metal [dict get $lengths $metal]]
             }
@@ -962,12 +1051,14 @@ proc ::wires::read_wiring {path} {
         set values [lrange $line 2 end]
         switch -- $kind {
             class {
-                set keys [list fit nets {*}[lmap metal $metals {string cat $metal _ff_per_um}]]
+                set keys [list fit nets pin_ff {*}[lmap metal $metals {string cat $metal _ff_per_um}]]
                 if {[dict keys $values] ne $keys || $name ni $classes
-                        || [dict get $values fit] ni {lumped layers}} {
+                        || [dict get $values fit] ni {lumped layers pins}
+                        || ![string is double -strict [dict get $values pin_ff]]} {
                     error "wires: unparsed line '$line' in $path"
                 }
-                set item [dict create fit [dict get $values fit] nets [dict get $values nets]]
+                set item [dict create fit [dict get $values fit] nets [dict get $values nets] \
+                    pin [coefficient $name pin [dict get $values pin_ff]]]
                 foreach metal $metals {
                     set value [dict get $values ${metal}_ff_per_um]
                     if {![string is double -strict $value]} {
@@ -978,7 +1069,7 @@ proc ::wires::read_wiring {path} {
                 dict set coefficients $name $item
             }
             net {
-                set keys [list class {*}$metals in_cell_ff wiring_ff model_ff]
+                set keys [list class pins {*}$metals in_cell_ff wiring_ff model_ff]
                 if {[dict keys $values] ne $keys} {
                     error "wires: unparsed line '$line' in $path"
                 }

@@ -121,25 +121,49 @@ test route-net-2 "a pin boxed in by another net is refused" -body {
     refused {::route::net n1 {{m2 0 1000 400 1200} {m2 3000 1000 5000 1200}} 0 10000} {*no way found for net n1*}
 } -result refused
 
-test route-exit-1 "a clear pin drops straight to an m2 pad" -body {
-    ::route::reset {{en m2 {1000 3000 1400 3200} 0}}
-    lassign [::route::exit en {m2 1000 3000 1400 3200}] rects pad
-    list $pad [on m2 $rects] [llength [on m4 $rects]]
-} -result {{1100 0 1300 900} {{m2 1100 0 1300 900}} 0}
+test route-rise-1 "a clear pin rises straight to the upper edge on m3" -body {
+    ::route::reset {{tap_2 m2 {1000 3000 1400 3200} 0}}
+    lassign [::route::rise tap_2 {m2 1000 3000 1400 3200} 9000] rects label
+    list $label [on m3 $rects] [llength [on m4 $rects]] [llength [on v2 $rects]]
+} -result {{m3 1200 8900} {{m3 1100 2950 1300 9000}} 0 1}
 
-test route-exit-2 "a blocked column jogs aside on m4" -body {
-    ::route::reset {{en m2 {1000 3000 1400 3200} 0} {other m3 {-5000 1500 2500 1700} 0}}
-    lassign [::route::exit en {m2 1000 3000 1400 3200}] rects pad
+test route-rise-2 "a blocked column jogs aside on m4" -body {
+    ::route::reset {{tap_2 m2 {1000 3000 1400 3200} 0} {other m3 {-5000 5000 2500 5200} 0}}
+    lassign [::route::rise tap_2 {m2 1000 3000 1400 3200} 9000] rects label
     set jogs [lmap rect [on m4 $rects] {expr {[lindex $rect 4] - [lindex $rect 2]}}]
     set columns [lsort -unique [lmap rect [on m3 $rects] {lindex $rect 1}]]
-    lassign $pad x1 y1 x2 y2
-    list $jogs [llength $columns] $y1 $y2
-} -result {200 2 0 900}
+    list $jogs [llength $columns] [lindex $label 2] [tcl::mathfunc::max {*}[lmap rect [on m3 $rects] {lindex $rect 4}]]
+} -result {200 2 8900 9000}
 
-test route-exit-3 "no free pad within reach is refused" -body {
-    ::route::reset {{en m2 {1000 3000 1400 3200} 0} {other m2 {-20000 0 20000 900} 0}}
-    refused {::route::exit en {m2 1000 3000 1400 3200}} {*no way down to the lower edge for en*}
+test route-rise-3 "no way up within reach is refused" -body {
+    ::route::reset {{tap_2 m2 {1000 3000 1400 3200} 0} {other m3 {-20000 5000 20000 5200} 0}}
+    refused {::route::rise tap_2 {m2 1000 3000 1400 3200} 9000} {*no way up to the upper edge for tap_2*}
 } -result refused
+
+test route-side-1 "a pin leaves on m4 at the nearer side, left or right" -body {
+    ::route::reset {{en m2 {1000 3000 1400 3200} 0} {clk m2 {8000 3000 8400 3200} 0}}
+    lassign [::route::side en {m2 1000 3000 1400 3200} -1000 10000] left_rects left_label
+    lassign [::route::side clk {m2 8000 3000 8400 3200} -1000 10000] right_rects right_label
+    lassign [lindex [on m4 $left_rects] 0] layer lx1 ly1 lx2 ly2
+    lassign [lindex [on m4 $right_rects] 0] layer rx1 ry1 rx2 ry2
+    list [lindex $left_label 1] $lx1 [lindex $right_label 1] $rx2 [expr {$ly2 - $ly1}]
+} -result {-900 -1000 9900 10000 200}
+
+test route-side-2 "a nearer side walled off on m4 gives the far side" -body {
+    ::route::reset {{en m2 {1000 3000 1400 3200} 0} {wall m4 {200 0 400 9000} 0}}
+    lassign [::route::side en {m2 1000 3000 1400 3200} -1000 10000] rects label
+    lindex $label 1
+} -result 9900
+
+test route-side-3 "both sides walled off is refused" -body {
+    ::route::reset {{en m2 {1000 3000 1400 3200} 0} {wall m4 {200 0 400 9000} 0} {wall m4 {2000 0 2200 9000} 0}}
+    refused {::route::side en {m2 1000 3000 1400 3200} -1000 10000} {*no way to a side of the block for en*}
+} -result refused
+
+test route-places-4 "columns of pins with odd ends share the 10 nm grid" -body {
+    list [lrange [::route::places {m2 1005 0 2005 200} 1500] 0 2] \
+        [lrange [::route::places {m2 1000 0 2000 200} 1505] 0 2]
+} -result {{1500 1460 1540} {1500 1460 1540}}
 
 test route-join-1 "two tracks at one height are joined across the gap" -body {
     ::route::reset {}
@@ -183,14 +207,13 @@ test floorplan-place-1 "every instance is placed exactly once" -body {
         [expr {[llength $placed] == [llength [lsort -unique $placed]]}]
 } -result {1 1 1}
 
-test floorplan-place-2 "the array rows hold 11, 10 and 10 loads, the odd one on the wider side of the core row" -body {
+test floorplan-place-2 "the array rows hold 8, 8, 8 and 7 loads, four or three a side of the spine" -body {
     set counts {}
-    foreach names [lrange [dict get $layout rows] 0 2] {
+    foreach names [lrange [dict get $layout rows] 0 $::floorplan::array_rows-1] {
         set left 0
         set right 0
         foreach name $names {
-            lassign [dict get $layout places $name] x
-            if {$x + 2520 <= [dict get $layout spine] + 1000} {
+            if {[lindex [dict get $layout sides $name] 0] eq "left"} {
                 incr left
             } else {
                 incr right
@@ -199,14 +222,14 @@ test floorplan-place-2 "the array rows hold 11, 10 and 10 loads, the odd one on 
         lappend counts [list [llength $names] $left $right]
     }
     set counts
-} -result {{11 5 6} {10 5 5} {10 5 5}}
+} -result {{8 4 4} {8 4 4} {8 4 4} {7 3 4}}
 
 test floorplan-place-6 "the fine driver sits on the spine, in the row above the array" -body {
     lassign [dict get $layout places Xdriver] x y flip
     set track [::floorplan::wire_of [dict get $layout shapes dco_fine_driver] y]
     set spine [dict get $layout spine]
-    list [expr {$y / 4480}] [expr {$x + [lindex $track 0] < $spine && $spine < $x + [lindex $track 2]}]
-} -result {3 1}
+    list [expr {$y / 4480 == $::floorplan::array_rows}] [expr {$x + [lindex $track 0] < $spine && $spine < $x + [lindex $track 2]}]
+} -result {1 1}
 
 test floorplan-place-3 "rows sit 4480 nm apart and odd rows are flipped" -body {
     set wrong {}
@@ -329,6 +352,26 @@ test floorplan-pins-4 "no control line crosses the fine spine" -body {
     }
     list [expr {$sy2 - $sy1 > 8960}] $crossing
 } -result {1 {}}
+
+test floorplan-pins-6 "each array row joins fine on one m3 branch, a via on every load and no m2" -body {
+    set rows [lrange [dict get $layout rows] 0 $::floorplan::array_rows-1]
+    set top [expr {[llength $rows] * 4480}]
+    set rects [dict get $layout routes fine]
+    set wrong {}
+    foreach names $rows {
+        lassign [dict get $layout places [lindex $names 0]] x y flip
+        set level [expr {$flip ? $y + 4480 - 2740 : $y + 2740}]
+        set branches [lmap rect [on m3 $rects] {
+            expr {[lindex $rect 2] == $level - 100 && [lindex $rect 4] == $level + 100 ? $rect : [continue]}
+        }]
+        set vias [lmap rect [on v2 $rects] {expr {[lindex $rect 2] == $level - 100 ? $rect : [continue]}}]
+        if {[llength $branches] != 1 || [llength $vias] != [llength $names]} {
+            lappend wrong [list $y [llength $branches] [llength $vias]]
+        }
+    }
+    set low_m2 [lmap rect [on m2 $rects] {expr {[lindex $rect 2] < $top ? $rect : [continue]}}]
+    list $wrong $low_m2
+} -result {{} {}}
 
 test floorplan-pins-5 "cell metal 2 of two nets keeps 210 nm across neighbouring cells" -body {
     set boxes [lmap item [dict get $layout fixed] {

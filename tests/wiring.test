@@ -227,7 +227,7 @@ test wiring-fit-2 {a class without metal 2 fits metal 3 and 4 and takes one coef
 
 test wiring-fit-3 {a single net gives one exact coefficient over all layers} -body {
     set fitted [::wires::fit [list {class spine lengths {m2 1.0 m3 14.0 m4 10.0} wiring_ff 10.0}]]
-    ::wiring_test::rounded [dict remove [dict get $fitted spine] fit nets] 5
+    ::wiring_test::rounded [dict remove [dict get $fitted spine] fit nets pin] 5
 } -result {m2 0.40000 m3 0.40000 m4 0.40000}
 
 test wiring-fit-4 {a layer on two nets only gives one coefficient for the class} -body {
@@ -249,14 +249,44 @@ test wiring-fit-5 {nets with one mix of layers give one coefficient for the clas
     list [dict get $fitted ring fit] [format %.4f [dict get $fitted ring m3]]
 } -result {lumped 0.1660}
 
-test wiring-fit-6 {a negative fitted coefficient is refused} -body {
-    ::wires::fit [::wiring_test::records ring {m3 0.3 m4 -0.1} {
+test wiring-fit-6 {a negative layer coefficient falls back to one coefficient for the class} -body {
+    set fitted [::wires::fit [::wiring_test::records ring {m3 0.3 m4 -0.1} {
         0  4.0 1.0 1.0
         0  8.0 2.5 1.0
         0  6.0 6.0 1.0
         0 10.0 3.0 1.0
-    }]
-} -returnCodes error -match glob -result {wires: fitted m4 coefficient of class ring is negative*}
+    }]]
+    list [dict get $fitted ring fit] [expr {[dict get $fitted ring m3] > 0}] \
+        [expr {[dict get $fitted ring m3] == [dict get $fitted ring m4]}]
+} -result {lumped 1 1}
+
+test wiring-fit-6b {a negative single coefficient is refused} -body {
+    ::wires::fit [list {class ring lengths {m2 0 m3 4.0 m4 2.0} wiring_ff -0.9} \
+        {class ring lengths {m2 0 m3 6.0 m4 1.0} wiring_ff -0.4}]
+} -returnCodes error -match glob -result {wires: fitted all coefficient of class ring is negative*}
+
+test wiring-fit-9 {a class whose wiring follows its pins takes one term per pin and one per um} -body {
+    set records {}
+    foreach {pins m3 m4} {2 3.0 1.0  2 4.0 2.0  3 2.0 1.0  4 6.0 2.0} {
+        lappend records [dict create class core pins $pins lengths [dict create m2 0 m3 $m3 m4 $m4] \
+            wiring_ff [expr {0.2 * $pins + 0.05 * ($m3 + $m4)}]]
+    }
+    set fitted [dict get [::wires::fit $records] core]
+    list [dict get $fitted fit] [format %.4f [dict get $fitted pin]] [format %.4f [dict get $fitted m3]] \
+        [format %.4f [::wires::model_wiring [dict create core $fitted] core {m2 0 m3 5.0 m4 1.0} 3]]
+} -result {pins 0.2000 0.0500 0.9000}
+
+test wiring-fit-10 {a pin term that would go negative leaves the single coefficient} -body {
+    set records {}
+    foreach {pins m3 wiring} {2 3.0 0.9  3 4.0 1.0  4 6.0 1.4} {
+        lappend records [dict create class core pins $pins lengths [dict create m2 0 m3 $m3 m4 0] wiring_ff $wiring]
+    }
+    dict get [::wires::fit $records] core fit
+} -result lumped
+
+test wiring-model-3 {a net of a pin-form class without its pin count is refused} -body {
+    ::wires::model_wiring {core {fit pins nets 3 pin 0.2 m2 0.05 m3 0.05 m4 0.05}} core {m2 0 m3 5.0 m4 1.0}
+} -returnCodes error -result {wires: a net of class core needs its pin count}
 
 test wiring-fit-7 {a class without drawn length is refused} -body {
     ::wires::fit [list {class control lengths {m2 0 m3 0 m4 0} wiring_ff 0.3} \
