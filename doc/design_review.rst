@@ -198,3 +198,21 @@ The runs below now cover findings of the first round.
      - ``tests/bench.test`` searches a table with codes at 799.7 and 800.5 MHz in both orders for the code nearest 810 MHz.
      - 800.5 MHz is taken in both orders. The power bench at tt found no code near 810 MHz, because the first tap step leaves a gap from 1144.6 to 1376.0 ps, and measured 0.184 mA at 875 MHz.
 
+
+5. Third Round of the Plan Review
+=================================
+
+After the top layout landed the plan was reviewed a third time. Finding R3-6, on the wiring of the loop nets, is answered by the loop floorplan and given below. Findings R3-1 to R3-5 concern the bench cost and the CI budget, are not covered yet, and keep their rows in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 32 30
+
+   * - No.
+     - Finding
+     - Run
+     - Status
+   * - R3-6
+     - The wiring budget of the loop nets still missed row 1.
+     - The loop floorplan cut the capacitance of the five loop nets from 107.1 to 89.7 fF, and their wiring from 37.4 to 19.7 fF, in the clean-clone CI of commit 745741d. f_highest rose from 550.0 to 614.0 MHz at ss_cold and from 570.6 to 637.7 MHz at ss_hot. Held runs with the loop-net capacitors scaled gave 8.76 ps per fF at ss_cold and 817.0 ps with none (``doc/extraction.rst``, section 5).
+     - Open. The placed cells carry 75.0 fF on the loop nets at the first-cut sizes, so the budget of 40 fF is out of reach of any floorplan of them and stays in ``signoff/pending`` (``temring:layout:loop_wiring``) for the candidate search.

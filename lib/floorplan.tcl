@@ -607,8 +607,10 @@ proc ::floorplan::build {set {kit ihp-sg13g2}} {
     set exits [lsort -command [list ::floorplan::higher $pins_of] $exits]
     set ring [lsort -command [list ::floorplan::busier $pins_of] \
         [lmap net [dict keys $pins_of] {expr {$net in $ports || $net in $loop ? [continue] : $net}}]]
+
     # Ports of the tap and coarse chain rise to the upper edge after the
-    # ring, because a rising column can jog and a ring net can't
+    # ring, because a rising column can jog and a ring net can't; every
+    # other port leaves at a side
     set chain [dict get $arrangement chain]
     set sides [lmap net $exits {expr {[dict get $row_of $net] >= $chain ? [continue] : $net}}]
     set rises [lmap net $exits {expr {[dict get $row_of $net] >= $chain ? $net : [continue]}}]
@@ -622,9 +624,7 @@ proc ::floorplan::build {set {kit ihp-sg13g2}} {
                 error "floorplan: port $net reaches [llength $own] pins"
             }
             set pin [lindex $own 0]
-
-            # Pins of the tap and coarse chain leave upwards, the rest sideways
-            if {[dict get $row_of $net] >= $chain} {
+            if {$net in $rises} {
                 lassign [::route::rise $net $pin $height] rects label
             } else {
                 lassign [::route::side $net $pin $left $right] rects label

@@ -2,7 +2,7 @@
 
 temring sizes and lays out a ring digitally controlled oscillator (DCO) for an all-digital PLL on IHP SG13G2, with the 1.2 V devices sg13_lv_nmos and sg13_lv_pmos only. It is written in Tcl and drives ngspice, Magic and KLayout. The ring follows the 3G-DCO scheme of "Digital Controlled Oscillator (DCO) for All Digital Phase-Locked Loop (ADPLL): A Review" (Choong et al., Jurnal Teknologi, 2020, section 3.6): a coarse chain of current-starved inverters with a tap chain of 2:1 junctions, a mid stage of parallel tri-state inverters, and a bank of switchable NAND loads on the fine node.
 
-This release draws the seven unit cells of the ring, and junction 0 as a sized variant of the junction, and signs them off in DRC, LVS and extraction. It characterises the unit devices, the stages of the ring and the wiring at every corner of the corner set, and fits the equations that the sizing takes its sizes from. It writes the top netlist of the ring from a size set, the Verilog decoder of the control word, the top layout with its LEF abstract, and the testbenches that drive the block through the decoder, and signoff judges the specification rows on the block as Magic extracted it. The delay model and the sizing search follow, and every row that is not met stays open in `signoff/pending` with its figure.
+This release draws the seven unit cells of the ring, and junction 0 as a sized variant of the junction, and signs them off in DRC, LVS and extraction. It characterises the unit devices, the stages of the ring and the wiring at every corner of the corner set, and fits the equations that the sizing takes its sizes from. It writes the top netlist of the ring from a size set, the Verilog decoder of the control word, the top layout with its LEF abstract, and the testbenches that drive the block through the decoder, and signoff judges the specification rows on the block as Magic extracted it. The floorplan of the top layout keeps the nets of the shortest loop short, and the wiring of every net is fitted per um to the block's own extraction for the delay model. The delay model and the sizing search follow, and every row that is not met stays open in `signoff/pending` with its figure.
 
 ## 1. Commands
 
@@ -131,7 +131,7 @@ The sequencer moves to the next code right after a rising edge of `clk`, and the
 | jump | tap 1 for four periods, then code zero through the stop, beside a ring held at code zero | 10 ps | tap_jump | yes |
 | power | search for the code nearest 810 MHz (taps, then mid, then fine, at 20 ps), then ten periods | 5 ps | supply_current, supply_current_freq | yes |
 
-The benches run on the block as Magic extracted it from the top layout. There the fine deck at ss_cold ran past the 30 minute limit of signoff on its own (make signoff of commit 55aa7e8), so fine, fine_tap_1, fine_mc and cover run only from `signoff/dco_full.toml`, and their rows stay open. `doc/ci_budget.rst` gives the cost of every run.
+The benches run on the block as Magic extracted it from the top layout. There the fine deck at ss_cold ran past the 30 minute limit of signoff on its own (make signoff of commit 55aa7e8), so fine, fine_tap_1, fine_mc and cover run only from `signoff/dco_full.toml`, and their rows stay open. On the loop floorplan of section 9 the fine deck at ss_cold took 1263 s in `signoff sim` with up to ten runs on 8 cores. `doc/ci_budget.rst` gives the cost of every run on the first layout.
 
 ## 9. Top layout
 
@@ -139,16 +139,16 @@ The benches run on the block as Magic extracted it from the top layout. There th
 
 | Row | Cells |
 |---|---|
-| 0 to 2 | fine loads 0 to 10, 11 to 20 and 21 to 30, five or six on each side of the fine spine |
-| 3 | output buffer, coarse stage 1 and driver buffer left of the fine driver, junction 0 right of it |
-| 4 to 6 | mid units 0 to 6 with the mid main inverter, mid units 7 to 14, mid units 15 to 22 |
-| 7 to 9 | junctions 1 to 7 and coarse stages 2 to 7 in signal order, the middle row running right to left |
+| 0 to 3 | fine loads 0 to 7, 8 to 15, 16 to 23 and 24 to 30, three or four on each side of the fine spine |
+| 4 | output buffer, coarse stage 1 and driver buffer left of the fine driver, junction 0 right of it |
+| 5 to 7 | mid units 0 to 6 with the mid main inverter, mid units 7 to 14, mid units 15 to 22 |
+| 8 to 10 | junctions 1 to 7 and coarse stages 2 to 7 in signal order, the middle row running right to left |
 
-The fine loads are placed one by one as an array about a vertical metal 3 spine of `fine`. The `a` tracks of each array row are joined on metal 2 into one branch, and the spine lands on every branch and on the output track of the fine driver. The array row whose control pins face those of the row below is moved by a quarter of the load pitch, because the two rows' pins would otherwise touch at their shared rail. Each fine control climbs on metal 3 from its pin to a metal 4 track of its own, and the track leaves the block at the side of its load, away from the spine. No control line crosses the spine or runs over a branch. The fine users of the core row (output buffer, coarse stage 1 and junction 0) join the spine through one metal 4 trunk.
+The fine loads are placed one by one as an array about a vertical metal 3 spine of `fine`. Over each array row a metal 3 branch lands on the `a` track of every load through a via, and the spine crosses every branch and lands on the output track of the fine driver. The branch is on metal 3 rather than on metal 2, because a metal 2 branch at the height of the `a` tracks runs along the `y` track of every load, and the `y` of a load that is on swings against `fine`: that coupling raised the fine step by 3 to 16 percent in a trial layout (commit 1aa7ac6). The array row whose control pins face those of the row below is moved by a quarter of the load pitch, because the two rows' pins would otherwise touch at their shared rail. Each fine control climbs on metal 3 from its pin to a metal 4 track of its own, below the branch, and the track leaves the block at the side of its load, away from the spine. The lowest of the four tracks a side stacks its two vias on the pin. No control line crosses the spine or a branch. The fine users of the core row (output buffer, coarse stage 1 and junction 0) join the spine through one metal 4 trunk.
 
 The fine driver sits at the upper end of the spine rather than at its middle. Signoff extracts capacitance without wire resistance, so the place of the driver along the spine does not change the load it sees, and the end place keeps `mid_c` and the fine users of the core row short.
 
-The mid units fill three rows above the core row, and their `r_0` and `mid` tracks are joined along each row on metal 2. `r_0` rises from junction 0 and `mid` from the input of the driver buffer as one metal 3 spine each, about 10 um apart, with the main inverter of the mid stage between them. Each mid control leaves at the nearer side on a metal 4 track within its own row. The tap and coarse controls rise to the upper edge on metal 3, with a metal 4 jog where the straight column is taken. The other nets of the ring run as metal 3 columns from a via on each pin to one metal 4 trunk (`lib/route.tcl`). Columns lie on a 10 nm grid of the block, so that the columns of one net from different pins line up into one spine. In the cells of the top cell only the tracks of ports that the top cell wires are drawn at least 1.6 um long, because a longer inner track adds capacitance and gives no via room that is used.
+The mid units fill three rows above the core row, and their `r_0` and `mid` tracks are joined along each row on metal 2. `r_0` rises from junction 0 and `mid` from the input of the driver buffer as one metal 3 spine each, about 10 um apart, with the main inverter of the mid stage between them. Each mid control leaves at the nearer side on a metal 4 track within its own row. The tap and coarse controls rise to the upper edge on metal 3, with a metal 4 jog where the straight column is taken. The other nets of the ring run as metal 3 columns from a via on each pin to one metal 4 trunk (`lib/route.tcl`). Columns lie on a 10 nm grid of the block, so that the columns of one net from different pins line up into one spine. In the cells of the top cell only the tracks of ports that the top cell wires through the router are drawn at least 1.6 um long, because a longer inner track adds capacitance and gives no via room that is used. The `a` tracks of the fine loads keep their least length, since the branch lands on their middle.
 
 The pins of the block are given below.
 
@@ -159,18 +159,18 @@ The pins of the block are given below.
 | `tap_1` to `tap_7` | upper | metal 3 |
 | `vss`, `vdd` | strap on the left and on the right | metal 1 |
 
-The block measures 28.62 by 44.80 um without the straps and 1371.8 um2 with them, against the 12000 um2 of the specification. It passes drc, lvs, pex and lef in `make signoff`. `build/dco/wires.tcl` holds the drawn length of every routed net by layer, its wiring class and the pins of every placed cell. The capacitance that Magic extracts on the loop nets is given below, for the first top layout (commit 2e85355) and for this floorplan. Block is every capacitor on the net, in-cell is the part that the placed cells carry when each is extracted alone, and wiring is the rest.
+The block measures 27.52 by 49.28 um without the straps and 1454.7 um2 with them, against the 12000 um2 of the specification. It passes drc, lvs, pex and lef in `make signoff` (clean-clone CI of commit 745741d). `build/dco/wires.tcl` holds the drawn length of every routed net by layer, its wiring class and the pins of every placed cell. The capacitance that Magic extracts on the loop nets is given below, for the first top layout (commit 2e85355) and for this floorplan (`bin/temring wiring` in the clean-clone CI of commit 745741d). Block is every capacitor on the net, in-cell is the part that the placed cells carry when each is extracted alone, and wiring is the rest.
 
 | Net | Block, first layout (fF) | Block (fF) | In-cell (fF) | Wiring (fF) |
 |---|---|---|---|---|
-| fine | 44.0 | 35.2 | 31.0 | 4.2 |
-| r_0 | 34.3 | 31.5 | 26.7 | 4.8 |
-| mid | 24.7 | 23.7 | 16.7 | 7.1 |
-| mid_b | 2.8 | 2.2 | 1.5 | 0.7 |
-| mid_c | 6.6 | 2.7 | 2.0 | 0.7 |
-| all five, every capacitor once | 107.1 | 90.0 | | |
+| fine | 44.0 | 34.8 | 28.1 | 6.7 |
+| r_0 | 34.3 | 32.0 | 26.7 | 5.3 |
+| mid | 24.7 | 23.5 | 16.7 | 6.8 |
+| mid_b | 2.8 | 2.0 | 1.5 | 0.5 |
+| mid_c | 6.6 | 2.5 | 2.0 | 0.5 |
+| all five, every capacitor once | 107.1 | 89.7 | | |
 
-The wiring of the five nets fell from about 37 fF to 17 fF, but the cells themselves carry about 78 fF on them: the 23 mid units 35 fF on `r_0` and `mid`, the 31 fine loads 24 fF on `fine` and junction 0 10 fF. The budget of 40 fF for the five nets is therefore out of reach of any floorplan at the first-cut sizes, and it stays open in `signoff/pending` for the candidate search, which sets the count and widths of the mid units and loads. `doc/extraction.rst` gives the periods of the extracted block at every corner and the cost of each fF of loop-net capacitance.
+The wiring of the five nets fell from about 37 fF to 20 fF, but the cells themselves carry about 75 fF on them: the 23 mid units 35 fF on `r_0` and `mid`, the 31 fine loads 21 fF on `fine` and junction 0 10 fF. The highest code rose from 550.0 to 614.0 MHz at ss_cold and from 570.6 to 637.7 MHz at ss_hot, against the 800 MHz of the specification. The budget of 40 fF for the five nets is therefore out of reach of any floorplan at the first-cut sizes, and it stays open in `signoff/pending` for the candidate search, which sets the count and widths of the mid units and loads. `doc/extraction.rst` gives the periods of the extracted block at every corner and the cost of each fF of loop-net capacitance.
 
 ## 10. Wiring model
 
@@ -189,11 +189,11 @@ Every net falls into one class by its part in the floorplan, as given below.
 | ring | the other nets of the ring (`c_1` to `c_K`, `r_1` to `r_K`) |
 | control | the pins of the block |
 
-Each class is fitted by least squares through the origin. A class gets one coefficient per layer when every layer that it uses carries wire on at least three of its nets, it has more nets than layers, and its normal matrix, scaled to a unit diagonal, has a determinant of at least 0.01. Otherwise one coefficient covers all layers, and a layer that a per-layer class does not use takes that coefficient too. A class without drawn length and a negative or infinite coefficient are refused. The lines of `build/fit/wiring.tcl` are given below.
+Each class is fitted by least squares through the origin in one of three forms. The per-layer form gives one coefficient per layer, and it is tried when every layer that the class uses carries wire on at least three of its nets, the class has more nets than layers, and its normal matrix, scaled to a unit diagonal, has a determinant of at least 0.01. The per-pin form gives one capacitance per pin of the net and one per um over all layers, and it is tried on a class of three nets or more. It holds the via stack and landing of each pin, which dominate the short nets of the core row. Of the two, the form that fits the class better is taken where its coefficients are not negative. Otherwise one coefficient per um covers all layers. A class without drawn length and a negative or infinite single coefficient are refused. The lines of `build/fit/wiring.tcl` are given below.
 
 | Line | Holds |
 |---|---|
-| `class` | class, fit (`layers` or `lumped`), number of nets, and the coefficients of m2, m3 and m4 in fF/um |
-| `net` | class, drawn m2, m3 and m4 length in um, and the in-cell, extracted and modelled wiring in fF |
+| `class` | class, fit (`layers`, `pins` or `lumped`), number of nets, capacitance per pin in fF, and the coefficients of m2, m3 and m4 in fF/um |
+| `net` | class, number of pins, drawn m2, m3 and m4 length in um, and the in-cell, extracted and modelled wiring in fF |
 
-The command prints the loop nets with the error of their model, and the block capacitance of the loop with every capacitor counted once. `tests/wiring.test` holds the model of each loop net within 15 percent of its extracted wiring. Note that `fine`, `r_0` and `mid` are each the only net of their class, so at the first cut their model equals their extraction by construction, and the check tests them only for a fault in the lengths, the cell extraction or the fit. `mid_b` and `mid_c` share their fit with `clk_b`, within 7.2 and 2.8 percent at the first cut. A single set of per-layer coefficients over every net of the ring missed `fine` by 56 percent and `mid` by 26 percent, because the same metal carries very different coupling over the fine array, over the mid units and in the tap chain.
+The command prints the loop nets with the error of their model, and the block capacitance of the loop with every capacitor counted once. `tests/wiring.test` holds the model of each loop net within 15 percent of its extracted wiring. Note that `fine`, `r_0` and `mid` are each the only net of their class, so at the first cut their model equals their extraction by construction, and the check tests them only for a fault in the lengths, the cell extraction or the fit. `mid_b` and `mid_c` share the per-pin fit of the core class with `clk_b`, within 4.5 and 0.6 percent at the first cut. On that class a single coefficient per um missed them by 16 and 18 percent, and the per-layer form gave metal 4 a negative coefficient. A single set of per-layer coefficients over every net of the ring missed `fine` by 56 percent and `mid` by 26 percent in a trial layout, because the same metal carries very different coupling over the fine array, over the mid units and in the tap chain.
