@@ -154,15 +154,6 @@ proc ::floorplan::shapes {checked instances} {
 # Rows
 # ----------------------------------------------------------------------------
 
-proc ::floorplan::width_of {shapes instances name} {
-    foreach instance $instances {
-        if {[dict get $instance name] eq $name} {
-            return [dict get $shapes [dict get $instance cell] width]
-        }
-    }
-    error "floorplan: no instance named $name"
-}
-
 # Wire of a port in a placed cell, as {x1 y1 x2 y2} within the cell
 proc ::floorplan::wire_of {shape port} {
     set best {}
@@ -185,10 +176,14 @@ proc ::floorplan::rows {checked shapes instances} {
     set stages [dict get $checked stages]
     set units [llength [dict get $checked mid_units]]
     set loads [dict get $checked fine_loads]
-    set names [lmap instance $instances {dict get $instance name}]
+    set names {}
+    set cell_of {}
     set width {}
-    foreach name $names {
-        dict set width $name [width_of $shapes $instances $name]
+    foreach instance $instances {
+        set name [dict get $instance name]
+        lappend names $name
+        dict set cell_of $name [dict get $instance cell]
+        dict set width $name [dict get $shapes [dict get $instance cell] width]
     }
     set xs {}
 
@@ -205,10 +200,6 @@ proc ::floorplan::rows {checked shapes instances} {
         incr x [dict get $width $name]
     }
     set core_width $x
-    set cell_of {}
-    foreach instance $instances {
-        dict set cell_of [dict get $instance name] [dict get $instance cell]
-    }
     lassign [wire_of [dict get $shapes [dict get $cell_of Xdriver]] y] x1 y1 x2 y2
     set spine [expr {[dict get $xs Xdriver] + (($x1 + $x2) / 20) * 10}]
 
@@ -327,10 +318,9 @@ proc ::floorplan::rows {checked shapes instances} {
         dict set xs $name [expr {$x - $low}]
     }
     set rows [concat $array [list $core] $upper]
-    set array_names $array
     set aims [dict create fine [expr {$spine - $low}] r_0 [expr {$r_spine - $low}] mid [expr {$mid_spine - $low}]]
-    return [dict create rows $rows xs $xs spine [expr {$spine - $low}] aims $aims sides $sides array_names $array_names \
-        array $array_rows core $array_rows chain $chain_row]
+    return [dict create rows $rows xs $xs spine [expr {$spine - $low}] aims $aims sides $sides array_names $array \
+        core $array_rows chain $chain_row]
 }
 
 # Places every instance: {name {x y flip}}, and the block width and height
@@ -383,26 +373,21 @@ proc ::floorplan::metal {instances places shapes} {
         set place [dict get $places $name]
         set nets [dict get $instance nets]
 
-        # Longest track of each port is its pin
-        set best {}
         foreach wire [dict get $shape wires] {
             lassign $wire port x1 y1 x2 y2
             set net [expr {[dict exists $nets $port] ? [dict get $nets $port] : "$name/$port"}]
-            set box [moved [list $x1 $y1 $x2 $y2] $place $height]
-            lappend fixed [list $net m2 $box 0]
-            if {[dict exists $nets $port] && (![dict exists $best $port] ||
-                    $x2 - $x1 > [lindex [dict get $best $port] 2] - [lindex [dict get $best $port] 0])} {
-                dict set best $port $box
-            }
+            lappend fixed [list $net m2 [moved [list $x1 $y1 $x2 $y2] $place $height] 0]
         }
+
+        # Longest track of each port is its pin
         dict for {port net} $nets {
             if {$port in {vdd vss}} {
                 continue
             }
-            if {![dict exists $best $port]} {
+            if {[catch {wire_of $shape $port} wire]} {
                 error "floorplan: port $port of $name ([dict get $instance cell]) has no metal 2 track"
             }
-            lappend pins [list $name $port $net m2 [dict get $best $port]]
+            lappend pins [list $name $port $net m2 [moved $wire $place $height]]
         }
     }
     return [list $pins $fixed]
