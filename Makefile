@@ -17,15 +17,20 @@ CELLS := dco_inv dco_nand2 dco_csinv dco_tinv dco_junction dco_junction_0 dco_na
 SOURCES := $(wildcard lib/*.tcl cells/*.tcl) bin/temring
 INPUTS  := specs/dco.spec specs/corners.tcl
 
+# Characterisation reruns only for the code that writes its decks
+CHAR_SOURCES := lib/characterise.tcl lib/netlist.tcl lib/sizes.tcl lib/wires.tcl lib/spec.tcl \
+                $(wildcard cells/*.tcl)
+FIT_SOURCES  := lib/fit.tcl lib/model.tcl $(CHAR_SOURCES)
+
 BENCHES := range fine fine_tap_1 fine_mc cover jump power
 
-.PHONY: all cells extracted characterise fits report emit layout wiring benches views test signoff pending check clean
+.PHONY: all cells extracted characterise fits report emit layout wiring predict benches views test signoff pending check clean
 
 # ----------------------------------------------------------------------------
 # Main job on the default specification
 # ----------------------------------------------------------------------------
 
-all: cells fits emit layout
+all: cells fits emit layout predict
 
 cells: $(CELLS:%=build/gds/%.gds)
 
@@ -44,14 +49,14 @@ build/extracted/stamp: $(CELLS:%=build/gds/%.gds) build/dco/dco.spice build/gds/
 
 characterise: build/char/stamp
 
-build/char/stamp: build/extracted/stamp $(SOURCES) $(INPUTS)
+build/char/stamp: build/extracted/stamp $(CHAR_SOURCES) $(INPUTS)
 	@rm -f $@
 	bin/temring characterise
 	@touch $@
 
 fits: build/fit/stamp
 
-build/fit/stamp: build/char/stamp $(SOURCES) $(INPUTS)
+build/fit/stamp: build/char/stamp $(FIT_SOURCES) $(INPUTS)
 	@rm -f $@
 	bin/temring fit
 	@touch $@
@@ -108,13 +113,22 @@ build/fit/wiring.tcl: build/extracted/stamp build/dco/wires.tcl
 	bin/temring wiring
 
 # ----------------------------------------------------------------------------
+# Predicted periods and fine steps at every corner, and the size trace
+# ----------------------------------------------------------------------------
+
+predict: build/dco/predict.tcl
+
+build/dco/predict.tcl build/dco/trace.tcl &: build/fit/stamp build/fit/wiring.tcl build/dco/wires.tcl $(SOURCES)
+	bin/temring predict
+
+# ----------------------------------------------------------------------------
 # Own tests, sign-off and the open list
 # ----------------------------------------------------------------------------
 
-test: extracted fits emit wiring
+test: extracted fits emit wiring predict
 	$(TCLSH) tests/all.tcl
 
-signoff: cells emit layout
+signoff: cells emit layout predict
 	$(MAKE) --no-print-directory -j$$(nproc) benches
 	@mkdir -p build
 	$(SIGNOFF) run signoff/dco.toml | tee build/signoff.txt; exit $${PIPESTATUS[0]}

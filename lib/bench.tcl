@@ -799,6 +799,63 @@ proc ::bench::figures {description text} {
     return $lines
 }
 
+# ----------------------------------------------------------------------------
+# Prediction rows
+# ----------------------------------------------------------------------------
+# The range bench sets the predicted T_offset against the period at the
+# lowest code, and the fine bench the predicted fine step against the mean
+# step at tap 0 of each mid code, both as abs(predicted - simulated) over
+# simulated in percent.
+
+proc ::bench::error_pct {predicted simulated what} {
+    foreach value [list $predicted $simulated] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "bench: the $what is '$value', not a positive number"
+        }
+    }
+    return [expr {abs($predicted - $simulated) / $simulated * 100.0}]
+}
+
+proc ::bench::prediction_figures {description text prediction} {
+    dict with description {}
+    set periods [periods_of [read_log $text [llength $steps]] $steps]
+    set lines {}
+    switch -- $bench {
+        range {
+            set found {}
+            foreach step $steps period $periods {
+                if {[dict get $step code] eq {0 0 0}} {
+                    lappend found $period
+                }
+            }
+            if {![llength $found]} {
+                error "bench: the range bench measured no period at the lowest code"
+            }
+            lappend lines [figure offset_err_pct \
+                [error_pct [dict get $prediction offset_ps] [lindex $found 0] "period at the lowest code"]]
+        }
+        fine {
+            set stages [dict get $shape stages]
+            set loads [dict get $shape fine_loads]
+            foreach mid [list 0 [dict get $shape mid_units]] key {step_tap0_mid0_ps step_tap0_midtop_ps} {
+                set group {}
+                foreach step $steps period $periods {
+                    lassign [dict get $step code] coarse code_mid fine
+                    if {$coarse == $stages && $code_mid == $mid} {
+                        dict set group $fine $period
+                    }
+                }
+                if {![dict exists $group 0] || ![dict exists $group $loads]} {
+                    error "bench: the fine bench measured no full sweep at tap 0 and mid $mid"
+                }
+                set mean [expr {([dict get $group 0] - [dict get $group $loads]) / double($loads)}]
+                lappend lines [figure step_err_pct [error_pct [dict get $prediction $key] $mean "mean fine step at mid $mid"]]
+            }
+        }
+    }
+    return $lines
+}
+
 # ============================================================================
 # Power bench: code nearest 810 MHz, then its supply current
 # ============================================================================

@@ -509,13 +509,13 @@ proc ::characterise::mid_load {prefix in out code} {
         "X${prefix}_units $in $out [enables $code] vdd vss ctx_mid_merged"]
 }
 
-# Loads of the fine node at a tap: bank (all loads off), output buffer,
-# first starved stage and junction 0's a input. At tap 1 the starved stage
-# is the gate after fine, so it gets its own load, the next starved stage
-# and junction 1, which is selected there.
-proc ::characterise::fine_loads {prefix fine tap} {
+# Loads of the fine node at a tap: bank (all loads off, or all on), output
+# buffer, first starved stage and junction 0's a input. At tap 1 the
+# starved stage is the gate after fine, so it gets its own load, the next
+# starved stage and junction 1, which is selected there.
+proc ::characterise::fine_loads {prefix fine tap {control vss}} {
     set lines [list \
-        "X${prefix}_bank $fine vss vdd vss ctx_bank" \
+        "X${prefix}_bank $fine $control vdd vss ctx_bank" \
         "X${prefix}_buffer $fine ${prefix}_clkb vdd vss dco_inv" \
         "X${prefix}_coarse1 $fine ${prefix}_c1 vdd vss dco_csinv"]
     if {$tap == 0} {
@@ -562,8 +562,9 @@ proc ::characterise::extra_cap {prefix node extra} {
 }
 
 # Coarse chain and tap chain: a starved stage into the next one and an idle
-# junction a input, a junction b side into the next, and junction 1 into
-# junction 0's b side and the mid stage at mid 0
+# junction a input, a junction b side into the next, junction 1 into
+# junction 0's b side and the mid stage at mid 0, and a plain inverter into
+# the next, as in the driver buffer
 proc ::characterise::coarse_job {corner} {
     variable stage_step
     set job [new_job coarse]
@@ -571,6 +572,16 @@ proc ::characterise::coarse_job {corner} {
     lappend lines {*}[stage_library] [stage_source $corner]
     set measures {}
     foreach extra [extra_points coarse $corner] {
+        set p inverter_$extra
+        lappend lines "X${p}_shape0 source ${p}_a vdd vss dco_inv"
+        lappend lines "X${p}_shape1 ${p}_a ${p}_b vdd vss dco_inv"
+        foreach {from to} [list ${p}_b ${p}_c ${p}_c ${p}_d ${p}_d ${p}_e] {
+            lappend lines "X${p}_$to $from $to vdd vss dco_inv"
+        }
+        lappend lines {*}[extra_cap $p ${p}_c $extra]
+        lappend measures {*}[stage_measures job inverter $extra [list \
+            dut ${p}_b ${p}_c next ${p}_c ${p}_d] $corner]
+
         set p coarse_$extra
         lappend lines "X${p}_shape0 source ${p}_a vdd vss dco_inv"
         lappend lines "X${p}_shape1 ${p}_a ${p}_b vdd vss dco_csinv"
@@ -641,21 +652,24 @@ proc ::characterise::stages_job {corner} {
             lappend measures {*}[stage_measures job mid_$code $extra [list \
                 dut ${p}_in ${p}_mid next ${p}_mid ${p}_fine] $corner]
         }
+        # The bank with every load on gives the mean step of one load
         foreach tap {0 1} {
-            foreach extra [extra_points fine $corner] {
-                set q fine_${tap}_${code}_$extra
-                lappend lines "E${q}_copy ${q}_mid 0 ${edge}_mid 0 1"
-                lappend lines "X${q}_driver ${q}_mid vdd ${q}_fine vdd vss dco_nand2"
-                lappend lines {*}[fine_loads $q ${q}_fine $tap]
-                lappend lines {*}[extra_cap $q ${q}_fine $extra]
-                if {$tap == 0} {
-                    lappend lines {*}[mid_load ${q}_next ${q}_r0 ${q}_next_mid $code]
-                    set next ${q}_r0
-                } else {
-                    set next ${q}_c1
+            foreach {control suffix} {vss "" vdd _on} {
+                foreach extra [extra_points fine $corner] {
+                    set q fine_${tap}_${code}${suffix}_$extra
+                    lappend lines "E${q}_copy ${q}_mid 0 ${edge}_mid 0 1"
+                    lappend lines "X${q}_driver ${q}_mid vdd ${q}_fine vdd vss dco_nand2"
+                    lappend lines {*}[fine_loads $q ${q}_fine $tap $control]
+                    lappend lines {*}[extra_cap $q ${q}_fine $extra]
+                    if {$tap == 0} {
+                        lappend lines {*}[mid_load ${q}_next ${q}_r0 ${q}_next_mid $code]
+                        set next ${q}_r0
+                    } else {
+                        set next ${q}_c1
+                    }
+                    lappend measures {*}[stage_measures job fine_tap${tap}_mid$code$suffix $extra [list \
+                        dut ${q}_mid ${q}_fine next ${q}_fine $next] $corner]
                 }
-                lappend measures {*}[stage_measures job fine_tap${tap}_mid$code $extra [list \
-                    dut ${q}_mid ${q}_fine next ${q}_fine $next] $corner]
             }
         }
     }

@@ -4,6 +4,7 @@
 
 source [file join [file dirname [file normalize [info script]]] characterise.tcl]
 source [file join [file dirname [file normalize [info script]]] wires.tcl]
+source [file join [file dirname [file normalize [info script]]] model.tcl]
 
 namespace eval ::fit {
     # ------------------------------------------------------------------------
@@ -29,7 +30,7 @@ namespace eval ::fit {
     # Width of the fine load whose step is reported
     variable fine_load_um 0.3
 
-    variable sections {corner limits resistance gate drain nand_load stage fine_step driver wire}
+    variable sections {corner limits resistance gate drain nand_load stage fine_step driver wire edge}
 }
 
 # ----------------------------------------------------------------------------
@@ -454,14 +455,22 @@ proc ::fit::read {path} {
     return $body
 }
 
-# Fits every corner result in CHAR and writes FOLDER/CORNER.tcl
-proc ::fit::all {names char folder} {
+# Fits every corner result in CHAR and writes FOLDER/CORNER.tcl. The
+# input-edge terms of the delay model set the stage contexts against
+# equation (3) on the drawn cells of EXTRACTED.
+proc ::fit::all {names char folder {extracted build/extracted}} {
     set wires [::wires::read [file join $char wire.tcl]]
+    set parasitics [::model::library_parasitics $extracted \
+        {dco_inv dco_csinv dco_junction dco_junction_0 dco_nand2 dco_fine_bank}]
     set paths {}
     file mkdir $folder
     foreach name $names {
         file delete [file join $folder $name.tcl]
         set fit [corner [::characterise::read_result [file join $char $name.tcl]] $wires]
+        if {[catch {::model::edge_terms $fit $parasitics} edge]} {
+            error "fit: $name: $edge"
+        }
+        dict set fit edge $edge
         lappend paths [write [file join $folder $name.tcl] $fit]
     }
     return $paths

@@ -515,9 +515,10 @@ test characterise-extra-1 {fine takes three points at every corner, the others t
 
 # Contexts by family as the stage and coarse jobs name them
 set families {
-    fine   {fine_tap0_mid0 fine_tap0_midtop fine_tap1_mid0 fine_tap1_midtop}
+    fine   {fine_tap0_mid0 fine_tap0_midtop fine_tap1_mid0 fine_tap1_midtop
+            fine_tap0_mid0_on fine_tap0_midtop_on fine_tap1_mid0_on fine_tap1_midtop_on}
     mid    {mid_0 mid_top}
-    coarse {coarse junction junction_one}
+    coarse {coarse junction junction_one inverter}
 }
 
 test characterise-extra-2 {the real results hold the extra loads of every context} -body {

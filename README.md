@@ -16,6 +16,7 @@ This release draws the seven unit cells of the ring, and junction 0 as a sized v
 | `make benches` | writes every bench deck, its code table and its d_cosim library under `build/dco/bench/` |
 | `make views` | copies the netlist, the decoder and the LEF abstract to `views/`, which are committed and compared with the rebuilt ones by signoff |
 | `make wiring` | fits the wiring capacitance per um of the top cell to its extraction into `build/fit/wiring.tcl` (section 10) |
+| `make predict` | predicts the period of every coarse and mid code, the fine step and the coverage rows at every corner into `build/dco/predict.tcl`, with the trace of every device size into `build/dco/trace.tcl` (section 11) |
 
 `make check` is the test command of CI (`.ci/run`). The logic tests of the cells run twice, on the schematics and on the netlists that `signoff extract signoff/dco.toml` writes to `build/extracted/` from the layouts (`make extracted`). The own tests end with the line `N passed, M failed`. Tests listed in `tests/misses` are known failures that are run and counted but do not fail the run, each with its measured figure.
 
@@ -76,8 +77,8 @@ The specification is read from `specs/dco.spec` and the corners from `specs/corn
 |---|---|
 | devices | switching resistance of sg13_lv_nmos and sg13_lv_pmos at widths of 0.15 to 1.0 um and lengths of 0.13 um and the starving lengths 0.25 to 1.0 um, from the delay into two ideal loads after a fast gate step |
 | capacitances | gate and drain capacitance per width and the on and off input capacitance of the NAND load, as the charge of a full edge over the supply |
-| stages | the mid stage at the lowest and the top mid code into the fine driver, and the fine driver into the fine node and the gate after it (junction 0 at tap 0, the first starved stage at tap 1), with ideal extra loads on the node under test |
-| coarse | a starved stage into the next one, a junction into the next, and junction 1 into junction 0 and the mid stage |
+| stages | the mid stage at the lowest and the top mid code into the fine driver, and the fine driver into the fine node and the gate after it (junction 0 at tap 0, the first starved stage at tap 1), with ideal extra loads on the node under test, once with every load of the bank off and once with every load on |
+| coarse | a starved stage into the next one, a junction into the next, junction 1 into junction 0 and the mid stage, and a plain inverter into the next |
 
 The stage chains use the cells as extracted by `signoff extract`, with parallel fingers and the 31 loads of the fine bank merged by symmetry into kit devices with `m`. The first-cut mid units (0.15 to 0.37 um, `lib/sizes.tcl`) are not drawn, so the mid stage is a schematic, and where it is only a load it is one unit of the summed widths. Each chain's window follows the corner's switching resistance, and a run whose first edge has not settled by the second fails.
 
@@ -89,8 +90,8 @@ The own tests compare the fitted R at tt with V / I of two DC points (within 15 
 
 | Path | Holds |
 |---|---|
-| `bin/temring` | command line (`temring cells`, `area`, `characterise`, `fit`, `report`, `emit`, `layout`, `bench`, `wiring`) |
-| `lib/` | sizes, column placer (`layout.tcl`), top floorplan (`floorplan.tcl`) and router (`route.tcl`), netlist writer, decoder writer, benches, specification reader, characterisation, fits and report |
+| `bin/temring` | command line (`temring cells`, `area`, `characterise`, `fit`, `report`, `emit`, `layout`, `bench`, `wiring`, `predict`) |
+| `lib/` | sizes, column placer (`layout.tcl`), top floorplan (`floorplan.tcl`) and router (`route.tcl`), netlist writer, decoder writer, benches, specification reader, characterisation, fits, delay model (`model.tcl`) and report |
 | `benches/` | post script of the deck benches (`post.tcl`), the power bench (`power.tcl`) and the first-cut study |
 | `views/` | committed netlist, decoder and LEF abstract of the top cell |
 | `specs/` | `dco.spec` and `corners.tcl`, the default inputs |
@@ -98,7 +99,7 @@ The own tests compare the fitted R at tt with V / I of two DC points (within 15 
 | `signoff/` | `dco.toml` (the CI run), `dco_full.toml` (every bench), the locked `dco.limits.toml` and `pending` |
 | `tests/` | tcltest suites, `tests/faults/` for planted faults, `tests/misses` for known failures |
 | `benches/study/` | schematic study of the first-cut ring at tt, run by hand with `benches/study/run_study.sh` |
-| `doc/` | design review table and the characterisation document |
+| `doc/` | design review table, the characterisation, extraction and prediction documents and the CI budget |
 
 ## 7. Top cell
 
