@@ -971,8 +971,32 @@ proc ::model::trace {fit terms set nets origin} {
         }
     }
 
+    # Devices off the loop: the output buffer, which loads fine with its
+    # gates, and the select and enable inverters, which switch only with
+    # the code
+    set checked [::netlist::check_set $set]
+    set index 1
+    foreach size [dict get $checked output_buffer] {
+        foreach device [pin_devices dco_inv $size a] {
+            lappend lines [device_trace $fit "output buffer $index" "off the loop" $device]
+        }
+        incr index
+    }
+    set index 0
+    foreach size [concat [list [dict get $checked junction_0]] [dict get $checked junctions]] {
+        dict with size {}
+        foreach device [pin_devices dco_inv [dict create wn $wen wp $wep l $l] a] {
+            lappend lines [device_trace $fit "junction $index select" "off the loop" $device]
+        }
+        incr index
+    }
+    set unit [lindex [dict get $checked mid_units] 0]
+    foreach device [pin_devices dco_inv [dict create wn [dict get $unit wen] wp [dict get $unit wep] l [dict get $unit l]] a] {
+        lappend lines [device_trace $fit "mid unit enable" "off the loop" $device]
+    }
+
     # Fine loads: input capacitance on and off and the output coupling
-    set load [dict get [::netlist::check_set $set] fine_load]
+    set load [dict get $checked fine_load]
     lappend lines [list load fine_load w_um [um [dict get $load wn]] equation "C = f c0 + c W" \
         on_ff [format %.4f [load_ff $fit on $load]] off_ff [format %.4f [load_ff $fit off $load]] \
         coupling_ff [format %.4f [dict get $nets miller_ff]]]
