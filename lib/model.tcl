@@ -705,37 +705,44 @@ proc ::model::block_nets {wiring_path lengths_path load_path} {
 
 # Fine step of one load in ps at a coarse and mid code. The loop slope of
 # the fine node, fitted in context with the gate that the tap puts after
-# it, is interpolated between the fine driver's two characterised input
-# edges (an edge outside them takes the nearer one) and scaled by the
-# driver's equation (3) slope against the characterised driver. It
-# multiplies the effective input capacitance step of one load, measured in
-# context at the library width and scaled to the load's width by its on
-# less off capacitance and its output coupling. The gates past the next
-# one are left out, because the input-edge terms carried the step on
-# through them far more than held runs of the block show at ss_cold.
+# it, is interpolated between the lowest and the top mid code by the share
+# of the mid units' width that is on, and scaled by the fine driver's
+# equation (3) slope against the characterised driver. It multiplies the
+# effective input capacitance step of one load, measured in context at the
+# library width and scaled to the load's width by its on less off
+# capacitance and its output coupling. Note that the share is taken from
+# the code and not from the fine driver's input edge: held runs of the
+# block with the driver buffer moved with the mid code as far as the
+# contexts without it, although the buffer's edge hardly moves.
 proc ::model::fine_step {fit terms set nets coarse mid} {
-    set stages [dict get $set stages]
+    set checked [::netlist::check_set $set]
+    set stages [dict get $checked stages]
     set tap [expr {$coarse >= $stages ? 0 : $stages - $coarse}]
     set next [expr {$tap == 0 ? 0 : 1}]
-    set solved [dict get [solve $fit $terms $set $nets [list $coarse $mid 0]] stages]
-    set edge [dict get [lindex $solved end] t_ps]
 
-    # Input edge between the two characterised ones
-    set slow_in [measured $fit mid_0 node_ps]
-    set fast_in [measured $fit mid_top node_ps]
-    set share [expr {max(0.0, min(1.0, ($edge - $fast_in) / ($slow_in - $fast_in)))}]
+    # Share of the mid drive that is on
+    set all 0
+    set part 0
+    set index 0
+    foreach unit [dict get $checked mid_units] {
+        incr all [dict get $unit wn]
+        if {$index < $mid} {
+            incr part [dict get $unit wn]
+        }
+        incr index
+    }
+    set share [expr {double($part) / $all}]
     set slow [measured $fit fine_tap${next}_mid0 loop_ps_per_ff]
     set fast [measured $fit fine_tap${next}_midtop loop_ps_per_ff]
-    set loop [expr {$fast + ($slow - $fast) * $share}]
+    set loop [expr {$slow + ($fast - $slow) * $share}]
 
-    set checked [::netlist::check_set $set]
     set library [library_size dco_nand2]
     set scale [expr {[slope_ps $fit dco_nand2 [dict get $checked fine_driver]] / [slope_ps $fit dco_nand2 $library]}]
 
     # Effective capacitance step of one load of the set's width
     set load [term $terms load width_um]
-    set characterised [expr {[term $terms load tap${next}_midtop_ff] + ([term $terms load tap${next}_mid0_ff] \
-        - [term $terms load tap${next}_midtop_ff]) * $share}]
+    set characterised [expr {[term $terms load tap${next}_mid0_ff] + ([term $terms load tap${next}_midtop_ff] \
+        - [term $terms load tap${next}_mid0_ff]) * $share}]
     set own [dict get $checked fine_load]
     set reference [dict create wn [expr {round($load * 1000)}] wp [expr {round($load * 1000)}] l 130]
     set width_ratio [expr {([load_ff $fit on $own] - [load_ff $fit off $own] + [dict get $nets miller_ff]) \
@@ -744,7 +751,7 @@ proc ::model::fine_step {fit terms set nets coarse mid} {
 
     set sensitivity [expr {$loop * $scale}]
     return [dict create step_ps [expr {$sensitivity * $delta}] sensitivity_ps_per_ff $sensitivity \
-        scale $scale delta_ff $delta edge_ps $edge share $share]
+        scale $scale delta_ff $delta share $share]
 }
 
 # Equation (3) slope of a stage against its load, ps per fF
