@@ -17,7 +17,9 @@ CELLS := dco_inv dco_nand2 dco_csinv dco_tinv dco_junction dco_junction_0 dco_na
 SOURCES := $(wildcard lib/*.tcl cells/*.tcl) bin/temring
 INPUTS  := specs/dco.spec specs/corners.tcl
 
-# Characterisation reruns only for the code that writes its decks
+# Drawn views and characterisation rerun only for the code that writes
+# them, so a change to the fits or the model redraws nothing
+DRAW_SOURCES := $(filter-out lib/fit.tcl lib/model.tcl lib/report.tcl,$(SOURCES))
 CHAR_SOURCES := lib/characterise.tcl lib/netlist.tcl lib/sizes.tcl lib/wires.tcl lib/spec.tcl \
                 $(wildcard cells/*.tcl)
 FIT_SOURCES  := lib/fit.tcl lib/model.tcl $(CHAR_SOURCES)
@@ -34,7 +36,7 @@ all: cells fits emit layout predict
 
 cells: $(CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds: $(SOURCES)
+build/gds/%.gds: $(DRAW_SOURCES)
 	bin/temring cells $*
 
 extracted: build/extracted/stamp
@@ -71,7 +73,7 @@ report: fits
 
 emit: build/dco/dco.spice
 
-build/dco/dco.spice build/dco/dco_decoder.v: $(SOURCES)
+build/dco/dco.spice build/dco/dco_decoder.v: $(DRAW_SOURCES)
 	bin/temring emit
 
 # ----------------------------------------------------------------------------
@@ -80,7 +82,7 @@ build/dco/dco.spice build/dco/dco_decoder.v: $(SOURCES)
 
 layout: build/gds/dco.gds
 
-build/dco/dco_layout.tcl build/dco/wires.tcl &: $(SOURCES)
+build/dco/dco_layout.tcl build/dco/wires.tcl &: $(DRAW_SOURCES)
 	bin/temring layout
 
 build/gds/dco.gds build/dco/dco.lef &: build/dco/dco_layout.tcl
@@ -94,7 +96,7 @@ build/gds/dco.gds build/dco/dco.lef &: build/dco/dco_layout.tcl
 
 benches: $(BENCHES:%=build/dco/bench/%.steps)
 
-build/dco/bench/%.steps: build/dco/dco.spice build/fit/stamp
+build/dco/bench/%.steps: build/dco/dco.spice build/fit/stamp $(DRAW_SOURCES)
 	bin/temring bench $*
 
 # Run by hand after a change to the size set; the views are committed

@@ -46,7 +46,7 @@ The plan of the ring DCO was reviewed before design work started, and the plan w
      - One load moved the fine node by 0.87 ps but the loop by 1.71 ps at tt, so the node equation was 25 to 42 percent low.
      - high
      - Stages characterised in context and the loop sensitivity fitted. The fine node is characterised at tap 0 and tap 1 and at the lowest and the top mid code, and its loop slope is 1.29 to 1.46 times its node slope at tt.
-     - The test of the fitted step against one driver, load and next-gate run at tt is in ``tests/fit.test`` (2.29 against 2.05 ps). The predicted_step rows follow with the delay model (build order 5).
+     - ``tests/fit.test`` sets the fitted step of a 0.3 um load against one driver, load and next-gate run at tt (2.29 against 2.05 ps). ``model-fine-direct`` in ``tests/model.test`` switches one placed load of the set's width in such a run: 1.62 ps against 1.57 ps from the fitted loop slope and the load's effective capacitance step. The fine bench prints predicted_step at both mid codes, outside CI (``doc/prediction.rst``).
    * - 6
      - The CI time table was 1.5 to 2 times low.
      - Inverter-pair pin drivers add 248 devices, fine_mc assumed one period per code and the faults run fine at four corners.
@@ -70,7 +70,7 @@ The plan of the ring DCO was reviewed before design work started, and the plan w
      - Predictions existed only for the crossings, so the post scripts at tt would exit non-zero.
      - medium
      - ``specs/corners.tcl`` holds the locked corners under their names with the crossings, and ``tests/spec.test`` holds them equal to the limits file. Every corner is characterised and fitted.
-     - Own test that every locked corner has a prediction and that a missing one fails, added with the predictions (build order 5).
+     - ``model-predict-file`` holds a prediction for every corner of the set. ``model-prediction-missing`` and ``model-post-corner`` fail on a missing file, a missing corner and a missing ``SIGNOFF_CORNER``.
    * - 10
      - The starving length had no fitted equation.
      - R = r / W has no length term, so the search would take the shortest length, and f_lowest missed at ff_cold.
@@ -88,7 +88,7 @@ The plan of the ring DCO was reviewed before design work started, and the plan w
      - The first cut's 682 ps at tt gave 1330 ps at ss_hot with a 20 percent error.
      - low
      - Derate by the measured model error, and by 20 percent until a build has measured it.
-     - Search case that applies the derate (build order 3).
+     - Search case that applies the derate (build order 8). The prediction errors that it derates by are measured in ``doc/prediction.rst``.
 
 The review found loop parity, the static state with ``en`` low, the start-up edge, the fine step's independence of the mid drive, the fine step window, the outcomes of two planted faults, the supply current and the area sound.
 

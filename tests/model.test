@@ -97,8 +97,8 @@ proc hand_terms {k beta} {
 }
 
 # Tap 0, mid 1 (the unit on) and fine 1 (the load off). Every device is
-# within one finger, except junction 0, whose 2 um PMOS folds into two
-# fingers of 0.5 um with the NMOS; R = r / W holds either way here.
+# within one finger, except junction 0, whose 2 um PMOS and 1 um NMOS fold
+# into two fingers each; R = r / W holds either way here.
 #
 #   fine  drains pa, pb, na        1 + 1 + 1                    3.0 fF
 #         load off                 2 x 0.15                     0.3

@@ -1,0 +1,291 @@
+====================================
+Ring DCO Delay Model and Prediction
+====================================
+
+1. Model
+========
+
+``lib/model.tcl`` predicts the period of the ring at any code from the fitted equations of every corner (``build/fit/CORNER.tcl``), the size set and the floorplan. The loop at a code is the fine driver, the starved stages up to the tap, the junctions back from the tap to junction 0, the mid stage and the driver buffer. Every stage adds its delay on both edges to the period.
+
+The delay of a stage follows equation (3) of the review, t = ln 2 (R1 (C1 + C2) + R2 C2), on each edge. R is the fitted switching resistance r(L) / (W / f + w0) / f of a device of f fingers, with the narrow factor of fingers under 0.3 um. A stack node between the rail and the device that switches already sits at the rail, so it takes no charge (C1 = 0 in the starved stage and in the NAND2 fall). Parallel branches of the mid stage add their conductance. The load C2 is the sum of the gate and drain capacitance of every device on the node (fitted per width), the on or off input capacitance of the fine loads, the in-cell capacitance of the placed cells (section 10 of the README) and the routed wiring, which is the wiring fit applied to the drawn lengths of the floorplan. A fine load that is on adds its input-to-output coupling once more, because its output then swings against its input.
+
+Equation (3) assumes a step at the input. Each stage kind therefore carries an input-edge term, t = k D + beta t_in, where D is equation (3) on both edges and t_in is the delay of the stage before it, which stands for the edge it receives. Both are taken from the stages in context (section 5 of the README), which are rebuilt in the model with the drawn library cells and their extracted pin capacitance, so that the measured delay can be set against equation (3) on the same load. beta is what a load on a node adds to the gate after it, against what it adds to the node's own stage (the loop slope over the node slope, less one). The delay of the loop is settled around the loop, each stage from the one before. The kinds and their contexts are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 54
+
+   * - Kind
+     - Stages of the ring
+     - k and beta from
+   * - inverter
+     - driver buffer
+     - a plain inverter into the next; beta from its loop slope, k from its delay with the stage before taken as settled
+   * - coarse
+     - starved stages
+     - a starved stage into the next and an idle junction input, as for the inverter
+   * - junction
+     - junctions 1 to K
+     - a junction into the next junction's b side, as for the inverter
+   * - junction_0
+     - junction 0
+     - junction 1 into junction 0 and the mid stage; junction 0 is the gate after junction 1
+   * - mid
+     - mid stage
+     - the mid stage at its lowest and top code on one input edge from junction 0, two drives that give k and beta
+   * - nand
+     - fine driver
+     - the fine driver at its two input edges (the mid stage at its lowest and top code), which give k and beta
+
+The fine step of one load is the loop slope of the fine node, fitted in context with the gate that the tap puts after it (junction 0 at tap 0, the first starved stage at tap 1), times the load's effective input capacitance step. The loop slope is interpolated between the contexts at the lowest and the top mid code by the share of the mid units' width that is on, and it is scaled by the equation (3) slope of the set's fine driver against the characterised one. The effective capacitance step is measured in context, where the whole bank of 0.3 um loads is switched from off to on. It is scaled to the set's load by the ratio of C_on - C_off plus the output coupling at the two widths. All loads of one bank give the same step in this model.
+
+Note that the share comes from the mid code and not from the fine driver's input edge. In the contexts the fine driver takes its input from the mid stage, whose edge follows the mid code. In the set a driver buffer stands between them, and its edge hardly moves with the mid code, yet held runs of the extracted block moved with the mid code as far as the contexts (section 2). Interpolated by the input edge instead (the model of commit 6226717), the predicted step at mid 0 was 6 to 22 percent low against the fine bench, and by the code it is 4 to 12 percent low.
+
+The mid step comes from the same period model, in which the mid stage's drive is the conductance of the main inverter and of every unit that is on. That is the exact form of equation (5). ``tests/model.test`` holds one mid step of a hand-sized ring within 0.1 percent of the exact form and within 5 percent of the small-signal form of equation (5), at dW / W0 = 0.0375.
+
+``bin/temring predict`` (``make predict``) writes two files. ``build/dco/predict.tcl`` has one line per corner of ``specs/corners.tcl`` with the figures below, and one table per corner with the period of every coarse and mid code at fine zero. ``build/dco/trace.tcl`` gives, at tt, every device size of the ring with the stage it drives, its fitted R, gate and drain capacitance with their coefficients, and for each stage its load, equation (3) delay, k, beta and settled delay. The sizes are the first cut, sized by hand, and the trace says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Meaning
+   * - ``offset_ps``
+     - T_offset, the period at code zero (tap K, mid 0, fine 0)
+   * - ``highest_ps``
+     - the period at the highest code
+   * - ``f_lowest_mhz``, ``f_highest_mhz``
+     - the two as frequencies
+   * - ``step_tap0_mid0_ps`` and the three like it
+     - the fine step at tap 0 and tap 1, at the lowest and the top mid code
+   * - ``step_least_ps``, ``step_greatest_ps``
+     - the least and greatest of those four
+   * - ``fine_over_mid``
+     - the least fine range over the next mid step, at taps 0 and 1 and fine 0
+   * - ``mid_over_tap``
+     - the least mid range over the next tap step, at fine 0
+
+2. Prediction Rows
+==================
+
+The range bench prints ``offset_err_pct``, abs(predicted - simulated) over simulated T_offset at the corner that signoff names in ``SIGNOFF_CORNER``. The fine bench prints ``step_err_pct`` twice, for the mean step at tap 0 at the lowest and at the top mid code. A missing prediction file, a corner without a prediction, a missing ``SIGNOFF_CORNER`` and a measurement that does not parse make the post script exit non-zero.
+
+The table below gives T_offset as predicted and as the range bench measured it on the extracted block at the four CI corners, in the clean-clone CI of commit 18431de. predicted_offset is met at every corner, and it is judged in every CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Predicted (ps)
+     - Extracted (ps)
+     - Error (percent)
+     - Highest code, error (percent)
+   * - tt
+     - 7680.3
+     - 7546.9
+     - 1.8
+     - +12.2
+   * - ss_hot
+     - 13040.2
+     - 12652.9
+     - 3.1
+     - +11.8
+   * - ss_cold
+     - 13220.9
+     - 12011.8
+     - 10.1
+     - +9.9
+   * - ff_cold
+     - 4828.8
+     - 4801.2
+     - 0.6
+     - +12.9
+
+The last column is the same comparison at the highest code, which no row holds. There the model is 10 to 13 percent slow at every corner, and the search will take that as the error of row 1 until the prediction rows of its own build replace it.
+
+The fine bench runs outside CI for its cost. The table below gives the mean fine step at tap 0 from ``signoff sim signoff/dco_full.toml fine`` at commit 18431de, on the same extracted block, against the prediction. Every prediction is low, by 4.4 to 12.0 percent, and predicted_step is met at every corner outside CI. Its row stays open in ``signoff/pending`` because the fine bench is not in the CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 14 14 14 16
+
+   * - Corner
+     - Mid 0, predicted (ps)
+     - Mid 0, extracted (ps)
+     - Error (percent)
+     - Top mid, predicted (ps)
+     - Top mid, extracted (ps)
+     - Error (percent)
+   * - tt
+     - 1.854
+     - 2.059
+     - 10.0
+     - 1.570
+     - 1.739
+     - 9.7
+   * - ss_hot
+     - 2.826
+     - 2.998
+     - 5.7
+     - 2.383
+     - 2.545
+     - 6.4
+   * - ss_cold
+     - 2.767
+     - 2.894
+     - 4.4
+     - 2.408
+     - 2.677
+     - 10.0
+   * - ff_cold
+     - 1.249
+     - 1.419
+     - 12.0
+     - 1.055
+     - 1.167
+     - 9.6
+
+The held runs of ``benches/study/fine_sensitivity.tcl`` (outside CI, at a 1 ps step limit on the extracted block at 18431de) give the loop sensitivity of the fine node in the block itself, as the period moved by 1 fF added on ``fine``, at tap 0 with every load off. The table below sets it against the loop slope that the model takes from the contexts, and gives the step of load 30 switched on alone. The block is 2 to 11 percent more sensitive than the contexts, which is most of the error of the predicted step, and it spreads between the mid codes as the contexts do (1.23 against 1.19 at tt). At ss_cold the run with 1 fF added at the top mid code failed to find its operating point in ngspice and has no figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 19 19 19 19
+
+   * - Corner
+     - Mid code
+     - Block (ps per fF)
+     - Model (ps per fF)
+     - Block over model
+     - One load on (ps)
+   * - tt
+     - 0
+     - 5.780
+     - 5.322
+     - 1.09
+     - 1.890
+   * - tt
+     - top
+     - 4.693
+     - 4.462
+     - 1.05
+     - 1.600
+   * - ss_hot
+     - 0
+     - 9.560
+     - 8.785
+     - 1.09
+     - 2.747
+   * - ss_hot
+     - top
+     - 7.750
+     - 7.371
+     - 1.05
+     - 2.353
+   * - ss_cold
+     - 0
+     - 9.140
+     - 8.985
+     - 1.02
+     - 2.630
+   * - ss_cold
+     - top
+     - not run
+     - 7.739
+     - not run
+     - 2.440
+   * - ff_cold
+     - 0
+     - 3.720
+     - 3.353
+     - 1.11
+     - 1.300
+   * - ff_cold
+     - top
+     - 2.969
+     - 2.771
+     - 1.07
+     - 1.071
+
+The model's loop slope covers the fine driver and the gate after it. A trial of the model that carried the step on through the input-edge terms of the gates past that one gave 5.72 ps per fF at tt and mid 0, near the block's 5.78, but 14.6 ps per fF at ss_cold, 60 percent over the block's 9.14, so those gates are left out.
+
+The model also predicts the coverage rows, which no bench of the CI run measures yet. At the first cut, fine range over mid step is 0.144 at tt, 0.121 at ss_hot, 0.091 at ss_cold and 0.165 at ff_cold, each at the first mid step and far under the 1.2 of the specification. Mid range over tap step is 0.995, 1.056, 1.461 and 0.938, under 1.2 except at ss_cold. The first mid step is large because the first-cut mid units step evenly in width and are not solved for equal steps, so the main inverter alone at mid 0 leaves the mid stage slow.
+
+3. Input-Edge Terms
+===================
+
+The terms of the four CI corners are given below, from ``bin/temring fit`` at commit 18431de. k near one means that equation (3) with the unit-device R holds the stage's own delay in context, and the input edge adds beta of the stage before. The fine driver's k is low and its beta high, because its delay in context is mostly its slow input edge. At ss_cold every beta is higher. The threshold lying nearer the supply at 1.08 V and -40 C is the likely cause, which was not isolated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Kind, k / beta
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - inverter
+     - 0.859 / 0.505
+     - 0.800 / 0.548
+     - 0.557 / 0.702
+     - 0.936 / 0.456
+   * - coarse
+     - 0.935 / 0.358
+     - 0.931 / 0.394
+     - 0.791 / 0.549
+     - 0.946 / 0.314
+   * - junction
+     - 0.970 / 0.392
+     - 0.905 / 0.442
+     - 0.717 / 0.591
+     - 1.059 / 0.322
+   * - junction_0
+     - 1.184 / 0.345
+     - 1.158 / 0.393
+     - 1.063 / 0.572
+     - 1.194 / 0.289
+   * - mid
+     - 0.825 / 0.446
+     - 0.831 / 0.465
+     - 0.791 / 0.479
+     - 0.833 / 0.421
+   * - nand
+     - 0.592 / 0.609
+     - 0.538 / 0.641
+     - 0.341 / 0.803
+     - 0.681 / 0.558
+
+The effective capacitance step of one 0.3 um load in context was 0.544 to 0.549 fF at tt, against 0.513 fF of C_on - C_off and 0.262 fF of coupling between the fine node and the load's output. The coupling thus adds about an eighth of its value to a load's step, where a full swing of the load's output against its input during the fine edge would add all of it. The load's output switching late in the fine edge is the likely cause, which was not traced.
+
+4. Fault
+========
+
+``fit_fast_for_slow`` (``tests/faults/fit_fast_for_slow.patch``) makes ``bin/temring fit`` write the switching resistance fitted at ff_cold into the fit of ss_hot, after the input-edge terms have been set from ss_hot's own resistance. ``make predict`` then puts T_offset at ss_hot at 5174.1 ps against 12652.9 ps extracted, 59.1 percent low, and signoff counts the fault as caught by predicted_offset (clean-clone CI of 18431de).
+
+5. Checks
+=========
+
+The own tests of the model are in ``tests/model.test`` and listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Test
+     - What it holds
+   * - ``model-hand-period``, ``model-hand-loads``
+     - the period of a hand-sized ring at tap 0 within 0.01 percent of the stage delays worked out in the test (107.30, 77.36 and 90.57 ps), and each node load as summed by hand
+   * - ``model-input-edge``, ``model-hand-fine-load``, ``model-hand-tap-1``
+     - the settled loop with one beta, one load's step on the hand ring, and the stages of tap 1
+   * - ``model-mid-step-equation-5``
+     - one mid step within 0.1 percent of the exact form and 5 percent of equation (5)
+   * - ``model-fine-direct``
+     - one placed load of the set's width switched in a driver, load and next-gate run at tt in ngspice: 1.62 ps against 1.57 ps from the model, within 20 percent
+   * - ``model-post-offset``, ``model-post-step``
+     - errors of 20.1 and 19.9 percent on both sides of the prediction, and the two mid codes swept in both orders
+   * - ``model-prediction-*``, ``model-post-*``
+     - a missing file, corner, figure or ``SIGNOFF_CORNER``, a garbled or non-positive line, a range log without the lowest code and a fine log without a full sweep all fail
+   * - ``model-beta-range``, ``model-terms-*``, ``model-span``, ``model-ratio``
+     - input-edge factors just past their range, terms that follow a moved context, a missing context, least and greatest in both orders, and a step that is not positive

@@ -2,13 +2,13 @@
 
 temring sizes and lays out a ring digitally controlled oscillator (DCO) for an all-digital PLL on IHP SG13G2, with the 1.2 V devices sg13_lv_nmos and sg13_lv_pmos only. It is written in Tcl and drives ngspice, Magic and KLayout. The ring follows the 3G-DCO scheme of "Digital Controlled Oscillator (DCO) for All Digital Phase-Locked Loop (ADPLL): A Review" (Choong et al., Jurnal Teknologi, 2020, section 3.6): a coarse chain of current-starved inverters with a tap chain of 2:1 junctions, a mid stage of parallel tri-state inverters, and a bank of switchable NAND loads on the fine node.
 
-This release draws the seven unit cells of the ring, and junction 0 as a sized variant of the junction, and signs them off in DRC, LVS and extraction. It characterises the unit devices, the stages of the ring and the wiring at every corner of the corner set, and fits the equations that the sizing takes its sizes from. It writes the top netlist of the ring from a size set, the Verilog decoder of the control word, the top layout with its LEF abstract, and the testbenches that drive the block through the decoder, and signoff judges the specification rows on the block as Magic extracted it. The floorplan of the top layout keeps the nets of the shortest loop short, and the wiring of every net is fitted per um to the block's own extraction for the delay model. The delay model and the sizing search follow, and every row that is not met stays open in `signoff/pending` with its figure.
+This release draws the seven unit cells of the ring, and junction 0 as a sized variant of the junction, and signs them off in DRC, LVS and extraction. It characterises the unit devices, the stages of the ring and the wiring at every corner of the corner set, and fits the equations that the sizing takes its sizes from. It writes the top netlist of the ring from a size set, the Verilog decoder of the control word, the top layout with its LEF abstract, and the testbenches that drive the block through the decoder, and signoff judges the specification rows on the block as Magic extracted it. The floorplan of the top layout keeps the nets of the shortest loop short, and the wiring of every net is fitted per um to the block's own extraction. The delay model predicts the period of every code, the fine step and the coverage rows at every corner from the fits and the floorplan, and the benches hold its predictions against the extracted block. The sizing search follows, and every row that is not met stays open in `signoff/pending` with its figure.
 
 ## 1. Commands
 
 | Command | What it does |
 |---|---|
-| `make` | main job on the default specification; it writes the unit cell schematics to `build/cells/` and their layouts to `build/gds/`, characterises every corner into `build/char/` and fits it into `build/fit/` |
+| `make` | main job on the default specification; it writes the unit cell schematics to `build/cells/` and their layouts to `build/gds/`, characterises every corner into `build/char/`, fits it into `build/fit/`, and writes the top netlist, layout and predictions |
 | `make check` | builds every layout, netlist, characterisation and fit from source, runs the own tests (`make test`), runs `signoff run signoff/dco.toml` and prints `signoff/pending` |
 | `make report` | writes `doc/characterisation.rst` from the fits; it is run by hand after a change that moves them, and the document is committed |
 | `make emit` | writes the top netlist `build/dco/dco.spice` and the decoder `build/dco/dco_decoder.v` from the size set |
@@ -198,3 +198,9 @@ Each class is fitted by least squares through the origin in one of three forms. 
 | `net` | class, number of pins, drawn m2, m3 and m4 length in um, and the in-cell, extracted and modelled wiring in fF |
 
 The command prints the loop nets with the error of their model, and the block capacitance of the loop with every capacitor counted once. `tests/wiring.test` holds the model of each loop net within 15 percent of its extracted wiring. Note that `fine`, `r_0` and `mid` are each the only net of their class, so at the first cut their model equals their extraction by construction, and the check tests them only for a fault in the lengths, the cell extraction or the fit. `mid_b` and `mid_c` share the per-pin fit of the core class with `clk_b`, within 4.5 and 0.6 percent at the first cut. On that class a single coefficient per um missed them by 16 and 18 percent, and the per-layer form gave metal 4 a negative coefficient. A single set of per-layer coefficients over every net of the ring missed `fine` by 56 percent and `mid` by 26 percent in a trial layout, because the same metal carries very different coupling over the fine array, over the mid units and in the tap chain.
+
+## 11. Delay model and prediction
+
+`bin/temring predict` (`make predict`) applies the fitted equations to the size set at every corner of `specs/corners.tcl` (`lib/model.tcl`). Each stage of the loop takes equation (3) of the review on both edges, with R from the fitted r(L) / (W + w0) per finger and C from the fitted gate, drain and NAND load capacitance, the in-cell capacitance of the placed cells and the routed wiring of the floorplan's lengths (section 10). An input-edge term per stage kind, t = k D + beta t_in, is taken from the stages in context, with t_in the delay of the stage before. The fine step is the context's loop slope of the fine node with the gate after it at the tap, interpolated between the lowest and the top mid code, times the effective capacitance step of one load, which the context measures by switching the whole bank on. `doc/prediction.rst` gives the model, its terms at the CI corners and its predictions against the extracted block.
+
+The command writes `build/dco/predict.tcl`, a line of figures per corner and a table of the period of every coarse and mid code at fine zero, and `build/dco/trace.tcl`, every device size of the ring with the equations and fitted coefficients that use it at tt. The post scripts of the range and fine benches read the line of `SIGNOFF_CORNER` and print `offset_err_pct` and `step_err_pct`, and they fail on a missing file, corner or figure. The fault `fit_fast_for_slow` writes the R of ff_cold into the fit of ss_hot, and `predicted_offset` must catch it. `tests/model.test` holds the model period of a hand-sized ring to a hand sum of its stage delays, one mid step to equation (5), and one fine step to a driver, load and next-gate run at tt in ngspice.
