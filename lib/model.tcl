@@ -323,23 +323,15 @@ proc ::model::mid_pulls {main units on edge} {
     return $branches
 }
 
-proc ::model::mid_drains {fit main units} {
-    set parts [drains $fit "mid main drains" dco_inv $main y]
+# Drains (pin y) or gates (pin a) of the main inverter and every unit
+proc ::model::mid_pin {fit main units pin} {
+    set what [expr {$pin eq "y" ? "drains" : "gates"}]
+    set parts [$what $fit "mid main $what" dco_inv $main $pin]
     set sum 0.0
     foreach unit $units {
-        set sum [expr {$sum + [lindex [drains $fit unit dco_tinv $unit y] 1]}]
+        set sum [expr {$sum + [lindex [$what $fit unit dco_tinv $unit $pin] 1]}]
     }
-    lappend parts "mid unit drains" $sum
-    return $parts
-}
-
-proc ::model::mid_inputs {fit main units} {
-    set parts [gates $fit "mid main gates" dco_inv $main a]
-    set sum 0.0
-    foreach unit $units {
-        set sum [expr {$sum + [lindex [gates $fit unit dco_tinv $unit a] 1]}]
-    }
-    lappend parts "mid unit gates" $sum
+    lappend parts "mid unit $what" $sum
     return $parts
 }
 
@@ -391,14 +383,14 @@ proc ::model::contexts {fit parasitics} {
         [gates $fit "junction 0 b gates" dco_junction $junction_0 b] \
         [list "in-cell" [expr {[pin_parasitic $parasitics dco_junction y] + [pin_parasitic $parasitics dco_junction_0 b]}]]]
     set one [stage_ps $fit $fall $rise [total $node]]
-    set node [concat [drains $fit "junction 0 drains" dco_junction $junction_0 y] [mid_inputs $fit $main $units] \
+    set node [concat [drains $fit "junction 0 drains" dco_junction $junction_0 y] [mid_pin $fit $main $units a] \
         [list "in-cell" [pin_parasitic $parasitics dco_junction_0 y]]]
     dict set result junction_0 [dict create node_ff [total $node] \
         d_ps [stage_ps $fit [pulls dco_junction $junction_0 fall b] [pulls dco_junction $junction_0 rise b] [total $node]] \
         prev_ps $one]
 
     # Mid stage into the fine driver at the lowest and the top mid code
-    set node [concat [mid_drains $fit $main $units] [gates $fit "fine driver gates" dco_nand2 $nand2 a] \
+    set node [concat [mid_pin $fit $main $units y] [gates $fit "fine driver gates" dco_nand2 $nand2 a] \
         [list "in-cell" [pin_parasitic $parasitics dco_nand2 a]]]
     foreach {code on} [list 0 0 top [llength $units]] {
         dict set result mid_$code [dict create node_ff [total $node] \
@@ -586,7 +578,7 @@ proc ::model::loop {fit set nets code} {
         if {$k > 0} {
             lappend node {*}[gates $fit "junction [expr {$k - 1}] b gates" dco_junction [lindex $sizes [expr {$k - 1}]] b]
         } else {
-            lappend node {*}[mid_inputs $fit $mid_main $mid_units]
+            lappend node {*}[mid_pin $fit $mid_main $mid_units a]
         }
         lappend loop [list "junction $k $side" [expr {$k == 0 ? "junction_0" : "junction"}] \
             [pulls dco_junction $size fall $side] [pulls dco_junction $size rise $side] $node]
@@ -594,7 +586,7 @@ proc ::model::loop {fit set nets code} {
 
     # Mid stage, then the driver buffer when there is one
     set next [expr {[llength $driver_buffer] ? [list dco_inv [lindex $driver_buffer 0]] : [list dco_nand2 $fine_driver]}]
-    set node [concat [mid_drains $fit $mid_main $mid_units] [gates $fit "mid load gates" {*}$next a] [net_parts $nets mid]]
+    set node [concat [mid_pin $fit $mid_main $mid_units y] [gates $fit "mid load gates" {*}$next a] [net_parts $nets mid]]
     lappend loop [list "mid stage" mid [mid_pulls $mid_main $mid_units $on_mid fall] \
         [mid_pulls $mid_main $mid_units $on_mid rise] $node]
     foreach index {0 1} net {mid_b mid_c} {

@@ -9,9 +9,9 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 cd $root
 source [file join $root lib spec.tcl]
 source [file join $root lib characterise.tcl]
+source [file join $root benches study held.tcl]
 
 namespace eval ::study {
-    variable netlist build/extracted/dco.spice
     variable folder  build/study/fine_sensitivity
     variable settle  1e-9
 
@@ -31,14 +31,6 @@ namespace eval ::study {
         top_cap     1 {}   1
         top_load    1 {30} 0
     }
-}
-
-proc ::study::pins {text} {
-    regsub -all {\n\+} $text { } joined
-    if {![regexp -line {^\.subckt\s+dco\s+(.*)$} $joined -> pins]} {
-        error "study: $::study::netlist holds no .subckt dco"
-    }
-    return $pins
 }
 
 # Tap 0 held from time zero with every mid unit off or on and the listed
@@ -75,31 +67,12 @@ proc ::study::deck {corner text mid loads extra} {
 }
 
 proc ::study::main {words} {
-    variable netlist
     variable folder
     variable periods
     variable runs
-    set options [dict create -corner tt -workers 6 -guess 2.5e-9]
-    foreach {key value} $words {
-        if {![dict exists $options $key]} {
-            error "usage: fine_sensitivity.tcl ?-corner NAME? ?-workers N? ?-guess SECONDS?"
-        }
-        dict set options $key $value
-    }
-    set loaded [::spec::load specs/dco.spec specs/corners.tcl]
-    set name [dict get $options -corner]
-    if {![dict exists $loaded corners $name]} {
-        error "study: no corner $name in specs/corners.tcl"
-    }
-    set corner [dict get $loaded corners $name]
-    dict set corner name $name
-    dict set corner period_guess [dict get $options -guess]
-    if {![file isfile $netlist]} {
-        error "study: no $netlist; run make extracted"
-    }
-    set channel [open $netlist]
-    set text [read $channel]
-    close $channel
+    set setup [setup $words [dict create -corner tt -workers 6 -guess 2.5e-9] \
+        "fine_sensitivity.tcl ?-corner NAME? ?-workers N? ?-guess SECONDS?"]
+    dict with setup {}
 
     set jobs {}
     foreach {run mid loads extra} $runs {
@@ -113,6 +86,9 @@ proc ::study::main {words} {
     # A run that fails is reported, and the pool of the runner still holds
     # the runs that finished, so they print
     if {[catch {::characterise::run $jobs $folder [dict get $options -workers]} done]} {
+        if {![info exists ::characterise::pool]} {
+            error $done
+        }
         puts stderr "study: $done"
         set done [dict get $::characterise::pool done]
     }

@@ -9,11 +9,11 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 cd $root
 source [file join $root lib spec.tcl]
 source [file join $root lib characterise.tcl]
+source [file join $root benches study held.tcl]
 source [file join $root lib wires.tcl]
 
 namespace eval ::study {
     variable loop     {fine r_0 mid mid_b mid_c}
-    variable netlist  build/extracted/dco.spice
     variable folder   build/study/loop_wiring
     variable step     5e-12
     variable settle   1e-9
@@ -47,15 +47,6 @@ proc ::study::scaled {text factor} {
         error "study: no capacitor of the extracted block touches [join $loop {, }]"
     }
     return [list [join $lines \n] $total]
-}
-
-# Pins of the dco subcircuit, continuation lines joined
-proc ::study::pins {text} {
-    regsub -all {\n\+} $text { } joined
-    if {![regexp -line {^\.subckt\s+dco\s+(.*)$} $joined -> pins]} {
-        error "study: $::study::netlist holds no .subckt dco"
-    }
-    return $pins
 }
 
 # ----------------------------------------------------------------------------
@@ -97,30 +88,11 @@ proc ::study::deck {corner factor text} {
 # ----------------------------------------------------------------------------
 
 proc ::study::main {words} {
-    variable netlist
     variable folder
     variable periods
-    set options [dict create -corner ss_cold -scales {1.0 0.5 0.0} -workers 3 -guess 2.2e-9]
-    foreach {key value} $words {
-        if {![dict exists $options $key]} {
-            error "usage: loop_wiring.tcl ?-corner NAME? ?-scales LIST? ?-workers N? ?-guess SECONDS?"
-        }
-        dict set options $key $value
-    }
-    set loaded [::spec::load specs/dco.spec specs/corners.tcl]
-    set name [dict get $options -corner]
-    if {![dict exists $loaded corners $name]} {
-        error "study: no corner $name in specs/corners.tcl"
-    }
-    set corner [dict get $loaded corners $name]
-    dict set corner name $name
-    dict set corner period_guess [dict get $options -guess]
-    if {![file isfile $netlist]} {
-        error "study: no $netlist; run make extracted"
-    }
-    set channel [open $netlist]
-    set text [read $channel]
-    close $channel
+    set setup [setup $words [dict create -corner ss_cold -scales {1.0 0.5 0.0} -workers 3 -guess 2.2e-9] \
+        "loop_wiring.tcl ?-corner NAME? ?-scales LIST? ?-workers N? ?-guess SECONDS?"]
+    dict with setup {}
 
     set jobs {}
     set loop_ff {}
