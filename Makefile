@@ -18,15 +18,15 @@ SOURCES := $(wildcard lib/*.tcl cells/*.tcl) bin/temring
 INPUTS  := specs/dco.spec specs/corners.tcl
 
 # Drawn views and characterisation rerun only for the code that writes
-# them, so a change to the fits or the model redraws nothing
-DRAW_SOURCES := $(filter-out lib/fit.tcl lib/model.tcl lib/report.tcl,$(SOURCES))
+# them, so a change to the fits, the model or the benches redraws nothing
+DRAW_SOURCES := $(filter-out lib/fit.tcl lib/model.tcl lib/report.tcl lib/bench.tcl,$(SOURCES))
 CHAR_SOURCES := lib/characterise.tcl lib/netlist.tcl lib/sizes.tcl lib/wires.tcl lib/spec.tcl \
                 $(wildcard cells/*.tcl)
 FIT_SOURCES  := lib/fit.tcl lib/model.tcl $(CHAR_SOURCES)
 
 BENCHES := range fine fine_tap_1 fine_mc cover jump power
 
-.PHONY: all cells extracted characterise fits report emit layout wiring predict benches views test signoff pending check clean
+.PHONY: all cells extracted characterise fits report emit layout wiring predict benches views accuracy test signoff pending check clean
 
 # ----------------------------------------------------------------------------
 # Main job on the default specification
@@ -96,7 +96,7 @@ build/gds/dco.gds build/dco/dco.lef &: build/dco/dco_layout.tcl
 
 benches: $(BENCHES:%=build/dco/bench/%.steps)
 
-build/dco/bench/%.steps: build/dco/dco.spice build/fit/stamp $(DRAW_SOURCES)
+build/dco/bench/%.steps: build/dco/dco.spice build/fit/stamp $(DRAW_SOURCES) lib/bench.tcl benches/limits.tcl
 	bin/temring bench $*
 
 # Run by hand after a change to the size set; the views are committed
@@ -124,6 +124,22 @@ build/dco/predict.tcl build/dco/trace.tcl &: build/fit/stamp build/fit/wiring.tc
 	bin/temring predict
 
 # ----------------------------------------------------------------------------
+# Step limits of the fine benches, a study outside CI
+# ----------------------------------------------------------------------------
+# Run by hand with make -j after a change to the size set or the floorplan;
+# benches/limits.tcl is committed and build/accuracy/table.txt goes into
+# doc/ci_budget.rst.
+
+ACCURACY_RUNS := $(foreach bench,fine fine_tap_1,$(foreach corner,tt ss_hot ss_cold ff_cold,\
+                 $(foreach limit,1 10 5 2,build/accuracy/$(bench).$(corner).$(limit).txt)))
+
+accuracy: $(ACCURACY_RUNS)
+	$(TCLSH) benches/study/accuracy.tcl table
+
+build/accuracy/%.txt: build/extracted/stamp build/fit/stamp build/dco/dco.spice benches/study/accuracy.tcl lib/bench.tcl
+	$(TCLSH) benches/study/accuracy.tcl run $(subst ., ,$*)
+
+# ----------------------------------------------------------------------------
 # Own tests, sign-off and the open list
 # ----------------------------------------------------------------------------
 
@@ -133,6 +149,7 @@ test: extracted fits emit wiring predict
 signoff: cells emit layout predict
 	$(MAKE) --no-print-directory -j$$(nproc) benches
 	@mkdir -p build
+	@date +%s > build/signoff.start
 	$(SIGNOFF) run signoff/dco.toml | tee build/signoff.txt; exit $${PIPESTATUS[0]}
 
 pending:

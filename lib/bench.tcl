@@ -13,21 +13,28 @@ namespace eval ::bench {
     # Longest period the deck bound allows for any code, in s
     variable period_bound 12e-9
 
-    # Bench definitions: kind, step limit and periods measured per code. At
-    # 10 ps one code's period moved by 0.4 ps from period to period at
-    # ff_cold, too much for single fine steps, so the fine benches run at 5 ps.
+    # Bench definitions: kind, step limit, periods measured per code and the
+    # ref period until en first rises (start, in ns; empty for the size
+    # set's). The fine benches take their step limit per corner from the
+    # accuracy table; the one here serves runs outside signoff. A bench with a
+    # fast start has no tap change after its first code, because the stop of
+    # a tap change runs on ref.
     variable benches {
-        range       {step 5e-12  periods 4}
-        fine        {step 5e-12  periods 1}
-        fine_tap_1  {step 5e-12  periods 1}
-        fine_mc     {step 5e-12  periods 1}
-        cover       {step 10e-12 periods 1}
-        jump        {step 10e-12 periods 1}
-        power       {step 5e-12  periods 10}
-        held        {step 10e-12 periods 1}
-        search      {step 20e-12 periods 1}
-        fine_fine   {step 1e-12  periods 1}
+        range       {step 5e-12  periods 4  start ""}
+        fine        {step 5e-12  periods 1  start 1.0}
+        fine_tap_1  {step 5e-12  periods 1  start 1.0}
+        fine_mc     {step 5e-12  periods 1  start 1.0}
+        cover       {step 10e-12 periods 1  start ""}
+        jump        {step 10e-12 periods 1  start ""}
+        power       {step 5e-12  periods 10 start ""}
+        held        {step 10e-12 periods 1  start ""}
+        search      {step 20e-12 periods 1  start ""}
+        fine_fine   {step 1e-12  periods 1  start 1.0}
+        held_fine   {step 1e-12  periods 1  start 1.0}
     }
+
+    # Periods skipped after en first rises, before the first code's window
+    variable skipped 1
 
     # Frequency at which the power bench measures, the middle of the window
     variable power_mhz 810
@@ -109,17 +116,18 @@ proc ::bench::codes {bench shape} {
             return [fine_sweep $shape $stages [list $mid_units]]
         }
         cover {
+            # Taps from the slowest to tap 0, so that the tap changes once
+            # per tap: mid 0 and the top mid code at fine 0 at every tap, and
+            # at taps 1 and 0 every mid code at fine 0 and at the top fine
+            # code, the fine change right after the mid change
             set codes {}
-            foreach coarse [list $stages [expr {$stages - 1}]] {
-                foreach fine [list 0 $fine_loads] {
+            for {set coarse 0} {$coarse <= $stages} {incr coarse} {
+                if {$coarse >= $stages - 1} {
                     for {set mid 0} {$mid <= $mid_units} {incr mid} {
-                        lappend codes [list $coarse $mid $fine]
+                        lappend codes [list $coarse $mid 0] [list $coarse $mid $fine_loads]
                     }
-                }
-            }
-            foreach mid [list 0 $mid_units] {
-                for {set coarse 0} {$coarse <= $stages} {incr coarse} {
-                    lappend codes [list $coarse $mid 0]
+                } else {
+                    lappend codes [list $coarse 0 0] [list $coarse $mid_units 0]
                 }
             }
             return $codes
@@ -131,13 +139,29 @@ proc ::bench::codes {bench shape} {
     error "bench: no code sequence for '$bench'"
 }
 
-# Periods per code: the jump bench holds tap 1 for four periods first
+# Periods per code: the jump bench holds tap 1 for four periods first, and
+# the range bench takes two at the lowest code, whose period is the longest
 proc ::bench::periods {bench codes} {
     set periods [lrepeat [llength $codes] [setting $bench periods]]
     if {$bench eq "jump"} {
         lset periods 0 4
     }
+    if {$bench eq "range"} {
+        set index 0
+        foreach code $codes {
+            if {$code eq {0 0 0}} {
+                lset periods $index 2
+            }
+            incr index
+        }
+    }
     return $periods
+}
+
+# The ref period of a bench's deck in ns
+proc ::bench::ref_ns {bench shape} {
+    set start [setting $bench start]
+    return [expr {$start eq "" ? [dict get $shape ref_ns] : $start}]
 }
 
 # Steps of a sequence: {code periods stop changed}, where stop is set where
@@ -163,6 +187,22 @@ proc ::bench::steps {shape codes periods} {
         set tap_before $tap
     }
     return $steps
+}
+
+# Rising clk edges that the sequencer counts before it moves on from a code.
+# A code changes right after a rising clk edge and its window opens at the
+# first rising fine edge after its pins settle, a period later, so a code
+# costs two periods. The first code also skips the periods after start-up.
+# Windows that open earlier, in the period in which a fine code changes or
+# half a period after a change, missed the held ring by more than the own
+# test allows (doc/ci_budget.rst).
+proc ::bench::edges {index step} {
+    variable skipped
+    set count [expr {[dict get $step periods] + ($index == 0 ? $skipped : 0)}]
+    if {$count < 1 || $count > 63} {
+        error "bench: code $index needs $count sequencer edges, outside 1 to 63"
+    }
+    return $count
 }
 
 # ----------------------------------------------------------------------------
@@ -196,8 +236,8 @@ proc ::bench::top_verilog {shape steps {held {}}} {
     foreach step $steps {
         lassign [dict get $step code] coarse mid fine
         set next [expr {$index < $last ? [dict get [lindex $steps [expr {$index + 1}]] stop] : 0}]
-        lappend table [format "            8'd%-3d: begin coarse = 4'd%-2d; mid = 5'd%-2d; fine = 5'd%-2d; periods = 4'd%-2d; next_stop = 1'b%d; end" \
-            $index $coarse $mid $fine [dict get $step periods] $next]
+        lappend table [format "            8'd%-3d: begin coarse = 4'd%-2d; mid = 5'd%-2d; fine = 5'd%-2d; target = 6'd%-2d; next_stop = 1'b%d; end" \
+            $index $coarse $mid $fine [edges $index $step] $next]
         incr index
     }
 
@@ -206,16 +246,16 @@ proc ::bench::top_verilog {shape steps {held {}}} {
         "// pinned to Verilog-2005 as in the decoder." \
         "`begin_keywords \"1364-2005\"" "" \
         "module bench_top (" [join $ports ",\n"] ");" "" \
-        "    reg \[7:0\] index;" "    reg \[3:0\] edges;" "    reg       run;" \
+        "    reg \[7:0\] index;" "    reg \[5:0\] edges;" "    reg       run;" \
         "    reg       request;" "    reg       seen;" \
         "    reg \[3:0\] coarse;" "    reg \[4:0\] mid;" "    reg \[4:0\] fine;" \
-        "    reg \[3:0\] periods;" "    reg       next_stop;" "" \
-        "    initial begin" "        index   = 8'd0;" "        edges   = 4'd0;" \
+        "    reg \[5:0\] target;" "    reg       next_stop;" "" \
+        "    initial begin" "        index   = 8'd0;" "        edges   = 6'd0;" \
         "        run     = 1'b0;" "        request = 1'b0;" "        seen    = 1'b0;" \
         "        step    = 1'b0;" "        done    = 1'b0;" "    end" "" \
         "    // Code table" "    always @(*) begin" "        case (index)" \
         {*}$table \
-        "            default: begin coarse = 4'd0; mid = 5'd0; fine = 5'd0; periods = 4'd1; next_stop = 1'b0; end" \
+        "            default: begin coarse = 4'd0; mid = 5'd0; fine = 5'd0; target = 6'd1; next_stop = 1'b0; end" \
         "        endcase" "    end" "" \
         "    // Run from the first ref edge; a stop ends once en is seen low" \
         "    always @(posedge ref) begin" "        run <= 1'b1;" \
@@ -224,8 +264,8 @@ proc ::bench::top_verilog {shape steps {held {}}} {
         "    // Advance after the measured periods of each code" \
         "    always @(posedge clk) begin" \
         "        if (en && !waiting && !done) begin" \
-        "            if (edges == periods) begin" \
-        "                edges <= 4'd0;" \
+        "            if (edges == target) begin" \
+        "                edges <= 6'd0;" \
         "                if (index == 8'd$last) begin" \
         "                    done <= 1'b1;" \
         "                end else begin" \
@@ -235,7 +275,7 @@ proc ::bench::top_verilog {shape steps {held {}}} {
         "                        request <= ~request;" \
         "                end" \
         "            end else begin" \
-        "                edges <= edges + 4'd1;" \
+        "                edges <= edges + 6'd1;" \
         "            end" \
         "        end" \
         "    end" "" \
@@ -326,6 +366,7 @@ proc ::bench::seconds {value} {
 # so only differences are printed, in ps, and every search starts 20 ps
 # early.
 proc ::bench::measures {index step} {
+    variable skipped
     set lines {}
     set printed [list period_$index settle_$index]
     if {$index == 0} {
@@ -356,8 +397,9 @@ proc ::bench::measures {index step} {
         }
     }
     set periods [dict get $step periods]
-    lappend lines "meas tran start_$index when v(xdco.fine)=\$&half rise=1 td=\$&ready_$index" \
-        "meas tran end_$index when v(xdco.fine)=\$&half rise=[expr {$periods + 1}] td=\$&ready_$index" \
+    set first [expr {$index == 0 ? 1 + $skipped : 1}]
+    lappend lines "meas tran start_$index when v(xdco.fine)=\$&half rise=$first td=\$&ready_$index" \
+        "meas tran end_$index when v(xdco.fine)=\$&half rise=[expr {$first + $periods}] td=\$&ready_$index" \
         "let period_$index = (end_$index - start_$index) * 1e12 / $periods" \
         "let settle_$index = (start_$index - ready_$index) * 1e12"
     if {$index > 0} {
@@ -373,8 +415,9 @@ proc ::bench::measures {index step} {
 # Upper bound of the simulated time, reached only when the ring stops early
 proc ::bench::stop_time {shape steps} {
     variable period_bound
+    variable skipped
     set hold_s [expr {([dict get $shape hold] + 3) * [dict get $shape ref_ns] * 1e-9}]
-    set total [expr {$hold_s}]
+    set total [expr {$hold_s + $skipped * $period_bound}]
     foreach step $steps {
         set total [expr {$total + ([dict get $step periods] + 2) * $period_bound}]
         if {[dict get $step stop]} {
@@ -399,12 +442,29 @@ proc ::bench::block_pins {shape prefix} {
 }
 
 # The deck of one bench: DCO, its decoder through d_cosim, the resistor pin
-# drivers and the measures of every code
-proc ::bench::deck {bench shape steps library header driver_ohm {held {}}} {
+# drivers and the measures of every code. The step limit is the bench's
+# unless one is given.
+proc ::bench::deck {bench shape steps library header driver_ohm {held {}} {step_limit ""}} {
     variable cosim_delay
     variable adc_delay
     variable dac_edge
+    set ref_ns [ref_ns $bench $shape]
+    if {[setting $bench start] ne ""} {
+        foreach step [lrange $steps 1 end] {
+            if {[dict get $step stop]} {
+                error "bench: $bench starts on a fast ref and cannot change the tap after its first code"
+            }
+        }
+    }
+    dict set shape ref_ns $ref_ns
     dict with shape {}
+
+    # A fast ref stops once en is up. Left running, its edges at 1 ns broke
+    # a 1 ps run at ss_cold (timestep too small at a ref edge).
+    set pulses ""
+    if {[setting $bench start] ne ""} {
+        set pulses " [expr {$hold + 3}]"
+    }
     lassign [port_bits $header] inputs outputs
     set ref_s [expr {$ref_ns * 1e-9}]
 
@@ -412,7 +472,7 @@ proc ::bench::deck {bench shape steps library header driver_ohm {held {}}} {
     lappend lines "* The control pins are driven through [format %.0f $driver_ohm] ohm, the output" \
         "* resistance of the kit buffer sg13g2_buf_1 at tt from bin/temring fit." ""
     lappend lines "Vdd vdd 0 {vdd}" "Vss vss 0 0" \
-        "Vref ref 0 pulse(0 {vdd} 0.1n 10p 10p [seconds [expr {$ref_s / 2 - 10e-12}]] [seconds $ref_s])" ""
+        "Vref ref 0 pulse(0 {vdd} 0.1n 10p 10p [seconds [expr {$ref_s / 2 - 10e-12}]] [seconds $ref_s]$pulses)" ""
 
     lappend lines [wrapped Xdco [concat [block_pins $shape ""] dco]]
     if {[llength $held]} {
@@ -444,7 +504,12 @@ proc ::bench::deck {bench shape steps library header driver_ohm {held {}}} {
 
     # Control
     set stop [stop_time $shape $steps]
-    set step_limit [setting $bench step]
+    if {$step_limit eq ""} {
+        set step_limit [setting $bench step]
+    }
+    if {![string is double -strict $step_limit] || $step_limit <= 0} {
+        error "bench: step limit '$step_limit' of $bench is not a positive time"
+    }
     lappend lines ".control" "set numdgt=10" "stop when v(done) > 0.5" \
         "tran [seconds $step_limit] [seconds $stop] 0 [seconds $step_limit]" \
         "let half = v(vdd)\[0\] / 2"
@@ -453,14 +518,29 @@ proc ::bench::deck {bench shape steps library header driver_ohm {held {}}} {
         lappend lines {*}[measures $index $step]
         incr index
     }
+    # The run stops as done passes half the supply, so its end is taken at
+    # a quarter
+    lappend lines "let quarter = half / 2" "meas tran finished when v(done)=\$&quarter rise=1" \
+        "let simulated_ns = finished * 1e9" "print simulated_ns"
     if {$bench eq "power"} {
         lappend lines "meas tran charge integ i(Vdd) from=\$&start_0 to=\$&end_0" \
             "let current_ma = -charge / (end_0 - start_0) * 1e3" "print current_ma"
     }
+    # The held ring's third period, and for the held comparisons its second
+    # to sixth one by one
     if {[llength $held]} {
         lappend lines "meas tran held_start when v(xheld.fine)=\$&half rise=3" \
             "meas tran held_end when v(xheld.fine)=\$&half rise=4" \
             "let held_period = (held_end - held_start) * 1e12" "print held_period"
+    }
+    if {[llength $held] && [string match held* $bench]} {
+        for {set rise 2} {$rise <= 7} {incr rise} {
+            lappend lines "meas tran held_rise_$rise when v(xheld.fine)=\$&half rise=$rise"
+        }
+        for {set rise 2} {$rise < 7} {incr rise} {
+            lappend lines "let held_period_$rise = (held_rise_[expr {$rise + 1}] - held_rise_$rise) * 1e12" \
+                "print held_period_$rise"
+        }
     }
     lappend lines ".endc" ".end"
     return [join $lines \n]\n
@@ -469,6 +549,13 @@ proc ::bench::deck {bench shape steps library header driver_ohm {held {}}} {
 # ----------------------------------------------------------------------------
 # Files of one bench
 # ----------------------------------------------------------------------------
+
+proc ::bench::read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
 
 proc ::bench::write_text {path text} {
     file mkdir [file dirname $path]
@@ -505,16 +592,17 @@ proc ::bench::write {bench set folder decoder driver_ohm {library_root {$ROOT}}}
     set shape [shape $set]
     set codes [codes $bench $shape]
     set held [expr {$bench eq "jump" ? {0 0 0} : {}}]
+    set step_limit [expr {$bench eq "fine_mc" ? [limit fine_mc tt] : ""}]
     return [write_codes $bench $bench $shape $codes [periods $bench $codes] $held \
-        $folder $decoder $driver_ohm $library_root]
+        $folder $decoder $driver_ohm $library_root $step_limit]
 }
 
 # The same for any code list, under a name of its own
-proc ::bench::write_codes {name bench shape codes periods held folder decoder driver_ohm library_root} {
+proc ::bench::write_codes {name bench shape codes periods held folder decoder driver_ohm library_root {step_limit ""}} {
     set steps [steps $shape $codes $periods]
     set header [build_library $folder $name [top_verilog $shape $steps $held] $decoder]
     set library "$library_root/$folder/$name.so"
-    write_text [file join $folder $name.sp] [deck $bench $shape $steps $library $header $driver_ohm $held]
+    write_text [file join $folder $name.sp] [deck $bench $shape $steps $library $header $driver_ohm $held $step_limit]
     write_text [file join $folder $name.steps] [list bench $bench shape $shape steps $steps held $held]\n
     return [file join $folder $name.sp]
 }
@@ -532,14 +620,15 @@ proc ::bench::number {value what} {
 
 # Periods and their checks from the lines that the deck prints: name = value
 # for period_I, settle_I, gap_I and margin_I_J in ps, held_period and
-# current_ma, and pins I NAME ... for the pins behind margin_I_J. Every code
+# current_ma, held_period_K of the held comparisons, and pins I NAME ... for
+# the pins behind margin_I_J. Every code
 # must have its period and settle time, and every named pin its margin.
 proc ::bench::read_log {text count} {
     set values {}
     set names {}
     set result [dict create]
     foreach line [split $text \n] {
-        if {[regexp {^\s*((?:period|settle|gap|margin)_[0-9_]+|held_period|current_ma)\s*=\s*(\S*)\s*$} $line -> name value]} {
+        if {[regexp {^\s*((?:period|settle|gap|margin)_[0-9_]+|held_period(?:_[0-9]+)?|current_ma)\s*=\s*(\S*)\s*$} $line -> name value]} {
             if {[dict exists $values $name]} {
                 error "bench: $name is printed twice"
             }
@@ -588,6 +677,15 @@ proc ::bench::read_log {text count} {
         if {[dict exists $values $key]} {
             dict set result $key [dict get $values $key]
         }
+    }
+    set rises [lsort -integer [lmap name [dict keys $values held_period_*] {string range $name 12 end}]]
+    if {[llength $rises]} {
+        for {set rise 2} {$rise < [lindex $rises end]} {incr rise} {
+            if {$rise ni $rises} {
+                error "bench: held_period_$rise is missing below held_period_[lindex $rises end]"
+            }
+        }
+        dict set result held_periods [lmap rise $rises {dict get $values held_period_$rise}]
     }
     return $result
 }
@@ -689,16 +787,12 @@ proc ::bench::cover_ratios {sweep_low sweep_high} {
     return $ratios
 }
 
-# Period of every code of a given coarse, mid or fine value as a sweep
-proc ::bench::sweep {steps periods match} {
-    set values {}
-    foreach step $steps period $periods {
-        lassign [dict get $step code] coarse mid fine
-        if {[expr $match]} {
-            lappend values $period
-        }
+# Period of one code of the cover bench
+proc ::bench::cover_period {measured code} {
+    if {![dict exists $measured $code]} {
+        error "bench: the cover bench measured no period at code $code"
     }
-    return $values
+    return [dict get $measured $code]
 }
 
 # The code of a period table nearest a frequency; table rows are
@@ -753,22 +847,31 @@ proc ::bench::figures {description text} {
             }
         }
         cover {
+            # Periods by code, so that the figures do not hang on the order
             set stages [dict get $shape stages]
             set top_mid [dict get $shape mid_units]
             set top_fine [dict get $shape fine_loads]
-            set tap_codes [lrange $steps end-[expr {2 * $stages + 1}] end]
-            set tap_periods [lrange $periods end-[expr {2 * $stages + 1}] end]
-            set mid_steps [lrange $steps 0 end-[expr {2 * $stages + 2}]]
-            set mid_periods [lrange $periods 0 end-[expr {2 * $stages + 2}]]
+            set measured {}
+            foreach step $steps period $periods {
+                dict set measured [dict get $step code] $period
+            }
             foreach coarse [list $stages [expr {$stages - 1}]] {
-                set low [sweep $mid_steps $mid_periods "\$coarse == $coarse && \$fine == 0"]
-                set high [sweep $mid_steps $mid_periods "\$coarse == $coarse && \$fine == $top_fine"]
+                set low {}
+                set high {}
+                for {set mid 0} {$mid <= $top_mid} {incr mid} {
+                    lappend low [cover_period $measured [list $coarse $mid 0]]
+                    lappend high [cover_period $measured [list $coarse $mid $top_fine]]
+                }
                 foreach ratio [cover_ratios $low $high] {
                     lappend lines [figure fine_over_mid $ratio]
                 }
             }
-            set low [sweep $tap_codes $tap_periods "\$mid == 0"]
-            set high [sweep $tap_codes $tap_periods "\$mid == $top_mid"]
+            set low {}
+            set high {}
+            for {set coarse 0} {$coarse <= $stages} {incr coarse} {
+                lappend low [cover_period $measured [list $coarse 0 0]]
+                lappend high [cover_period $measured [list $coarse $top_mid 0]]
+            }
             foreach ratio [cover_ratios $low $high] {
                 lappend lines [figure mid_over_tap $ratio]
             }
@@ -951,15 +1054,120 @@ proc ::bench::power {shape folder decoder header netlist driver_ohm} {
 }
 
 # ============================================================================
+# Step limits per corner
+# ============================================================================
+# The fine benches take the step limit of each corner from the table that
+# the accuracy study writes (make accuracy); fine_mc runs at tt only and
+# takes the limit of fine there.
+
+namespace eval ::bench {
+    variable limits_file benches/limits.tcl
+}
+
+proc ::bench::read_limits {path} {
+    if {![file isfile $path]} {
+        error "bench: no step limit table $path; run make accuracy"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set table {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[catch {llength $line} count] || $count != 3 || [lindex $line 0] ne "limit"} {
+            error "bench: $path: line '$line' is not 'limit BENCH.CORNER SECONDS'"
+        }
+        lassign $line - key value
+        if {![regexp {^\w+\.\w+$} $key]} {
+            error "bench: $path: '$key' is not BENCH.CORNER"
+        }
+        if {![string is double -strict $value] || !($value > 0 && $value <= 20e-12)} {
+            error "bench: $path: the limit of $key is '$value', not a step of 0 to 20 ps in s"
+        }
+        if {[dict exists $table $key]} {
+            error "bench: $path: $key is given twice"
+        }
+        dict set table $key $value
+    }
+    return $table
+}
+
+proc ::bench::limit {bench corner {path ""}} {
+    variable limits_file
+    if {$path eq ""} {
+        set path $limits_file
+    }
+    set table [read_limits $path]
+    set source [expr {$bench eq "fine_mc" ? "fine" : $bench}]
+    if {![dict exists $table $source.$corner]} {
+        error "bench: $path has no step limit for $source at $corner"
+    }
+    return [dict get $table $source.$corner]
+}
+
+# ============================================================================
+# Fine benches as commands: the written deck at the corner's step limit
+# ============================================================================
+# signoff runs a command once per corner with the corner's header and the
+# extracted netlist. The deck that bin/temring bench wrote is included with
+# the tran line of the corner's limit, and its figures and prediction errors
+# are printed as a post script would print them.
+
+proc ::bench::command_deck {text root header netlist step_limit} {
+    set lines [split $text \n]
+    set out [list "[lindex $lines 0], at a step limit of [seconds $step_limit] s" \
+        ".include $header" ".include $netlist"]
+    set found 0
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^tran\s+\S+\s+(\S+)\s+0\s+\S+$} $line -> stop]} {
+            set line "tran [seconds $step_limit] $stop 0 [seconds $step_limit]"
+            incr found
+        }
+        lappend out [string map [list {$ROOT} $root] $line]
+    }
+    if {$found != 1} {
+        error "bench: the deck has $found tran lines, not one"
+    }
+    return [join $out \n]
+}
+
+proc ::bench::run_command {bench root} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "$name is not set"
+        }
+    }
+    set corner $::env(SIGNOFF_CORNER)
+    set folder [file join $root build dco bench]
+    foreach kind {sp steps} {
+        set channel [open [file join $folder $bench.$kind]]
+        set $kind [read $channel]
+        close $channel
+    }
+    set step_limit [limit $bench $corner [file join $root benches limits.tcl]]
+    set run $::env(SIGNOFF_DIR)
+    write_text [file join $run $bench.sp] \
+        [command_deck $sp $root $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $step_limit]\n
+    set parsed [lindex [simulate $run $bench [dict get $steps steps] {}] 2]
+    set channel [open [file join $run $bench.log]]
+    set text [read $channel]
+    close $channel
+    return [list [figure step_limit_ps [expr {$step_limit * 1e12}]] {*}[figures $steps $text]]
+}
+
+# ============================================================================
 # Runs outside signoff, for the own tests
 # ============================================================================
 
-# Runs a code list on the schematic at one corner {section vdd temp} in a
-# folder of its own and returns {steps periods log}
-proc ::bench::run_local {folder name bench shape codes periods held corner decoder netlist driver_ohm} {
+# Writes the deck of a code list at one corner {section vdd temp} on a
+# netlist, in a folder of its own, and returns {run name steps}
+proc ::bench::prepare_local {folder name bench shape codes periods held corner decoder netlist driver_ohm {step_limit ""}} {
     lassign $corner section vdd temp
     set run [file normalize [file join $folder $name]]
-    set deck [write_codes $name $bench $shape $codes $periods $held $run $decoder $driver_ohm ""]
+    set deck [write_codes $name $bench $shape $codes $periods $held $run $decoder $driver_ohm "" $step_limit]
     set channel [open $deck]
     set body [read $channel]
     close $channel
@@ -972,5 +1180,35 @@ proc ::bench::run_local {folder name bench shape codes periods held corner decod
         "osdi '[file join $models osdi psp103.osdi]'" \
         "setcs sourcepath = ( \$sourcepath [file join $models models] )" \
         "set num_threads=1" "set numdgt=10"] \n]\n
-    return [simulate $run $name [steps $shape $codes $periods] [list SPICE_USERINIT_DIR=$run]]
+    return [list $run $name [steps $shape $codes $periods]]
+}
+
+# Runs one such deck and returns {steps periods log}
+proc ::bench::run_local {args} {
+    lassign [prepare_local {*}$args] run name steps
+    return [simulate $run $name $steps [list SPICE_USERINIT_DIR=$run]]
+}
+
+# Runs prepared decks side by side, one ngspice each, and returns their
+# {steps periods log} in order; any failed run fails the lot
+proc ::bench::run_many {prepared} {
+    set script {}
+    foreach item $prepared {
+        lassign $item run name
+        append script "(cd '$run' && SPICE_USERINIT_DIR='$run' ngspice -b '$name.sp' > '$name.log' 2>&1; echo \$? > '$name.status') &\n"
+    }
+    append script "wait\n"
+    exec sh -c $script
+    set results {}
+    foreach item $prepared {
+        lassign $item run name steps
+        set status [file join $run $name.status]
+        set log [read_text [file join $run $name.log]]
+        if {![file isfile $status] || [string trim [read_text $status]] ne "0" || [regexp -line {^Error} $log]} {
+            error "bench: the $name run failed; see [file join $run $name.log]"
+        }
+        set parsed [read_log $log [llength $steps]]
+        lappend results [list $steps [periods_of $parsed $steps] $parsed]
+    }
+    return $results
 }

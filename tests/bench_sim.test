@@ -24,48 +24,77 @@ set stages     [dict get $shape stages]
 set top_mid    [dict get $shape mid_units]
 set top_fine   [dict get $shape fine_loads]
 
+# Held rings moved by 0.08 ps from period to period at 5 ps and by 0.013 ps
+# at 2 ps on this netlist at tt, but by 0.021 ps at the top mid code and by
+# 0.03 ps at ff_cold, so those run at 1 ps
+set held_spread 0.02
+set held_bound  0.05
+
 # ----------------------------------------------------------------------------
-# Stepped against held from time zero
+# Runs side by side
 # ----------------------------------------------------------------------------
 # The stepped ring moves from the first code to the second through the
 # sequencer, and a second ring is held at the second code from time zero.
-# The tested code is repeated so that the held ring has time to settle.
+# The start case holds both rings at one code, so that the stepped ring's
+# first window after start-up meets the held ring's later periods.
 
-proc held_error {corner name first second} {
-    set codes [list $first $second $second $second $second]
-    lassign [::bench::run_local $::folder $name fine $::shape $codes [lrepeat 5 1] $second \
-        [dict get $::corners $corner] $::decoder $::netlist $::driver_ohm] steps periods log
-    set stepped [lindex $periods 1]
-    set held [dict get $log held_period]
-    puts "bench_sim: $name stepped [format %.4f $stepped] ps, held [format %.4f $held] ps"
-    return [expr {abs($stepped - $held)}]
+set cases {}
+foreach {corner limit} {tt 2e-12 ff_cold 1e-12} {
+    lappend cases held-$corner-fine held_fine_$corner $corner $limit [list $stages 0 0] [list $stages 0 1] 1
+    lappend cases held-$corner-mid held_mid_$corner $corner $limit [list $stages 5 3] [list $stages 12 9] 1
+}
+lappend cases held-tt-start held_start_tt tt 1e-12 [list $stages $top_mid 0] [list $stages $top_mid 0] 0
+
+set prepared {}
+foreach {test name corner limit first second index} $cases {
+    lappend prepared [::bench::prepare_local $folder $name held_fine $shape \
+        [list $first $second $second $second $second] {1 1 1 1 1} $second [dict get $corners $corner] \
+        $decoder $netlist $driver_ohm $limit]
 }
 
-foreach corner {tt ff_cold} {
-    test bench-held-$corner-fine "one fine step at $corner agrees with a held ring within 0.05 ps" -body {
-        expr {[held_error $corner held_fine_$corner [list $stages 0 0] [list $stages 0 1]] <= 0.05}
-    } -result 1
+# One fine step at the tt limit of the fine bench and at 1 ps, on the
+# extracted block that the limit was chosen for
+foreach {name limit} [list limit_bench [::bench::limit fine tt] limit_1ps 1e-12] {
+    lappend prepared [::bench::prepare_local $folder $name fine $shape \
+        [list [list $stages $top_mid 0] [list $stages $top_mid 1]] {1 1} {} [dict get $corners tt] \
+        $decoder build/extracted/dco.spice $driver_ohm $limit]
+}
+set results [::bench::run_many $prepared]
 
-    test bench-held-$corner-mid "a mid and fine change at $corner agrees with a held ring within 0.05 ps" -body {
-        expr {[held_error $corner held_mid_$corner [list $stages 5 3] [list $stages 12 9]] <= 0.05}
-    } -result 1
+# ----------------------------------------------------------------------------
+# Stepped against held from time zero
+# ----------------------------------------------------------------------------
+
+proc held_result {position name index} {
+    lassign [lindex $::results $position] steps periods log
+    set held [dict get $log held_periods]
+    set spread [expr {[tcl::mathfunc::max {*}$held] - [tcl::mathfunc::min {*}$held]}]
+    set mean [expr {[tcl::mathop::+ {*}$held] / double([llength $held])}]
+    set stepped [lindex $periods $index]
+    puts "bench_sim: $name stepped [format %.4f $stepped] ps, held [format %.4f $mean] ps, held spread [format %.4f $spread] ps"
+    return [list $stepped $mean $spread]
+}
+
+set position 0
+foreach {test name corner limit first second index} $cases {
+    test bench-$test "the stepped ring agrees with a held ring within $held_bound ps" -body {
+        lassign [held_result $position $name $index] stepped mean spread
+        list [expr {$spread <= $held_spread}] [expr {abs($stepped - $mean) <= $held_bound}]
+    } -result {1 1}
+    incr position
 }
 
 # ----------------------------------------------------------------------------
 # Step limit
 # ----------------------------------------------------------------------------
-# One fine step at the fine bench limit against a 1 ps limit.
 
-proc fine_step {bench name} {
-    set codes [list [list $::stages $::top_mid 0] [list $::stages $::top_mid 1]]
-    lassign [::bench::run_local $::folder $name $bench $::shape $codes {1 1} {} \
-        [dict get $::corners tt] $::decoder $::netlist $::driver_ohm] steps periods
-    return [expr {[lindex $periods 0] - [lindex $periods 1]}]
-}
-
-test bench-limit-1 "a fine step at the fine bench limit agrees with a 1 ps limit within 0.05 ps" -body {
-    set coarse [fine_step fine limit_bench]
-    set fine [fine_step fine_fine limit_1ps]
+test bench-limit-1 "a fine step at the fine bench's tt limit agrees with a 1 ps limit within 0.05 ps" -body {
+    set steps {}
+    foreach result [lrange $results end-1 end] {
+        set periods [lindex $result 1]
+        lappend steps [expr {[lindex $periods 0] - [lindex $periods 1]}]
+    }
+    lassign $steps coarse fine
     puts "bench_sim: first fine step at the top mid code, tt: [format %.4f $coarse] ps at the bench limit, [format %.4f $fine] ps at 1 ps"
     expr {abs($coarse - $fine) <= 0.05}
 } -result 1

@@ -26,7 +26,7 @@ The project needs the `signoff` command of this machine, which judges DRC, LVS, 
 
 ## 3. Tools
 
-The tools below must be on the PATH. `.ci/run` installs the Debian packages where they are missing and fails when an EDA tool or the kit is absent.
+The tools below must be on the PATH. `.ci/run` installs the Debian packages tcl, make, patch, git, iverilog and verilator where their commands are missing, and fails when one is still missing after that, or when another EDA tool or the kit is absent.
 
 | Tool | Use |
 |---|---|
@@ -118,21 +118,23 @@ The driver buffer is kept because it brings the fine step at mid 0 to that at th
 
 ## 8. Benches
 
-Each bench is a deck that instantiates `dco` and drives its control pins from the decoder, compiled with a bench sequencer by Verilator into a d_cosim library (`bin/temring bench NAME`). The bridges and d_cosim have 1 ps delays and 10 ps edges. Each control pin is driven through 3626 ohm, the switching resistance of the kit buffer sg13g2_buf_1 at tt from `bin/temring fit` (mean of the rising and falling edge). `ref` runs at 5 ns and the decoder holds `en` low for two of its cycles after every tap change.
+Each bench is a deck that instantiates `dco` and drives its control pins from the decoder, compiled with a bench sequencer by Verilator into a d_cosim library (`bin/temring bench NAME`). The bridges and d_cosim have 1 ps delays and 10 ps edges. Each control pin is driven through 3626 ohm, the switching resistance of the kit buffer sg13g2_buf_1 at tt from `bin/temring fit` (mean of the rising and falling edge). `ref` runs at 5 ns and the decoder holds `en` low for two of its cycles after every tap change. The fine benches have no tap change after their first code, so their `ref` runs at 1 ns for its first five pulses and then stops, and `en` rises after 2.1 ns.
 
-The sequencer moves to the next code right after a rising edge of `clk`, and the deck measures the next full period on the fine node. The first window of every code starts at the first rising edge after every changed pin, and `en` after a stop, has crossed mid-supply, and each deck prints those crossings and stops once its last period is measured. The period is taken on the fine node, because at 10 ps steps the interpolated crossing of the fast `clk` edge moved single fine steps by 0.3 ps. ngspice holds a measure to seven digits, so the decks print only differences in ps. vlnggen orders the library's ports as the Verilated header declares them, which puts ports of up to 8 bits ahead of wider ones, so the deck takes its port list from that header.
+The sequencer moves to the next code right after a rising edge of `clk`, and the deck measures the next full period on the fine node. The window of every code starts at the first rising edge after every changed pin, and `en` after a stop, has crossed mid-supply, and each deck prints those crossings and stops once its last period is measured. The first code skips one period after start-up. The period is taken on the fine node, because at 10 ps steps the interpolated crossing of the fast `clk` edge moved single fine steps by 0.3 ps. ngspice holds a measure to seven digits, so the decks print only differences in ps. vlnggen orders the library's ports as the Verilated header declares them, which puts ports of up to 8 bits ahead of wider ones, so the deck takes its port list from that header. Every deck also prints the simulated time as `simulated_ns`.
 
 | Bench | Codes | Step limit | Rows | In CI |
 |---|---|---|---|---|
-| range | code zero and the highest code, four periods each | 5 ps | f_lowest, f_highest, predicted_offset | yes |
-| fine | every fine code at mid 0 and the top mid code, tap 0 | 5 ps | fine_step, fine_monotonic, predicted_step, fine_gain_nonlinearity | no |
-| fine_tap_1 | the same at tap 1 | 5 ps | fine_step_tap_1, fine_monotonic_tap_1 | no |
-| fine_mc | every fine code at the top mid code, tap 0, 40 samples | 5 ps | fine_monotonic_mc | no |
-| cover | every mid code at fine 0 and top at taps 0 and 1, every tap at mid 0 and top | 10 ps | fine_covers_mid, mid_covers_tap | no |
+| range | code zero for two periods and the highest code for four | 5 ps | f_lowest, f_highest, predicted_offset | yes |
+| fine | every fine code at mid 0 and the top mid code, tap 0 | per corner, `benches/limits.tcl` | fine_step, fine_monotonic, predicted_step, fine_gain_nonlinearity | yes |
+| fine_tap_1 | the same at tap 1 | per corner, `benches/limits.tcl` | fine_step_tap_1, fine_monotonic_tap_1 | no |
+| fine_mc | every fine code at the top mid code, tap 0, 40 samples | the limit of fine at tt | fine_monotonic_mc | yes |
+| cover | taps from code zero up, mid 0 and the top mid code at every tap, and at taps 1 and 0 every mid code at fine 0 and at the top fine code | 10 ps | fine_covers_mid, mid_covers_tap | no |
 | jump | tap 1 for four periods, then code zero through the stop, beside a ring held at code zero | 10 ps | tap_jump | yes |
 | power | search for the code nearest 810 MHz (taps, then mid, then fine, at 20 ps), then ten periods | 5 ps | supply_current, supply_current_freq | yes |
 
-The benches run on the block as Magic extracted it from the top layout. There the fine deck at ss_cold ran past the 30 minute limit of signoff on its own (make signoff of commit 55aa7e8), so fine, fine_tap_1, fine_mc and cover run only from `signoff/dco_full.toml`, and their rows stay open. On the loop floorplan of section 9 the fine deck at ss_cold took 1263 s in `signoff sim` with up to ten runs on 8 cores. `doc/ci_budget.rst` gives the cost of every run on the first layout.
+A deck does not see the corner's name, so fine and fine_tap_1 are signoff commands (`benches/fine.tcl`), which include the deck that `bin/temring bench` wrote with the step limit of the corner that signoff names and print the figures and the prediction errors. The step limit of each corner comes from `make accuracy`, a study outside CI that runs short decks of the first and the last three fine steps at both mid codes on the extracted block at 1 ps and at 10, 5 and 2 ps, and takes the largest limit whose every step lies within 0.1 ps of the 1 ps run. It writes the committed `benches/limits.tcl`, and it is run again after a change to the size set or the floorplan. `doc/ci_budget.rst` gives its table, the cost of every run and the critical path of CI.
+
+The own tests of `tests/bench_sim.test` step one fine code and one mid and fine code on the schematic at tt and ff_cold and compare the period with a second ring held at that code from time zero, within 0.05 ps, at a step limit at which the held ring's periods move by less than 0.02 ps from period to period (2 ps at tt, 1 ps at ff_cold). A start-up case holds both rings at one code and compares the first window after start-up. The runs go side by side, one ngspice each.
 
 ## 9. Top layout
 
