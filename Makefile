@@ -126,9 +126,9 @@ build/dco/predict.tcl build/dco/trace.tcl &: build/fit/stamp build/fit/wiring.tc
 # ----------------------------------------------------------------------------
 # Step limits of the fine benches, a study outside CI
 # ----------------------------------------------------------------------------
-# Run by hand with make -j after a change to the size set or the floorplan;
-# benches/limits.tcl is committed and build/accuracy/table.txt goes into
-# doc/ci_budget.rst.
+# Run by hand with make -j after a change to the size set or the floorplan.
+# benches/limits.tcl is committed, and build/accuracy/table.txt goes into
+# the simulation cost document (Ring DCO Testbenches: Simulation Cost).
 
 ACCURACY_RUNS := $(foreach bench,fine fine_tap_1,$(foreach corner,tt ss_hot ss_cold ff_cold,\
                  $(foreach limit,1 10 5 2,build/accuracy/$(bench).$(corner).$(limit).txt)))

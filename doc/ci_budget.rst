@@ -2,56 +2,170 @@
 Ring DCO Testbenches: Simulation Cost
 =====================================
 
-1. Runs
-=======
+1. Cost of a Run
+================
 
-The benches of the ring DCO run on the block as Magic extracted it from the top layout, with the first-cut size set (K = 7, 23 mid units, 31 fine loads, driver buffer). The extracted netlist holds 430 kit devices and 1859 wiring capacitors. Each code costs two periods, the one in which the code changes and the measured one, because the sequencer changes the code right after a rising edge of ``clk`` and the bench measures the next full period. A tap change adds up to one ``ref`` cycle of running ring and two ``ref`` cycles of 5 ns with the ring stopped, and every deck starts with three ``ref`` cycles before ``en`` rises.
+The benches of the ring DCO run on the block as Magic extracted it from the top layout, with the first-cut size set (K = 7, 23 mid units, 31 fine loads, driver buffer) on the loop floorplan. ngspice takes exactly one timepoint per step limit on this block, so a run costs its simulated time over its step limit, and a timepoint at ss_cold costs about twice one at the other corners. Every deck prints its simulated time as ``simulated_ns``, and ``benches/study/budget.tcl`` divides each run's seconds by it.
 
-The table below gives the wall time, the simulated time and their ratio for every run of ``make signoff`` of commit 55aa7e8, in which range, fine, jump and power ran on the extracted block. Up to nine runs shared 8 cores with two held-code probes, so each ngspice ran on about one core and the seconds stand for CPU seconds. The step limits were 5 ps for range and fine and 10 ps for jump.
+Each code costs two periods: the one in which the code changes and the measured one. The sequencer changes the code right after a rising edge of ``clk``, and the window opens at the first rising edge of the fine node after every changed pin has crossed mid-supply. Two earlier windows were tried and rejected, because they missed a ring held at the code from time zero by more than the 0.05 ps of the own test.
+
+* A window opened in the period in which a fine code changes, at the fine edge that closed the window before, gave 0.96 ps for the first fine step at tt and mid 0 against 2.71 ps for the next period (extracted block, 10 ps). The fine edge that opens such a window still has the old load's slope, and the next gate's delay follows that slope.
+* A window opened half a period after the change, at the next crossing of either sense, came out 0.062 ps short of the held ring for one fine load at tt and 0.43 ps short for a mid and fine change (schematic, 2 ps). The units that switch take longer than half a period to settle.
+
+A tap change adds up to one ``ref`` cycle of running ring and two ``ref`` cycles of 5 ns with the ring stopped. The fine benches have no tap change after their first code, so their ``ref`` runs five pulses of 1 ns and stops, which brings ``en`` up at 2.1 ns instead of 10.1 ns. The first code of every bench skips one period after start-up. With ``ref`` left running at 1 ns, a 1 ps run of fine_tap_1 at ss_cold stopped with "timestep too small" at a ``ref`` edge, and it ran through once ``ref`` stopped.
+
+2. Step Limit
+=============
+
+The step limit of each fine bench and corner is the largest of 10, 5 and 2 ps whose every step lies within 0.1 ps of a 1 ps run of the same deck. ``make accuracy`` runs short decks of the first and the last three fine steps at mid 0 and at the top mid code, eight steps per deck, on the extracted block of commit f0d9a2b, seven runs at a time on 8 cores. The table below gives the largest deviation of the eight steps and the seconds of each run, and the limit taken into ``benches/limits.tcl``. fine_mc runs at tt only and takes the limit of fine there.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 14 18 18 18 18
+   :widths: 12 10 10 15 15 15 10
 
    * - Bench
-     - Figure
+     - Corner
+     - 1 ps
+     - 10 ps
+     - 5 ps
+     - 2 ps
+     - Limit
+   * - fine
+     - tt
+     - 274 s
+     - 0.080 ps, 51 s
+     - 0.020 ps, 88 s
+     - 0.020 ps, 197 s
+     - 10 ps
+   * - fine
+     - ss_hot
+     - 432 s
+     - 0.050 ps, 74 s
+     - 0.030 ps, 158 s
+     - 0.020 ps, 262 s
+     - 10 ps
+   * - fine
+     - ss_cold
+     - 1086 s
+     - 0.040 ps, 165 s
+     - 0.010 ps, 344 s
+     - 0.020 ps, 616 s
+     - 10 ps
+   * - fine
+     - ff_cold
+     - 203 s
+     - 0.200 ps, 46 s
+     - 0.044 ps, 71 s
+     - 0.020 ps, 136 s
+     - 5 ps
+   * - fine_tap_1
+     - tt
+     - 442 s
+     - 0.060 ps, 88 s
+     - 0.030 ps, 148 s
+     - 0.040 ps, 296 s
+     - 10 ps
+   * - fine_tap_1
+     - ss_hot
+     - 678 s
+     - 0.090 ps, 107 s
+     - 0.060 ps, 221 s
+     - 0.050 ps, 409 s
+     - 10 ps
+   * - fine_tap_1
+     - ss_cold
+     - 1796 s
+     - 0.030 ps, 267 s
+     - 0.050 ps, 513 s
+     - 0.030 ps, 1059 s
+     - 10 ps
+   * - fine_tap_1
+     - ff_cold
+     - 324 s
+     - 0.216 ps, 58 s
+     - 0.030 ps, 88 s
+     - 0.030 ps, 191 s
+     - 5 ps
+
+The short decks simulate 38.8 ns at tt, 63.5 ns at ss_hot, 66.6 ns at ss_cold and 25.2 ns at ff_cold for fine, and 65.3, 107.7, 106.8 and 42.2 ns for fine_tap_1. The study cost 181 core-minutes, 48 percent of it in the 1 ps runs. The seconds of that run include about 12 s of Verilator build per deck, which the study now leaves out of its timing. Its periods were read from measured edge times, which ngspice keeps to seven digits, so steps past 100 ns carry 0.1 ps of rounding. Only the fine_tap_1 decks at ss_hot and ss_cold ran past 100 ns, in their last steps at the top mid code. The benches now measure each window as one interval. The slow corners allow 10 ps because their edges are slower, and ff_cold needs 5 ps. At ff_cold the steps at 10 ps moved by up to 0.22 ps.
+
+The own test ``bench-limit-1`` repeats one comparison on the extracted block in every CI run: the first fine step at the top mid code at tt came out 1.900 ps at 10 ps against 1.964 ps at 1 ps, 0.064 ps apart, past its own bound of 0.05 ps and within the study's 0.1 ps. The test is listed in ``tests/misses``.
+
+3. What CI Runs
+===============
+
+``signoff run signoff/dco.toml`` runs range, fine, fine_mc (40 samples at tt), jump and power at their corners on the extracted block, and the faults drc_spacing, fine_short_lvs, fit_fast_for_slow, fine_load_wide and fine_short_monotonic. signoff runs its checks side by side and its faults last, dividing the cores among the faults, so each fault runs its row's bench at the four corners one after another on one core. The wall time of CI is therefore the build and own tests, the longest check, and the longest fault chain. ``.ci/run`` prints those three figures and its core-minutes.
+
+The clean-clone ``.ci/run`` of commit f0d9a2b took 2797 s on 8 cores and 159.6 core-minutes. Its critical path is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 45
+
+   * - Phase
+     - Seconds
+     - Longest part
+   * - Build, extraction, characterisation and own tests
+     - 386
+     - ``tests/bench_sim.test``, seven runs side by side
+   * - Checks, side by side
+     - 925
+     - spec: fine at ss_cold, 830 s
+   * - Faults, one core each
+     - 1485
+     - fine_load_wide: fine at tt 172 s, ss_hot 334 s, ss_cold 766 s, ff_cold 205 s
+   * - Total
+     - 2797
+     -
+
+The runs of the spec check are given below, from signoff's file times in the same CI run. Each run started when a core came free, so the seconds are those of the run alone on its core, with up to eight runs on 8 cores. Later decks print ngspice's own elapsed time, which ``benches/study/budget.tcl`` reads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 17 17 17 17
+
+   * - Bench
+     - Step limit
      - tt
      - ss_hot
      - ss_cold
      - ff_cold
    * - range
-     - s, ns, s/ns
-     - 249, 65.1, 3.83
-     - 341, 93.2, 3.66
-     - 707, 93.5, 7.56
-     - 179, 48.3, 3.71
+     - 5 ps
+     - 107 s
+     - 135 s
+     - 299 s
+     - 81 s
    * - fine
-     - s, ns, s/ns
-     - 727, 217.5, 3.34
-     - 1063, 356.6, 2.98
-     - 2354, 372.3, 6.32 (signoff sim)
-     - 554, 140.3, 3.95
+     - 10 ps, 5 ps at ff_cold
+     - 198 s
+     - 323 s
+     - 830 s
+     - 238 s
+   * - fine_mc
+     - 10 ps
+     - 40 samples of 64 to 101 s, 50 core-minutes
+     -
+     -
+     -
    * - jump
-     - s, ns, s/ns
-     - 161, 43.0, 3.74
-     - 230, 61.7, 3.73
-     - 433, 60.4, 7.17
-     - 129, 38.4, 3.36
+     - 10 ps
+     - 109 s
+     - 123 s
+     - 298 s
+     - 86 s
    * - power
-     - s
-     - 505
+     - 20 and 5 ps
+     - 309 s
      -
      -
      -
 
-The extracted block costs about 3.5 s per simulated ns at 5 ps and about twice that at ss_cold, against the 2.6 s that the plan assumed. Its periods are also 1.6 to 2 times those of the schematic (``doc/extraction.rst``), so every deck simulates that much longer. The fine deck at ss_cold stopped at the 30 minute limit of signoff, and its figures come from ``signoff sim signoff/dco_full.toml fine --corner ss_cold`` of the same commit, which shared the cores with three other runs.
+The spec check cost about 102 core-minutes, fine_mc half of it, and the faults about 35 core-minutes. In the fine_load_wide chain the fine bench simulated 194, 339, 322 and 123 ns at tt, ss_hot, ss_cold and ff_cold, at 0.89, 0.99, 2.38 and 1.67 s per simulated ns on a core of its own. fine_short_monotonic ended in 4 s, because signoff does not extract a block whose ports are shorted (``signoff/pending``). signoff also starts jump and power after the samples of fine_mc, so they ran after the last fine_mc sample and the check ended 92 s after fine at ss_cold.
 
-2. What CI Runs
-===============
+fine_tap_1 and cover run only from ``signoff/dco_full.toml``. fine_tap_1 at ss_cold is priced at about 1300 s from the study above, and cover at ss_cold took 1797 s (812.6 simulated ns at 10 ps, 2.21 s per ns, ``signoff sim`` with eight runs on 8 cores). Either one would put the critical path past 50 minutes, so both stay out with their rows in ``signoff/pending`` until the faster ring of the search. No code, corner or sample of a bench was cut.
 
-CI runs range, jump and power at the four corners on the extracted block, with the faults drc_spacing and fine_short_lvs. The benches above then take 1476 s (range), 953 s (jump) and 505 s (power), 49 core-minutes in all. The whole ``make signoff`` of commit 55aa7e8, with fine in it, took 1926 s on 8 cores and 117 core-minutes. fine, fine_tap_1, fine_mc and cover run from ``signoff/dco_full.toml`` by hand with a 120 minute limit per run, and their rows stay open in ``signoff/pending``. No code, corner or sample of a bench was cut. The clean-clone ``.ci/run`` of commit ff09795, with these benches only, took 1323 s on 8 cores and 64.3 core-minutes, under the 100 core-minutes of a quiet machine. The figures of every later CI run are printed by ``.ci/run`` as wall time and core-minutes.
+4. Two Cores
+============
 
-3. Step Limit
-=============
-
-One deck of the fine bench on the schematic at tt was run three times on 3 cores, each on its own core. At 20 ps it took 94 s and single fine steps lay between -0.6 and 2.9 ps. At 20 ps with ``reltol`` at 1e-4 it took 161 s and the steps still lay between 0.1 and 2.3 ps. At 5 ps it took 242 s (about 1.9 s per simulated ns) and the steps lay between 0.9 and 1.34 ps with a smooth trend. The fine benches therefore run at 5 ps, and cover at 10 ps.
+A machine of this kind may have 2 cores. The same run would then need about 80 minutes for its 159.6 core-minutes, past the 60 minutes of the specification, so the 2-core figure stays open in ``signoff/pending`` (``temring:budget:two_cores``). fine_mc costs most, then the fine bench and the fine_load_wide chain. The run has not been made on 2 cores.

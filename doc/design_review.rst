@@ -202,7 +202,7 @@ The runs below now cover findings of the first round.
 5. Third Round of the Plan Review
 =================================
 
-After the top layout landed the plan was reviewed a third time. Finding R3-6, on the wiring of the loop nets, is answered by the loop floorplan and given below. Findings R3-1 to R3-5 concern the bench cost and the CI budget, are not covered yet, and keep their rows in ``signoff/pending``.
+After the top layout landed the plan was reviewed a third time. Findings R3-1 to R3-5 concern the bench cost and the CI budget and are answered by the bench repair. Finding R3-6, on the wiring of the loop nets, is answered by the loop floorplan. The runs are named in each row, and the cost of every run is given in Ring DCO Testbenches: Simulation Cost.
 
 .. list-table::
    :header-rows: 1
@@ -212,7 +212,27 @@ After the top layout landed the plan was reviewed a third time. Finding R3-6, on
      - Finding
      - Run
      - Status
+   * - R3-1
+     - Cover at ss_cold runs past the 30 minutes of a signoff run.
+     - ``signoff sim`` of ``signoff/dco_full.toml`` cover at ss_cold on the loop floorplan took 1797 s at 10 ps for 812.6 simulated ns, with eight runs on 8 cores. Every bench now sets ``minutes``.
+     - Covered. Cover, and fine_tap_1 with it, stay out of the CI run with their measured time in ``signoff/pending`` (``temring:budget:benches``) until the faster ring of the search, because with them the critical path passes 50 minutes.
+   * - R3-2
+     - The faults run last on one core each, so 8 cores did not give 60 minutes.
+     - ``.ci/run`` prints the critical path as the build and own tests, the longest of signoff's checks, which run side by side, and the faults, which run last. The clean-clone CI of commit f0d9a2b took 386 s of build and own tests, 925 s of checks and 1485 s of faults, 2797 s in all on 8 cores, and 159.6 core-minutes.
+     - Covered on 8 cores, 3.4 minutes inside the 50 minutes. The 2-core case needs about 80 minutes and stays open in ``signoff/pending`` (``temring:budget:two_cores``).
+   * - R3-3
+     - The 1 ps accuracy runs were neither budgeted nor placed.
+     - ``make accuracy`` runs 32 short decks outside CI, in 181 core-minutes. The held-ring own test compares one fine code at tt at 2 ps, where the held ring moved by 0.016 ps from period to period, and the mid and ff_cold cases at a limit where it moves by less than 0.02 ps.
+     - Covered. The mid case at tt misses the 0.05 ps bound by 0.02 ps and is listed in ``tests/misses`` with its figure.
+   * - R3-4
+     - The step-limit rule left out ss_hot and had no fallback below 5 ps.
+     - ``make accuracy`` compared 10, 5 and 2 ps with 1 ps at all four corners for fine and fine_tap_1, and falls back to 1 ps where none holds. 10 ps held at tt, ss_hot and ss_cold (largest deviation 0.09 ps) and 5 ps at ff_cold, where 10 ps moved a step by 0.22 ps.
+     - Covered. ``benches/limits.tcl`` holds the limits, and the fine benches are signoff commands that take the corner's limit.
+   * - R3-5
+     - The CI table left out jitter and pushing and halved fine_mc.
+     - The table of Ring DCO Testbenches: Simulation Cost, section 3, is rebuilt from the clean-clone CI of commit f0d9a2b. fine_mc took 40 samples of 64 to 101 s, about 50 core-minutes of the 102 of the spec check.
+     - Covered for the benches that exist. The jitter and pushing benches of the stretch rows are not built, and their row stays in ``signoff/pending`` (``temring:review:jitter_pushing``).
    * - R3-6
      - The wiring budget of the loop nets still missed row 1.
-     - The loop floorplan cut the capacitance of the five loop nets from 107.1 to 89.7 fF, and their wiring from 37.4 to 19.7 fF, in the clean-clone CI of commit 745741d. f_highest rose from 550.0 to 614.0 MHz at ss_cold and from 570.6 to 637.7 MHz at ss_hot. Held runs with the loop-net capacitors scaled gave 8.76 ps per fF at ss_cold and 817.0 ps with none (``doc/extraction.rst``, section 5).
+     - The loop floorplan cut the capacitance of the five loop nets from 107.1 to 89.7 fF, and their wiring from 37.4 to 19.7 fF, in the clean-clone CI of commit 745741d. f_highest rose from 550.0 to 614.0 MHz at ss_cold and from 570.6 to 637.7 MHz at ss_hot. Held runs with the loop-net capacitors scaled gave 8.76 ps per fF at ss_cold and 817.0 ps with none (Ring DCO: Schematic and Extracted Block Compared, section 5).
      - Open. The placed cells carry 75.0 fF on the loop nets at the first-cut sizes, so the budget of 40 fF is out of reach of any floorplan of them and stays in ``signoff/pending`` (``temring:layout:loop_wiring``) for the candidate search.

@@ -195,7 +195,7 @@ proc ::bench::steps {shape codes periods} {
 # costs two periods. The first code also skips the periods after start-up.
 # Windows that open earlier, in the period in which a fine code changes or
 # half a period after a change, missed the held ring by more than the own
-# test allows (doc/ci_budget.rst).
+# test allows (Ring DCO Testbenches: Simulation Cost, section 1).
 proc ::bench::edges {index step} {
     variable skipped
     set count [expr {[dict get $step periods] + ($index == 0 ? $skipped : 0)}]
@@ -362,9 +362,9 @@ proc ::bench::seconds {value} {
 # Measures of one code. The period is taken on the fine node, because the
 # clk edge is so fast that its crossing, interpolated between time points
 # 10 ps apart, moved single steps by 0.3 ps. ngspice keeps a measure to
-# seven digits and substitutes one into a command with six (1 ps at 100 ns),
-# so only differences are printed, in ps, and every search starts 20 ps
-# early.
+# seven digits (0.1 ps past 100 ns) and substitutes one into a command with
+# six, so the window is measured as one trig and targ interval, only
+# differences are printed, in ps, and every search starts 20 ps early.
 proc ::bench::measures {index step} {
     variable skipped
     set lines {}
@@ -398,9 +398,11 @@ proc ::bench::measures {index step} {
     }
     set periods [dict get $step periods]
     set first [expr {$index == 0 ? 1 + $skipped : 1}]
+    set last [expr {$first + $periods}]
     lappend lines "meas tran start_$index when v(xdco.fine)=\$&half rise=$first td=\$&ready_$index" \
-        "meas tran end_$index when v(xdco.fine)=\$&half rise=[expr {$first + $periods}] td=\$&ready_$index" \
-        "let period_$index = (end_$index - start_$index) * 1e12 / $periods" \
+        "meas tran end_$index when v(xdco.fine)=\$&half rise=$last td=\$&ready_$index" \
+        "meas tran window_$index trig v(xdco.fine) val=\$&half rise=$first td=\$&ready_$index targ v(xdco.fine) val=\$&half rise=$last td=\$&ready_$index" \
+        "let period_$index = window_$index * 1e12 / $periods" \
         "let settle_$index = (start_$index - ready_$index) * 1e12"
     if {$index > 0} {
         for {set pin 0} {$pin < [llength $names]} {incr pin} {
@@ -529,26 +531,29 @@ proc ::bench::deck {bench shape steps library header driver_ohm {held {}} {step_
     # The held ring's third period, and for the held comparisons its second
     # to sixth one by one
     if {[llength $held]} {
-        lappend lines "meas tran held_start when v(xheld.fine)=\$&half rise=3" \
-            "meas tran held_end when v(xheld.fine)=\$&half rise=4" \
-            "let held_period = (held_end - held_start) * 1e12" "print held_period"
+        lappend lines "meas tran held_window trig v(xheld.fine) val=\$&half rise=3 targ v(xheld.fine) val=\$&half rise=4" \
+            "let held_period = held_window * 1e12" "print held_period"
     }
     if {[llength $held] && [string match held* $bench]} {
-        for {set rise 2} {$rise <= 7} {incr rise} {
-            lappend lines "meas tran held_rise_$rise when v(xheld.fine)=\$&half rise=$rise"
-        }
         for {set rise 2} {$rise < 7} {incr rise} {
-            lappend lines "let held_period_$rise = (held_rise_[expr {$rise + 1}] - held_rise_$rise) * 1e12" \
-                "print held_period_$rise"
+            lappend lines "meas tran held_window_$rise trig v(xheld.fine) val=\$&half rise=$rise targ v(xheld.fine) val=\$&half rise=[expr {$rise + 1}]" \
+                "let held_period_$rise = held_window_$rise * 1e12" "print held_period_$rise"
         }
     }
-    lappend lines ".endc" ".end"
+    lappend lines "rusage" ".endc" ".end"
     return [join $lines \n]\n
 }
 
 # ----------------------------------------------------------------------------
 # Files of one bench
 # ----------------------------------------------------------------------------
+
+# An ngspice log with an error, an aborted analysis or no simulated time
+proc ::bench::failed_log {log} {
+    return [expr {[regexp -line {^\s*(Error|Fatal)} $log]
+        || [regexp {Timestep too small|simulation\(s\) aborted} $log]
+        || ![regexp -line {^simulated_ns\s*=} $log]}]
+}
 
 proc ::bench::read_text {path} {
     set channel [open $path]
@@ -985,7 +990,7 @@ proc ::bench::simulate {run name steps environment} {
     set channel [open [file join $run $name.log]]
     set log [read $channel]
     close $channel
-    if {$failed || [regexp -line {^Error} $log]} {
+    if {$failed || [failed_log $log]} {
         error "bench: the $name run failed; see [file join $run $name.log]"
     }
     set parsed [read_log $log [llength $steps]]
@@ -1204,7 +1209,7 @@ proc ::bench::run_many {prepared} {
         lassign $item run name steps
         set status [file join $run $name.status]
         set log [read_text [file join $run $name.log]]
-        if {![file isfile $status] || [string trim [read_text $status]] ne "0" || [regexp -line {^Error} $log]} {
+        if {![file isfile $status] || [string trim [read_text $status]] ne "0" || [failed_log $log]} {
             error "bench: the $name run failed; see [file join $run $name.log]"
         }
         set parsed [read_log $log [llength $steps]]

@@ -59,6 +59,26 @@ foreach {name limit} [list limit_bench [::bench::limit fine tt] limit_1ps 1e-12]
         [list [list $stages $top_mid 0] [list $stages $top_mid 1]] {1 1} {} [dict get $corners tt] \
         $decoder build/extracted/dco.spice $driver_ohm $limit]
 }
+# The fault fine_short_monotonic joins the control pins of loads 16 and 17
+# in the layout, and signoff cannot extract a block with two ports shorted,
+# so the short is placed on the clean extracted block at the pins instead
+set short_codes {}
+foreach mid [list 0 $top_mid] {
+    foreach fine {15 16 17 18 19} {
+        lappend short_codes [list $stages $mid $fine]
+    }
+}
+set short [::bench::prepare_local $folder fine_short fine $shape $short_codes \
+    [lrepeat [llength $short_codes] 1] {} {mos_ss 1.08 -40} $decoder build/extracted/dco.spice \
+    $driver_ohm [::bench::limit fine ss_cold]]
+set deck [file join [lindex $short 0] fine_short.sp]
+set text [::bench::read_text $deck]
+if {![regsub {\n\.control\n} $text "\nRshort fine_16 fine_17 1\n.control\n" text]} {
+    error "bench_sim: the fine_short deck has no control section"
+}
+::bench::write_text $deck $text
+lappend prepared $short
+
 set results [::bench::run_many $prepared]
 
 # ----------------------------------------------------------------------------
@@ -68,6 +88,9 @@ set results [::bench::run_many $prepared]
 proc held_result {position name index} {
     lassign [lindex $::results $position] steps periods log
     set held [dict get $log held_periods]
+    if {[llength $held] != 5} {
+        error "$name printed [llength $held] held periods, not five"
+    }
     set spread [expr {[tcl::mathfunc::max {*}$held] - [tcl::mathfunc::min {*}$held]}]
     set mean [expr {[tcl::mathop::+ {*}$held] / double([llength $held])}]
     set stepped [lindex $periods $index]
@@ -77,10 +100,15 @@ proc held_result {position name index} {
 
 set position 0
 foreach {test name corner limit first second index} $cases {
+    lassign [held_result $position $name $index] stepped mean spread
+
+    test bench-$test-still "the held ring of $name moves by at most $held_spread ps from period to period" -body {
+        expr {$spread <= $held_spread}
+    } -result 1
+
     test bench-$test "the stepped ring agrees with a held ring within $held_bound ps" -body {
-        lassign [held_result $position $name $index] stepped mean spread
-        list [expr {$spread <= $held_spread}] [expr {abs($stepped - $mean) <= $held_bound}]
-    } -result {1 1}
+        expr {abs($stepped - $mean) <= $held_bound}
+    } -result 1
     incr position
 }
 
@@ -88,15 +116,30 @@ foreach {test name corner limit first second index} $cases {
 # Step limit
 # ----------------------------------------------------------------------------
 
-test bench-limit-1 "a fine step at the fine bench's tt limit agrees with a 1 ps limit within 0.05 ps" -body {
+test bench-sim-limit-tt "a fine step at the fine bench's tt limit agrees with a 1 ps limit within 0.05 ps" -body {
     set steps {}
-    foreach result [lrange $results end-1 end] {
+    foreach result [lrange $results end-2 end-1] {
         set periods [lindex $result 1]
         lappend steps [expr {[lindex $periods 0] - [lindex $periods 1]}]
     }
     lassign $steps coarse fine
     puts "bench_sim: first fine step at the top mid code, tt: [format %.4f $coarse] ps at the bench limit, [format %.4f $fine] ps at 1 ps"
     expr {abs($coarse - $fine) <= 0.05}
+} -result 1
+
+# ----------------------------------------------------------------------------
+# Fault fine_short_monotonic
+# ----------------------------------------------------------------------------
+
+test bench-sim-fine-short "two shorted fine control pins give a negative fine step at ss_cold" -body {
+    set periods [lindex $results end 1]
+    set steps {}
+    foreach group [::bench::fine_steps [lindex $results end 0] $periods] {
+        lappend steps {*}$group
+    }
+    set least [tcl::mathfunc::min {*}$steps]
+    puts "bench_sim: fine steps around loads 16 and 17 shorted, ss_cold: [lmap step $steps {format %.3f $step}] ps"
+    expr {$least < 0}
 } -result 1
 
 cleanupTests

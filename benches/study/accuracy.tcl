@@ -9,7 +9,7 @@
 # first and the last three fine steps at the lowest and the top mid code. The
 # table takes per bench and corner the largest of 10, 5 and 2 ps whose every
 # step lies within 0.1 ps of the 1 ps run, and writes benches/limits.tcl and
-# build/accuracy/table.rst with the seconds of every run.
+# build/accuracy/table.txt with the seconds of every simulation.
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 cd $root
@@ -69,7 +69,6 @@ proc ::accuracy::run {bench corner limit_ps {method trap}} {
     set codes [codes $bench $shape]
     set driver_ohm [::fit::driver_ohm [::fit::read build/fit/tt.tcl]]
     set name $bench.$corner.$limit_ps[expr {$method eq "trap" ? "" : ".$method"}]
-    set started [clock milliseconds]
     lassign [::bench::prepare_local $folder $name $bench $shape $codes [lrepeat [llength $codes] 1] {} \
         [list $section [dict get $spec vdd] [dict get $spec temp]] build/dco/dco_decoder.v $netlist \
         $driver_ohm [expr {$limit_ps * 1e-12}]] run - steps
@@ -79,6 +78,7 @@ proc ::accuracy::run {bench corner limit_ps {method trap}} {
         regsub {\n\.control\n} $text "\n.options method=$method\n.control\n" text
         ::bench::write_text $deck $text
     }
+    set started [clock milliseconds]
     lassign [::bench::simulate $run $name $steps [list SPICE_USERINIT_DIR=$run]] steps periods
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     set lines [list "bench $bench" "corner $corner" "limit_ps $limit_ps" "method $method" "seconds $seconds"]

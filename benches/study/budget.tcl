@@ -4,9 +4,10 @@
 # ============================================================================
 # Run from the project root after make signoff:
 #   tclsh benches/study/budget.tcl ?FOLDER?
-# FOLDER is signoff's output of the configuration (build/signoff/dco). Each
-# run's seconds run from its command file to its log, and its simulated time
-# is the sum of the simulated_ns that its decks printed.
+# FOLDER is signoff's output of the configuration (build/signoff/dco). A
+# run's seconds and simulated time are the sums of the elapsed time and the
+# simulated_ns that its decks printed. signoff writes a run's command file
+# before the run gets a core, so file times would count the wait.
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 cd $root
@@ -18,32 +19,31 @@ proc read_text {path} {
     return $text
 }
 
-# Simulated ns printed by every deck log under a folder
-proc simulated {folder} {
+# Sum of one printed figure over every deck log under a folder
+proc printed_sum {folder pattern} {
     set total 0.0
     set found 0
     foreach path [glob -nocomplain -directory $folder -type f *.log */*.log */*/*.log] {
-        foreach {- value} [regexp -all -inline -line {^simulated_ns\s*=\s*(\S+)\s*$} [read_text $path]] {
+        foreach {- value} [regexp -all -inline -line $pattern [read_text $path]] {
             if {![string is double -strict $value]} {
-                error "budget: $path prints simulated_ns = $value"
+                error "budget: $path prints '$value' where a number belongs"
             }
             set total [expr {$total + $value}]
             incr found
         }
     }
-    return [expr {$found ? $total : ""}]
+    if {!$found} {
+        error "budget: no deck log under $folder prints it"
+    }
+    return $total
 }
 
-# Seconds of one run folder of a bench
+proc simulated {folder} {
+    return [printed_sum $folder {^simulated_ns\s*=\s*(\S+)\s*$}]
+}
+
 proc run_seconds {folder} {
-    foreach kind {run command} {
-        set start [file join $folder $kind.log.cmd]
-        set end [file join $folder $kind.log]
-        if {[file exists $start] && [file exists $end]} {
-            return [expr {[file mtime $end] - [file mtime $start]}]
-        }
-    }
-    error "budget: $folder holds no finished run"
+    return [printed_sum $folder {^Total elapsed time \(seconds\) = (\S+)\s*$}]
 }
 
 proc main {folder} {
@@ -60,10 +60,9 @@ proc main {folder} {
         set bench [lindex $parts 0]
         set seconds [run_seconds $run]
         set ns [simulated $run]
-        set rate [expr {$ns eq "" || $ns == 0 ? "-" : [format %.2f [expr {$seconds / $ns}]]}]
-        puts [format "%-12s %-14s %8d %10s %8s" $bench [join [lrange $parts 1 end] /] $seconds \
-            [expr {$ns eq "" ? "-" : [format %.1f $ns]}] $rate]
-        dict incr benches $bench $seconds
+        puts [format "%-12s %-14s %8.0f %10.1f %8.2f" $bench [join [lrange $parts 1 end] /] $seconds \
+            $ns [expr {$seconds / $ns}]]
+        dict set benches $bench [expr {([dict exists $benches $bench] ? [dict get $benches $bench] : 0) + $seconds}]
     }
     puts ""
     dict for {bench seconds} $benches {
