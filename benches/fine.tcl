@@ -19,12 +19,8 @@ set bench [lindex $argv 0]
 if {[catch {
     set lines [::bench::run_command $bench $root]
     if {$bench eq "fine"} {
-        set channel [open [file join $root build dco bench fine.steps]]
-        set steps [read $channel]
-        close $channel
-        set channel [open [file join $::env(SIGNOFF_DIR) fine.log]]
-        set text [read $channel]
-        close $channel
+        set steps [::bench::read_text [file join $root build dco bench fine.steps]]
+        set text [::bench::read_text [file join $::env(SIGNOFF_DIR) fine.log]]
         set prediction [::model::read_prediction [file join $root build dco predict.tcl] $::env(SIGNOFF_CORNER)]
         lappend lines {*}[::bench::prediction_figures $steps $text $prediction]
     }

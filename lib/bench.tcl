@@ -585,10 +585,7 @@ proc ::bench::build_library {folder name verilog decoder} {
     if {$failed && ![file exists [file join $folder $name.so]] || ![file exists $header]} {
         error "bench: vlnggen built no library for $name; see $log"
     }
-    set channel [open $header]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [read_text $header]
 }
 
 # Writes BENCH.sp and BENCH.steps under folder, with the d_cosim library of
@@ -987,9 +984,7 @@ proc ::bench::simulate {run name steps environment} {
     cd $run
     set failed [catch {exec env {*}$environment ngspice -b $name.sp > $name.log 2>@1}]
     cd $here
-    set channel [open [file join $run $name.log]]
-    set log [read $channel]
-    close $channel
+    set log [read_text [file join $run $name.log]]
     if {$failed || [failed_log $log]} {
         error "bench: the $name run failed; see [file join $run $name.log]"
     }
@@ -1073,9 +1068,7 @@ proc ::bench::read_limits {path} {
     if {![file isfile $path]} {
         error "bench: no step limit table $path; run make accuracy"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path]
     set table {}
     foreach line [split $text \n] {
         set line [string trim $line]
@@ -1147,19 +1140,14 @@ proc ::bench::run_command {bench root} {
     }
     set corner $::env(SIGNOFF_CORNER)
     set folder [file join $root build dco bench]
-    foreach kind {sp steps} {
-        set channel [open [file join $folder $bench.$kind]]
-        set $kind [read $channel]
-        close $channel
-    }
+    set sp [read_text [file join $folder $bench.sp]]
+    set steps [read_text [file join $folder $bench.steps]]
     set step_limit [limit $bench $corner [file join $root benches limits.tcl]]
     set run $::env(SIGNOFF_DIR)
     write_text [file join $run $bench.sp] \
         [command_deck $sp $root $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $step_limit]\n
-    set parsed [lindex [simulate $run $bench [dict get $steps steps] {}] 2]
-    set channel [open [file join $run $bench.log]]
-    set text [read $channel]
-    close $channel
+    simulate $run $bench [dict get $steps steps] {}
+    set text [read_text [file join $run $bench.log]]
     return [list [figure step_limit_ps [expr {$step_limit * 1e12}]] {*}[figures $steps $text]]
 }
 
@@ -1173,9 +1161,7 @@ proc ::bench::prepare_local {folder name bench shape codes periods held corner d
     lassign $corner section vdd temp
     set run [file normalize [file join $folder $name]]
     set deck [write_codes $name $bench $shape $codes $periods $held $run $decoder $driver_ohm "" $step_limit]
-    set channel [open $deck]
-    set body [read $channel]
-    close $channel
+    set body [read_text $deck]
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
     set header [list "* dco $bench run $name at $section, $vdd V, $temp C" \
         ".lib cornerMOSlv.lib $section" ".temp $temp" ".options temp=$temp" ".param vdd=$vdd" \
