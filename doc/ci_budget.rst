@@ -96,7 +96,7 @@ The own test ``bench-limit-1`` repeats one comparison on the extracted block in 
 
 ``signoff run signoff/dco.toml`` runs range, fine, fine_mc (40 samples at tt), jump and power at their corners on the extracted block, and the faults drc_spacing, fine_short_lvs, fit_fast_for_slow, fine_load_wide and fine_short_monotonic. signoff runs its checks side by side and its faults last, dividing the cores among the faults, so each fault runs its row's bench at the four corners one after another on one core. The wall time of CI is therefore the build and own tests, the longest check, and the longest fault chain. ``.ci/run`` prints those three figures and its core-minutes.
 
-The clean-clone ``.ci/run`` of commit f0d9a2b took 2797 s on 8 cores and 159.6 core-minutes. Its critical path is given below.
+The clean-clone ``.ci/run`` of commit 8cc265f took 2917 s on 8 cores and 166.1 core-minutes. Its critical path is given below.
 
 .. list-table::
    :header-rows: 1
@@ -106,19 +106,19 @@ The clean-clone ``.ci/run`` of commit f0d9a2b took 2797 s on 8 cores and 159.6 c
      - Seconds
      - Longest part
    * - Build, extraction, characterisation and own tests
-     - 386
-     - ``tests/bench_sim.test``, seven runs side by side
+     - 413
+     - ``tests/bench_sim.test``, eight runs side by side
    * - Checks, side by side
-     - 925
-     - spec: fine at ss_cold, 830 s
+     - 942
+     - spec: fine at ss_cold, 788 s
    * - Faults, one core each
-     - 1485
-     - fine_load_wide: fine at tt 172 s, ss_hot 334 s, ss_cold 766 s, ff_cold 205 s
+     - 1561
+     - fine_load_wide: fine at tt 222 s, ss_hot 297 s, ss_cold 759 s, ff_cold 273 s
    * - Total
-     - 2797
+     - 2916
      -
 
-The runs of the spec check are given below, from signoff's file times in the same CI run. Each run started when a core came free, so the seconds are those of the run alone on its core, with up to eight runs on 8 cores. Later decks print ngspice's own elapsed time, which ``benches/study/budget.tcl`` reads.
+The runs of the spec check in the same CI run are given below as ngspice's elapsed seconds, simulated ns and seconds per simulated ns, from ``benches/study/budget.tcl``. Up to eight runs shared 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -132,40 +132,42 @@ The runs of the spec check are given below, from signoff's file times in the sam
      - ff_cold
    * - range
      - 5 ps
-     - 107 s
-     - 135 s
-     - 299 s
-     - 81 s
+     - 109 s, 54.7 ns, 1.99
+     - 129 s, 72.6 ns, 1.78
+     - 318 s, 72.9 ns, 4.37
+     - 71 s, 43.0 ns, 1.65
    * - fine
      - 10 ps, 5 ps at ff_cold
-     - 198 s
-     - 323 s
-     - 830 s
-     - 238 s
+     - 199 s, 193.5 ns, 1.03
+     - 329 s, 321.7 ns, 1.02
+     - 788 s, 338.2 ns, 2.33
+     - 251 s, 122.2 ns, 2.05
    * - fine_mc
      - 10 ps
-     - 40 samples of 64 to 101 s, 50 core-minutes
+     - 40 samples of 60 to 110 s, 65.6 ns each
      -
      -
      -
    * - jump
      - 10 ps
-     - 109 s
-     - 123 s
-     - 298 s
-     - 86 s
+     - 108 s, 46.7 ns, 2.32
+     - 129 s, 59.4 ns, 2.17
+     - 295 s, 58.5 ns, 5.05
+     - 85 s, 37.5 ns, 2.27
    * - power
      - 20 and 5 ps
-     - 309 s
+     - 265 s, 412.8 ns, 0.64
      -
      -
      -
 
-The spec check cost about 102 core-minutes, fine_mc half of it, and the faults about 35 core-minutes. In the fine_load_wide chain the fine bench simulated 194, 339, 322 and 123 ns at tt, ss_hot, ss_cold and ff_cold, at 0.89, 0.99, 2.38 and 1.67 s per simulated ns on a core of its own. fine_short_monotonic ended in 4 s, because signoff does not extract a block whose ports are shorted (``signoff/pending``). signoff also starts jump and power after the samples of fine_mc, so they ran after the last fine_mc sample and the check ended 92 s after fine at ss_cold.
+The core-minutes of the spec check were 50.5 for fine_mc, 26.1 for fine, 10.4 for range, 10.3 for jump and 4.4 for power, 101.7 in all. The faults took 25.9 core-minutes in the fine_load_wide chain, 10.4 in fit_fast_for_slow and under 1 in the others. In the fine_load_wide chain the fine bench ran at 1.14, 0.92, 2.24 and 2.23 s per simulated ns at tt, ss_hot, ss_cold and ff_cold on a core of its own. fine_short_monotonic ended in 4 s, because signoff does not extract a block whose ports are shorted (``signoff/pending``). signoff starts jump and power after the samples of fine_mc, so the check ended about 150 s after fine at ss_cold.
 
 fine_tap_1 and cover run only from ``signoff/dco_full.toml``. fine_tap_1 at ss_cold is priced at about 1300 s from the study above, and cover at ss_cold took 1797 s (812.6 simulated ns at 10 ps, 2.21 s per ns, ``signoff sim`` with eight runs on 8 cores). Either one would put the critical path past 50 minutes, so both stay out with their rows in ``signoff/pending`` until the faster ring of the search. No code, corner or sample of a bench was cut.
+
+Every bench sets ``minutes`` to about three times its longest run: fine 40, fine_mc 15, and in ``signoff/dco_full.toml`` fine_tap_1 60 and cover 90. range, jump and power keep signoff's 30 minutes.
 
 4. Two Cores
 ============
 
-A machine of this kind may have 2 cores. The same run would then need about 80 minutes for its 159.6 core-minutes, past the 60 minutes of the specification, so the 2-core figure stays open in ``signoff/pending`` (``temring:budget:two_cores``). fine_mc costs most, then the fine bench and the fine_load_wide chain. The run has not been made on 2 cores.
+A machine of this kind may have 2 cores. The same run would then need about 83 minutes for its 166.1 core-minutes, past the 60 minutes of the specification, so the 2-core figure stays open in ``signoff/pending`` (``temring:budget:two_cores``). fine_mc costs most, then the fine bench and the fine_load_wide chain. The run has not been made on 2 cores.

@@ -218,8 +218,8 @@ After the top layout landed the plan was reviewed a third time. Findings R3-1 to
      - Covered. Cover, and fine_tap_1 with it, stay out of the CI run with their measured time in ``signoff/pending`` (``temring:budget:benches``) until the faster ring of the search, because with them the critical path passes 50 minutes.
    * - R3-2
      - The faults run last on one core each, so 8 cores did not give 60 minutes.
-     - ``.ci/run`` prints the critical path as the build and own tests, the longest of signoff's checks, which run side by side, and the faults, which run last. The clean-clone CI of commit f0d9a2b took 386 s of build and own tests, 925 s of checks and 1485 s of faults, 2797 s in all on 8 cores, and 159.6 core-minutes.
-     - Covered on 8 cores, 3.4 minutes inside the 50 minutes. The 2-core case needs about 80 minutes and stays open in ``signoff/pending`` (``temring:budget:two_cores``).
+     - ``.ci/run`` prints the critical path as the build and own tests, the longest of signoff's checks, which run side by side, and the faults, which run last. The clean-clone CI of commit 8cc265f took 413 s of build and own tests, 942 s of checks and 1561 s of faults, 2916 s in all on 8 cores, and 166.1 core-minutes.
+     - Covered on 8 cores, 1.4 minutes inside the 50 minutes. The 2-core case needs about 83 minutes and stays open in ``signoff/pending`` (``temring:budget:two_cores``).
    * - R3-3
      - The 1 ps accuracy runs were neither budgeted nor placed.
      - ``make accuracy`` runs 32 short decks outside CI, in 181 core-minutes. The held-ring own test compares one fine code at tt at 2 ps, where the held ring moved by 0.016 ps from period to period, and the mid and ff_cold cases at a limit where it moves by less than 0.02 ps.
@@ -230,7 +230,7 @@ After the top layout landed the plan was reviewed a third time. Findings R3-1 to
      - Covered. ``benches/limits.tcl`` holds the limits, and the fine benches are signoff commands that take the corner's limit.
    * - R3-5
      - The CI table left out jitter and pushing and halved fine_mc.
-     - The table of Ring DCO Testbenches: Simulation Cost, section 3, is rebuilt from the clean-clone CI of commit f0d9a2b. fine_mc took 40 samples of 64 to 101 s, about 50 core-minutes of the 102 of the spec check.
+     - The table of Ring DCO Testbenches: Simulation Cost, section 3, is rebuilt from the clean-clone CI of commit 8cc265f. fine_mc took 40 samples of 60 to 110 s, 50.5 of the 101.7 core-minutes of the spec check.
      - Covered for the benches that exist. The jitter and pushing benches of the stretch rows are not built, and their row stays in ``signoff/pending`` (``temring:review:jitter_pushing``).
    * - R3-6
      - The wiring budget of the loop nets still missed row 1.

@@ -17,6 +17,7 @@ This release draws the seven unit cells of the ring, and junction 0 as a sized v
 | `make views` | copies the netlist, the decoder and the LEF abstract to `views/`, which are committed and compared with the rebuilt ones by signoff |
 | `make wiring` | fits the wiring capacitance per um of the top cell to its extraction into `build/fit/wiring.tcl` (section 10) |
 | `make predict` | predicts the period of every coarse and mid code, the fine step and the coverage rows at every corner into `build/dco/predict.tcl`, with the trace of every device size into `build/dco/trace.tcl` (section 11) |
+| `make -j accuracy` | runs the step-limit study of the fine benches on the extracted block (1 ps against 10, 5 and 2 ps at every corner, section 8) and writes `benches/limits.tcl`, which is committed; it is run by hand after a change to the size set or the floorplan |
 
 `make check` is the test command of CI (`.ci/run`). The logic tests of the cells run twice, on the schematics and on the netlists that `signoff extract signoff/dco.toml` writes to `build/extracted/` from the layouts (`make extracted`). The own tests end with the line `N passed, M failed`. Tests listed in `tests/misses` are known failures that are run and counted but do not fail the run, each with its measured figure.
 
