@@ -94,7 +94,7 @@ The own test ``bench-limit-1`` repeats one comparison on the extracted block in 
 3. What CI Runs
 ===============
 
-``signoff run signoff/dco.toml`` runs range, fine, fine_mc (40 samples at tt), jump and power at their corners on the extracted block, and the faults drc_spacing, fine_short_lvs, fit_fast_for_slow, fine_load_wide and fine_short_monotonic. signoff runs its checks side by side and its faults last, dividing the cores among the faults, so each fault runs its row's bench at the four corners one after another on one core. The wall time of CI is therefore the build and own tests, the longest check, and the longest fault chain. ``.ci/run`` prints those three figures and its core-minutes.
+``signoff run signoff/dco.toml`` runs range, fine, fine_mc (40 samples at tt), jump and power at their corners on the extracted block, and the faults drc_spacing, fine_short_lvs, fit_fast_for_slow, fine_load_wide and fine_short_monotonic. signoff runs its checks side by side and its faults last, dividing the cores among the faults, so each fault runs its row's bench at the four corners one after another on one core. The wall time of CI is therefore the build and own tests, the longest check, and the longest fault chain. ``.ci/run`` runs ``make check`` under ``.ci/timed.py``, which prints the wall time of four phases (build and characterisation, own tests, signoff checks and signoff faults), the phases not reached, and the core-minutes of every process of the run. It becomes the subreaper of the run and reaps every process that ends under it, so the orphaned ngspice workers of signoff are counted too, also when its limit of 3300 s ends the run. Such a run prints that it was ended by the limit and fails. ``tests/ci.test`` holds these cases.
 
 The clean-clone ``.ci/run`` of commit 8cc265f took 2917 s on 8 cores and 166.1 core-minutes. Its critical path is given below.
 
@@ -170,4 +170,54 @@ Every bench sets ``minutes`` to about three times its longest run: fine 40, fine
 4. Two Cores
 ============
 
-A machine of this kind may have 2 cores. The same run would then need about 83 minutes for its 166.1 core-minutes, past the 60 minutes of the specification, so the 2-core figure stays open in ``signoff/pending`` (``temring:budget:two_cores``). fine_mc costs most, then the fine bench and the fine_load_wide chain. The run has not been made on 2 cores.
+A machine of this kind may have 2 cores. The clean-clone run of commit 8b67afa held to cores 0 and 1 (``taskset -c 0,1``) was ended by its 3300 s limit in the spec phase, after about 2 minutes of build, 11.6 minutes of own tests and 40 minutes of spec checks, with the fault phase (21 minutes for the fine_load_wide chain on one core of the 8-core run) still to come. That is about 75 minutes in all, so the 2-core figure stays open in ``signoff/pending`` (``temring:budget:two_cores``). The 2-core run has not been repeated since, and the phase figures of ``.ci/timed.py`` have not yet been taken from a 2-core run.
+
+The held comparisons of ``tests/bench_sim.test`` cost most of the own tests. Run alone on cores 0 and 1 at commit 8b67afa, the file took 555 s of wall time and 1005 s of user CPU. Its eight decks simulated the times below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - Deck
+     - Step limit
+     - Simulated ns, 8b67afa
+     - Simulated ns, trial
+   * - held_fine_tt
+     - 2 ps
+     - 14.26
+     - 9.84
+   * - held_mid_tt
+     - 2 ps
+     - 10.25
+     - 7.03
+   * - held_fine_ff_cold
+     - 1 ps
+     - 9.96
+     - 6.76
+   * - held_mid_ff_cold
+     - 1 ps
+     - 7.48
+     - 5.01
+   * - held_start_tt
+     - 1 ps
+     - 9.89
+     - 6.72
+   * - limit_bench (extracted)
+     - 10 ps
+     - 6.93
+     - 5.93
+   * - limit_1ps (extracted)
+     - 1 ps
+     - 6.92
+     - 5.92
+   * - fine_short (extracted, ss_cold)
+     - 10 ps
+     - 56.28
+     - 34.45
+
+The trial cut every deck to what its comparison reads. Every bench started on four ``ref`` pulses of 0.5 ns, so ``en`` rose at 1.1 ns, and the set's 5 ns ``ref`` followed only in decks with a later tap change. The stepped ring of each held comparison ran three codes instead of five (eight periods, one past the held ring's seventh rise), and the short deck ran fine codes 16 to 18 instead of 15 to 19. The simulated time fell by 15 to 39 percent, but the file still took 498 s of wall time and 874 s of user CPU on cores 0 and 1, so the cost of these decks does not follow their simulated time, and the cause was not found. The trial also moved two comparisons:
+
+* bench-held-tt-mid-still: the held ring at tt and the mid change moved by 0.0284 ps from period to period at 2 ps, against 0.0095 ps before and the test's 0.02 ps.
+* bench-sim-limit-tt: the first fine step at the top mid code at tt came out 1.695 ps at the 10 ps limit against 1.975 ps at 1 ps, 0.28 ps apart, where the same comparison had given 1.900 against 1.964 ps. A start 1 ns earlier moved a 10 ps step by 0.2 ps, so the 10 ps limit at tt holds the study's 0.1 ps only for the deck timing that the study ran.
+
+The trial was therefore not taken into the benches or the own tests. With its start, ``signoff sim`` of range and jump at ss_cold simulated 63.9 and 49.5 ns against 72.9 and 58.5 ns, and gave the same f_highest (613.98 MHz), a predicted_offset error of 10.07 percent and a tap_jump error of 0.0004 percent, within its row. The own tests therefore still take about 11.6 minutes on 2 cores, as in the run of 8b67afa, against the target of 4.

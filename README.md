@@ -19,7 +19,7 @@ This release draws the seven unit cells of the ring, and junction 0 as a sized v
 | `make predict` | predicts the period of every coarse and mid code, the fine step and the coverage rows at every corner into `build/dco/predict.tcl`, with the trace of every device size into `build/dco/trace.tcl` (section 11) |
 | `make -j accuracy` | runs the step-limit study of the fine benches on the extracted block (1 ps against 10, 5 and 2 ps at every corner, section 8) and writes `benches/limits.tcl`, which is committed; it is run by hand after a change to the size set or the floorplan |
 
-`make check` is the test command of CI (`.ci/run`). The logic tests of the cells run twice, on the schematics and on the netlists that `signoff extract signoff/dco.toml` writes to `build/extracted/` from the layouts (`make extracted`). The own tests end with the line `N passed, M failed`. Tests listed in `tests/misses` are known failures that are run and counted but do not fail the run, each with its measured figure.
+`make check` is the test command of CI (`.ci/run`), which runs it under `.ci/timed.py` with a limit of 3300 s and prints the wall time of its phases (build and characterisation, own tests, signoff checks, signoff faults) and the core-minutes of every process of the run, those that the limit ended included. The logic tests of the cells run twice, on the schematics and on the netlists that `signoff extract signoff/dco.toml` writes to `build/extracted/` from the layouts (`make extracted`). The own tests end with the line `N passed, M failed`. Tests listed in `tests/misses` are known failures that are run and counted but do not fail the run, each with its measured figure.
 
 ## 2. Sign-off
 
@@ -27,7 +27,7 @@ The project needs the `signoff` command of this machine, which judges DRC, LVS, 
 
 ## 3. Tools
 
-The tools below must be on the PATH. `.ci/run` installs the Debian packages tcl, make, patch, git, iverilog and verilator where their commands are missing, and fails when one is still missing after that, or when another EDA tool or the kit is absent.
+The tools below must be on the PATH. `.ci/run` installs the Debian packages tcl, make, patch, git, iverilog, verilator and python3 where their commands are missing, and fails when one is still missing after that, or when another EDA tool or the kit is absent.
 
 | Tool | Use |
 |---|---|
@@ -39,6 +39,7 @@ The tools below must be on the PATH. `.ci/run` installs the Debian packages tcl,
 | KLayout | drawn bounding boxes in the tests |
 | Netgen | LVS, through `signoff` |
 | signoff | sign-off |
+| Python 3.11 | time limit, phase times and CPU count of `.ci/run` (`.ci/timed.py`) |
 
 The kit is taken from `$PDK_ROOT/ihp-sg13g2`, and `make` stops when `PDK_ROOT` is not set. Magic runs with the kit's rc file through `-rcfile`, and every ngspice run reads a `.spiceinit` in its own run folder through `SPICE_USERINIT_DIR`, so nothing is read from `HOME`.
 
