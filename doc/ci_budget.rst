@@ -12,7 +12,7 @@ Each code costs two periods: the one in which the code changes and the measured 
 * A window opened in the period in which a fine code changes, at the fine edge that closed the window before, gave 0.96 ps for the first fine step at tt and mid 0 against 2.71 ps for the next period (extracted block, 10 ps). The fine edge that opens such a window still has the old load's slope, and the next gate's delay follows that slope.
 * A window opened half a period after the change, at the next crossing of either sense, came out 0.062 ps short of the held ring for one fine load at tt and 0.43 ps short for a mid and fine change (schematic, 2 ps). The units that switch take longer than half a period to settle.
 
-A tap change adds up to one ``ref`` cycle of running ring and two ``ref`` cycles of 5 ns with the ring stopped. The fine benches have no tap change after their first code, so their ``ref`` runs five pulses of 1 ns and stops, which brings ``en`` up at 2.1 ns instead of 10.1 ns. The first code of every bench skips one period after start-up. With ``ref`` left running at 1 ns, a 1 ps run of fine_tap_1 at ss_cold stopped with "timestep too small" at a ``ref`` edge, and it ran through once ``ref`` stopped.
+A tap change adds up to one ``ref`` cycle of running ring and two ``ref`` cycles of 5 ns with the ring stopped. Every bench starts on five ``ref`` pulses of 1 ns, which bring ``en`` up at 2.1 ns; the ring is static from the operating point until then, so the decoder's hold needs no settling time. A deck with a tap change after its first code has a second ``ref`` source in series, which runs the set's 5 ns period from 5.1 ns, after the last start pulse has fallen. Until commit 1345c98 only the fine benches started this way, and range, jump, cover and power ran the set's period from time zero, with ``en`` up at 10.1 ns. The first code of every bench skips one period after start-up. With ``ref`` left running at 1 ns, a 1 ps run of fine_tap_1 at ss_cold stopped with "timestep too small" at a ``ref`` edge, and it ran through once ``ref`` stopped.
 
 2. Step Limit
 =============

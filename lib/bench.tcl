@@ -13,25 +13,28 @@ namespace eval ::bench {
     # Longest period the deck bound allows for any code, in s
     variable period_bound 12e-9
 
-    # Bench definitions: kind, step limit, periods measured per code and the
-    # ref period until en first rises (start, in ns; empty for the size
-    # set's). The fine benches take their step limit per corner from the
-    # accuracy table; the one here serves runs outside signoff. A bench with a
-    # fast start has no tap change after its first code, because the stop of
-    # a tap change runs on ref.
+    # Bench definitions: kind, step limit and periods measured per code. The
+    # fine benches take their step limit per corner from the accuracy table;
+    # the one here serves runs outside signoff.
     variable benches {
-        range       {step 5e-12  periods 4  start ""}
-        fine        {step 5e-12  periods 1  start 1.0}
-        fine_tap_1  {step 5e-12  periods 1  start 1.0}
-        fine_mc     {step 5e-12  periods 1  start 1.0}
-        cover       {step 10e-12 periods 1  start ""}
-        jump        {step 10e-12 periods 1  start ""}
-        power       {step 5e-12  periods 10 start ""}
-        held        {step 10e-12 periods 1  start ""}
-        search      {step 20e-12 periods 1  start ""}
-        fine_fine   {step 1e-12  periods 1  start 1.0}
-        held_fine   {step 1e-12  periods 1  start 1.0}
+        range       {step 5e-12  periods 4}
+        fine        {step 5e-12  periods 1}
+        fine_tap_1  {step 5e-12  periods 1}
+        fine_mc     {step 5e-12  periods 1}
+        cover       {step 10e-12 periods 1}
+        jump        {step 10e-12 periods 1}
+        power       {step 5e-12  periods 10}
+        held        {step 10e-12 periods 1}
+        search      {step 20e-12 periods 1}
+        fine_fine   {step 1e-12  periods 1}
+        held_fine   {step 1e-12  periods 1}
     }
+
+    # Ref period of the start pulses, in ns. The ring is held static from the
+    # operating point until en rises, so the decoder's start-up hold needs no
+    # settling time, and the set's ref period follows only where a later code
+    # changes the tap, because the stop of a tap change runs on ref.
+    variable start_ns 1.0
 
     # Periods skipped after en first rises, before the first code's window
     variable skipped 1
@@ -158,10 +161,15 @@ proc ::bench::periods {bench codes} {
     return $periods
 }
 
-# The ref period of a bench's deck in ns
-proc ::bench::ref_ns {bench shape} {
-    set start [setting $bench start]
-    return [expr {$start eq "" ? [dict get $shape ref_ns] : $start}]
+# Whether a sequence changes the tap after its first code, so that its
+# deck needs the set's ref period for the stop
+proc ::bench::changes_tap {steps} {
+    foreach step [lrange $steps 1 end] {
+        if {[dict get $step stop]} {
+            return 1
+        }
+    }
+    return 0
 }
 
 # Steps of a sequence: {code periods stop changed}, where stop is set where
@@ -418,8 +426,10 @@ proc ::bench::measures {index step} {
 proc ::bench::stop_time {shape steps} {
     variable period_bound
     variable skipped
+    variable start_ns
+    set start_s [expr {([dict get $shape hold] + 3) * $start_ns * 1e-9}]
     set hold_s [expr {([dict get $shape hold] + 3) * [dict get $shape ref_ns] * 1e-9}]
-    set total [expr {$hold_s + $skipped * $period_bound}]
+    set total [expr {$start_s + $skipped * $period_bound}]
     foreach step $steps {
         set total [expr {$total + ([dict get $step periods] + 2) * $period_bound}]
         if {[dict get $step stop]} {
@@ -450,31 +460,29 @@ proc ::bench::deck {bench shape steps library header driver_ohm {held {}} {step_
     variable cosim_delay
     variable adc_delay
     variable dac_edge
-    set ref_ns [ref_ns $bench $shape]
-    if {[setting $bench start] ne ""} {
-        foreach step [lrange $steps 1 end] {
-            if {[dict get $step stop]} {
-                error "bench: $bench starts on a fast ref and cannot change the tap after its first code"
-            }
-        }
-    }
-    dict set shape ref_ns $ref_ns
+    variable start_ns
     dict with shape {}
 
-    # A fast ref stops once en is up. Left running, its edges at 1 ns broke
-    # a 1 ps run at ss_cold (timestep too small at a ref edge).
-    set pulses ""
-    if {[setting $bench start] ne ""} {
-        set pulses " [expr {$hold + 3}]"
+    # Ref sources. The start pulses stop once en is up: left running, their
+    # edges at 1 ns broke a 1 ps run at ss_cold (timestep too small at a ref
+    # edge). A second source in series runs the set's ref period from the
+    # end of the start pulses where a later code changes the tap.
+    set start_s [expr {$start_ns * 1e-9}]
+    set ref_s [expr {$ref_ns * 1e-9}]
+    set pulses [expr {$hold + 3}]
+    set start_pulse "0.1n 10p 10p [seconds [expr {$start_s / 2 - 10e-12}]] [seconds $start_s] $pulses"
+    set ref_lines [list "Vref ref 0 pulse(0 {vdd} $start_pulse)"]
+    if {[changes_tap $steps]} {
+        set late [expr {0.1e-9 + $pulses * $start_s}]
+        set ref_lines [list "Vref ref ref_late pulse(0 {vdd} $start_pulse)" \
+            "Vref_late ref_late 0 pulse(0 {vdd} [seconds $late] 10p 10p [seconds [expr {$ref_s / 2 - 10e-12}]] [seconds $ref_s])"]
     }
     lassign [port_bits $header] inputs outputs
-    set ref_s [expr {$ref_ns * 1e-9}]
 
     set lines [list "* dco $bench bench, decoder and sequencer through d_cosim" ""]
     lappend lines "* The control pins are driven through [format %.0f $driver_ohm] ohm, the output" \
         "* resistance of the kit buffer sg13g2_buf_1 at tt from bin/temring fit." ""
-    lappend lines "Vdd vdd 0 {vdd}" "Vss vss 0 0" \
-        "Vref ref 0 pulse(0 {vdd} 0.1n 10p 10p [seconds [expr {$ref_s / 2 - 10e-12}]] [seconds $ref_s]$pulses)" ""
+    lappend lines "Vdd vdd 0 {vdd}" "Vss vss 0 0" {*}$ref_lines ""
 
     lappend lines [wrapped Xdco [concat [block_pins $shape ""] dco]]
     if {[llength $held]} {
@@ -573,19 +581,36 @@ proc ::bench::write_text {path text} {
 # Builds a d_cosim library from a top module and the decoder with vlnggen,
 # in a folder of its own, and returns the Verilated header text
 proc ::bench::build_library {folder name verilog decoder} {
-    file mkdir $folder
-    write_text [file join $folder $name.v] $verilog
-    file delete -force [file join $folder $name.so] [file join $folder ${name}_obj_dir]
-    set log [file join $folder $name.vlog]
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -- vlnggen --top-module bench_top $name.v [file normalize [file join $here $decoder]] >& $name.vlog}]
-    cd $here
-    set header [file join $folder ${name}_obj_dir Vlng.h]
-    if {$failed && ![file exists [file join $folder $name.so]] || ![file exists $header]} {
-        error "bench: vlnggen built no library for $name; see $log"
+    return [lindex [build_libraries [list [list $folder $name $verilog $decoder]]] 0]
+}
+
+# Builds several such libraries side by side, one vlnggen each, and returns
+# their header texts in order; a library that is not built fails the lot.
+# Each item is {folder name verilog decoder}.
+proc ::bench::build_libraries {items} {
+    set script {}
+    foreach item $items {
+        lassign $item folder name verilog decoder
+        file mkdir $folder
+        write_text [file join $folder $name.v] $verilog
+        file delete -force [file join $folder $name.so] [file join $folder ${name}_obj_dir] \
+            [file join $folder $name.vstatus]
+        append script "(cd '[file normalize $folder]' && ngspice -- vlnggen --top-module bench_top '$name.v' '[file normalize $decoder]' > '$name.vlog' 2>&1; echo \$? > '$name.vstatus') &\n"
     }
-    return [read_text $header]
+    append script "wait\n"
+    exec sh -c $script
+    set headers {}
+    foreach item $items {
+        lassign $item folder name
+        set header [file join $folder ${name}_obj_dir Vlng.h]
+        set status [file join $folder $name.vstatus]
+        set built [expr {[file isfile $status] && [string trim [read_text $status]] eq "0"}]
+        if {!$built && ![file exists [file join $folder $name.so]] || ![file exists $header]} {
+            error "bench: vlnggen built no library for $name; see [file join $folder $name.vlog]"
+        }
+        lappend headers [read_text $header]
+    }
+    return $headers
 }
 
 # Writes BENCH.sp and BENCH.steps under folder, with the d_cosim library of
@@ -603,7 +628,12 @@ proc ::bench::write {bench set folder decoder driver_ohm {library_root {$ROOT}}}
 proc ::bench::write_codes {name bench shape codes periods held folder decoder driver_ohm library_root {step_limit ""}} {
     set steps [steps $shape $codes $periods]
     set header [build_library $folder $name [top_verilog $shape $steps $held] $decoder]
-    set library "$library_root/$folder/$name.so"
+    return [write_deck $name $bench $shape $steps $held $folder $header \
+        "$library_root/$folder/$name.so" $driver_ohm $step_limit]
+}
+
+# Writes NAME.sp and NAME.steps under folder for a built library
+proc ::bench::write_deck {name bench shape steps held folder header library driver_ohm step_limit} {
     write_text [file join $folder $name.sp] [deck $bench $shape $steps $library $header $driver_ohm $held $step_limit]
     write_text [file join $folder $name.steps] [list bench $bench shape $shape steps $steps held $held]\n
     return [file join $folder $name.sp]
@@ -1158,9 +1188,54 @@ proc ::bench::run_command {bench root} {
 # Writes the deck of a code list at one corner {section vdd temp} on a
 # netlist, in a folder of its own, and returns {run name steps}
 proc ::bench::prepare_local {folder name bench shape codes periods held corner decoder netlist driver_ohm {step_limit ""}} {
+    return [lindex [prepare_many [list [list $folder $name $bench $shape $codes $periods $held \
+        $corner $decoder $netlist $driver_ohm $step_limit]]] 0]
+}
+
+# The same for several decks, each item the arguments of prepare_local. The
+# libraries are built side by side.
+proc ::bench::prepare_many {items} {
+    lassign [library_plan $items] builds uses
+    set headers [build_libraries $builds]
+    set prepared {}
+    foreach item $items build $uses {
+        lassign $item folder name bench shape codes periods held corner decoder netlist driver_ohm step_limit
+        set run [file normalize [file join $folder $name]]
+        set steps [steps $shape $codes $periods]
+        lassign [lindex $builds $build] library_run library_name
+        set deck [write_deck $name $bench $shape $steps $held $run [lindex $headers $build] \
+            [file join $library_run $library_name.so] $driver_ohm $step_limit]
+        localise $deck $run $bench $name $corner $netlist
+        lappend prepared [list $run $name $steps]
+    }
+    return $prepared
+}
+
+# Libraries that such decks need, as {builds uses}: builds lists {folder name
+# verilog decoder} of each library, and uses gives for every item the index
+# of its build. Items whose sequencer tops are the same text on the same
+# decoder share the library of the first.
+proc ::bench::library_plan {items} {
+    set builds {}
+    set shared {}
+    set uses {}
+    foreach item $items {
+        lassign $item folder name bench shape codes periods held corner decoder
+        set steps [steps $shape $codes $periods]
+        set key [list [file normalize $decoder] [top_verilog $shape $steps $held]]
+        if {![dict exists $shared $key]} {
+            dict set shared $key [llength $builds]
+            lappend builds [list [file normalize [file join $folder $name]] $name [lindex $key 1] [lindex $key 0]]
+        }
+        lappend uses [dict get $shared $key]
+    }
+    return [list $builds $uses]
+}
+
+# Puts the corner's model section, supply and temperature and the netlist at
+# the head of a written deck, and an ngspice start file beside it
+proc ::bench::localise {deck run bench name corner netlist} {
     lassign $corner section vdd temp
-    set run [file normalize [file join $folder $name]]
-    set deck [write_codes $name $bench $shape $codes $periods $held $run $decoder $driver_ohm "" $step_limit]
     set body [read_text $deck]
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
     set header [list "* dco $bench run $name at $section, $vdd V, $temp C" \
@@ -1171,7 +1246,6 @@ proc ::bench::prepare_local {folder name bench shape codes periods held corner d
         "osdi '[file join $models osdi psp103.osdi]'" \
         "setcs sourcepath = ( \$sourcepath [file join $models models] )" \
         "set num_threads=1" "set numdgt=10"] \n]\n
-    return [list $run $name [steps $shape $codes $periods]]
 }
 
 # Runs one such deck and returns {steps periods log}

@@ -35,8 +35,10 @@ set held_bound  0.05
 # ----------------------------------------------------------------------------
 # The stepped ring moves from the first code to the second through the
 # sequencer, and a second ring is held at the second code from time zero.
-# The start case holds both rings at one code, so that the stepped ring's
-# first window after start-up meets the held ring's later periods.
+# In the start case the stepped ring keeps one code from time zero, so it is
+# itself a ring held at that code: its first window after start-up meets its
+# own later periods, which the deck measures as the held ring's, and a second
+# ring would only repeat its waveform.
 
 set cases {}
 foreach {corner limit} {tt 2e-12 ff_cold 1e-12} {
@@ -45,39 +47,62 @@ foreach {corner limit} {tt 2e-12 ff_cold 1e-12} {
 }
 lappend cases held-tt-start held_start_tt tt 1e-12 [list $stages $top_mid 0] [list $stages $top_mid 0] 0
 
-set prepared {}
+# The held ring's periods 2 to 6 end at its seventh rise. The stepped ring
+# takes two periods for start-up and the first code, two for the second code
+# and its window, and holds the second code for two periods more, so that it
+# runs eight periods in all, one past the held ring's last.
+set items {}
 foreach {test name corner limit first second index} $cases {
-    lappend prepared [::bench::prepare_local $folder $name held_fine $shape \
-        [list $first $second $second $second $second] {1 1 1 1 1} $second [dict get $corners $corner] \
+    set held [expr {$first eq $second ? {} : $second}]
+    lappend items [list $folder $name held_fine $shape \
+        [list $first $second $second] {1 1 2} $held [dict get $corners $corner] \
         $decoder $netlist $driver_ohm $limit]
 }
 
 # One fine step at the tt limit of the fine bench and at 1 ps, on the
 # extracted block that the limit was chosen for
 foreach {name limit} [list limit_bench [::bench::limit fine tt] limit_1ps 1e-12] {
-    lappend prepared [::bench::prepare_local $folder $name fine $shape \
+    lappend items [list $folder $name fine $shape \
         [list [list $stages $top_mid 0] [list $stages $top_mid 1]] {1 1} {} [dict get $corners tt] \
         $decoder build/extracted/dco.spice $driver_ohm $limit]
 }
 # The fault fine_short_monotonic joins the control pins of loads 16 and 17
 # in the layout, and signoff cannot extract a block with two ports shorted,
-# so the short is placed on the clean extracted block at the pins instead
+# so the short is placed on the clean extracted block at the pins instead.
+# Only fine code 17 sets the control pins of loads 16 and 17 to opposite
+# levels, so the steps into and out of it are the ones that the short can
+# make negative.
+# They run at the top mid code, whose periods are the shortest.
 set short_codes {}
-foreach mid [list 0 $top_mid] {
-    foreach fine {15 16 17 18 19} {
-        lappend short_codes [list $stages $mid $fine]
-    }
+foreach fine {16 17 18} {
+    lappend short_codes [list $stages $top_mid $fine]
 }
-set short [::bench::prepare_local $folder fine_short fine $shape $short_codes \
+lappend items [list $folder fine_short fine $shape $short_codes \
     [lrepeat [llength $short_codes] 1] {} {mos_ss 1.08 -40} $decoder build/extracted/dco.spice \
     $driver_ohm [::bench::limit fine ss_cold]]
-set deck [file join [lindex $short 0] fine_short.sp]
+set prepared [::bench::prepare_many $items]
+
+# Periods 2 to 6 of the start case's own ring, in the form of the held ring's
+set start [lsearch -exact -index 1 $prepared held_start_tt]
+set deck [file join [lindex $prepared $start 0] held_start_tt.sp]
+set own {}
+for {set rise 2} {$rise < 7} {incr rise} {
+    lappend own "meas tran held_window_$rise trig v(xdco.fine) val=\$&half rise=$rise targ v(xdco.fine) val=\$&half rise=[expr {$rise + 1}]" \
+        "let held_period_$rise = held_window_$rise * 1e12" "print held_period_$rise"
+}
+set text [::bench::read_text $deck]
+set at [string first "\nrusage\n" $text]
+if {[string first "xheld" $text] >= 0 || $at < 0} {
+    error "bench_sim: the held_start_tt deck has a second ring or no rusage line"
+}
+::bench::write_text $deck "[string range $text 0 $at][join $own \n][string range $text $at end]"
+
+set deck [file join [lindex $prepared end 0] fine_short.sp]
 set text [::bench::read_text $deck]
 if {![regsub {\n\.control\n} $text "\nRshort fine_16 fine_17 1\n.control\n" text]} {
     error "bench_sim: the fine_short deck has no control section"
 }
 ::bench::write_text $deck $text
-lappend prepared $short
 
 set results [::bench::run_many $prepared]
 
