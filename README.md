@@ -136,7 +136,7 @@ The sequencer moves to the next code right after a rising edge of `clk`, and the
 
 A deck does not see the corner's name, so fine and fine_tap_1 are signoff commands (`benches/fine.tcl`), which include the deck that `bin/temring bench` wrote with the step limit of the corner that signoff names and print the figures and the prediction errors. The step limit of each corner comes from `make accuracy`, a study outside CI that runs short decks of the first and the last three fine steps at both mid codes on the extracted block at 1 ps and at 10, 5 and 2 ps, and takes the largest limit whose every step lies within 0.1 ps of the 1 ps run. It writes the committed `benches/limits.tcl`, and it is run again after a change to the size set or the floorplan. Its table, the cost of every run and the critical path of CI are given in the document Ring DCO Testbenches: Simulation Cost.
 
-The own tests of `tests/bench_sim.test` step one fine code and one mid and fine code on the schematic at tt and ff_cold and compare the period with a second ring held at that code from time zero, within 0.05 ps, at a step limit at which the held ring's periods move by less than 0.02 ps from period to period (2 ps at tt, 1 ps at ff_cold). A start-up case holds both rings at one code and compares the first window after start-up. The fault fine_short_monotonic joins the control pins of loads 16 and 17 in the layout, which signoff cannot extract, so a further case joins the same two pins through 1 ohm on the clean extracted block at ss_cold and expects a negative fine step. The runs go side by side, one ngspice each.
+The own tests of `tests/bench_sim.test` step one fine code and one mid and fine code on the schematic at tt and ff_cold and compare the period with a second ring held at that code from time zero, within 0.05 ps, at a step limit at which the held ring's periods move by less than 0.02 ps from period to period (2 ps at tt, 1 ps at ff_cold). A start-up case holds one ring at one code from time zero and compares its first window after start-up with its own later periods. The fault fine_short_monotonic joins the control pins of loads 16 and 17 in the layout, which signoff cannot extract, so a further case joins the same two pins through 1 ohm on the clean extracted block at ss_cold and expects a negative fine step among fine codes 16 to 18 at the top mid code. The runs go side by side, one ngspice each, and their sequencer libraries are built side by side, one per distinct sequencer.
 
 ## 9. Top layout
 
