@@ -348,7 +348,7 @@ The decks were therefore cut to what each comparison reads, as given below. The 
      - 13.36
      - 169
 
-* The stepped ring of each held comparison runs three codes instead of five, holding the second code for two periods, so that it runs one period past the held ring's seventh rise.
+* The stepped ring of each held comparison runs three codes instead of five, holding the second code for two periods, so that the run goes on past the held ring's seventh rise, where its period 6 ends.
 * In the start case the stepped ring keeps one code from time zero, so it is itself a ring held at that code, and the deck measures its periods 2 to 6 in place of a second ring's. The figures came out the same as with two rings (722.5893 against 722.5953 ps, spread 0.0136 ps).
 * The short deck runs fine codes 16 to 18 at the top mid code only, where the step from 17 to 18 came out -0.583 ps. At mid 0 the same step had been -0.446 ps (8b67afa).
 * The sequencer libraries are built side by side before the runs, and decks with the same sequencer share one (five builds instead of eight, 40 s instead of about 90 s on 2 cores).

@@ -47,10 +47,9 @@ foreach {corner limit} {tt 2e-12 ff_cold 1e-12} {
 }
 lappend cases held-tt-start held_start_tt tt 1e-12 [list $stages $top_mid 0] [list $stages $top_mid 0] 0
 
-# The held ring's periods 2 to 6 end at its seventh rise. The stepped ring
-# takes two periods for start-up and the first code, two for the second code
-# and its window, and holds the second code for two periods more, so that it
-# runs eight periods in all, one past the held ring's last.
+# The held ring's periods 2 to 6 end at its seventh rise, so the stepped
+# ring holds the second code for two periods more than its window needs,
+# which keeps the run going past that rise.
 set items {}
 foreach {test name corner limit first second index} $cases {
     set held [expr {$first eq $second ? {} : $second}]
