@@ -6,9 +6,9 @@
 #   tclsh benches/study/start_phase.tcl ?CORES?
 # Each run is the deck of the own test bench-sim-limit-tt (the first fine
 # step at the top mid code, tap 0, tt, extracted block) with the first ref
-# edge moved later by a shift, at each step limit. Shifting the start moves
-# the ring's edges against the simulator's timepoints, which a 10 ps limit
-# resolves only to a few tenths of a ps.
+# edge moved later by a shift, at each step limit, to see whether the step
+# at a coarse limit depends on where the ring's edges fall against the
+# simulator's timepoints.
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 cd $root
