@@ -13,7 +13,8 @@ TCLSH   ?= tclsh
 SIGNOFF ?= signoff
 
 CELLS := dco_inv dco_nand2 dco_csinv dco_tinv dco_junction dco_junction_0 dco_nand_load \
-         dco_fine_bank
+         dco_fine_bank dco_junction_0_split dco_junction_odd dco_mid_unit_long dco_mid_main_long \
+         dco_coarse_1
 SOURCES := $(wildcard lib/*.tcl cells/*.tcl) bin/temring
 INPUTS  := specs/dco.spec specs/corners.tcl
 

@@ -41,7 +41,12 @@ proc ::floorplan::cells {checked} {
     foreach index {1 2} inverter $output_buffer {
         dict set cells dco_output_buffer_$index [list dco_inv [::netlist::in_um $inverter]]
     }
-    dict set cells dco_coarse [list dco_csinv [::netlist::in_um $coarse]]
+    if {$coarse_1 eq $coarse || $stages > 1} {
+        dict set cells dco_coarse [list dco_csinv [::netlist::in_um $coarse]]
+    }
+    if {$coarse_1 ne $coarse} {
+        dict set cells dco_coarse_1 [list dco_csinv [::netlist::in_um $coarse_1]]
+    }
     lassign [::netlist::distinct dco_tap [concat [list $junction_0] $junctions] 0] names kinds
     dict for {size name} $kinds {
         dict set cells $name [list dco_junction [::netlist::in_um $size]]

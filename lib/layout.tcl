@@ -53,6 +53,7 @@ namespace eval ::layout {
         m2_width        200
         m2_space        210
         m2_area         144000
+        poly_active     70
         column_pitch    400
         rail_clearance  180
         track_edge      115
@@ -150,15 +151,20 @@ proc ::layout::pitch {left right} {
     foreach strip {n p} {
         set a [kind $left $strip]
         set b [kind $right $strip]
-        if {$a eq "C" && $b eq "G"} {
-            set length [lindex [dict get $right $strip] 3]
+        foreach {gate other} [list $right $a $left $b] {
+            if {$other ne "C" || [kind $gate $strip] ne "G"} {
+                continue
+            }
+            lassign [dict get $gate $strip] - - width length
             set need [expr {[get contact] / 2 + [get contact_gate] + $length / 2}]
             set pitch [expr {max($pitch, $need)}]
-        }
-        if {$a eq "G" && $b eq "C"} {
-            set length [lindex [dict get $left $strip] 3]
-            set need [expr {[get contact] / 2 + [get contact_gate] + $length / 2}]
-            set pitch [expr {max($pitch, $need)}]
+
+            # A gate narrower than the contact's diffusion keeps its poly
+            # clear of the wider diffusion
+            if {$width < [get contact] + 2 * [get diff_enclosure]} {
+                set need [expr {[get contact] / 2 + [get diff_enclosure] + [get poly_active] + $length / 2}]
+                set pitch [expr {max($pitch, $need)}]
+            }
         }
     }
     return [up10 $pitch]
@@ -265,6 +271,37 @@ proc ::layout::geometry {plan} {
 # Devices
 # ----------------------------------------------------------------------------
 
+# Edge between the diffusion of a column and the next. It lies halfway,
+# unless that falls under a long gate, which must keep its own width along
+# its whole length, or Magic reads the mean of its two edges as its width.
+proc ::layout::boundary {columns xs index strip} {
+    set x1 [lindex $xs $index]
+    set x2 [lindex $xs [expr {$index + 1}]]
+    set middle [expr {($x1 + $x2) / 2}]
+    set low $middle
+    set high $middle
+    set left [lindex $columns $index]
+    set right [lindex $columns [expr {$index + 1}]]
+    foreach side {left right} {
+        set column [set $side]
+        if {[kind $column $strip] ne "G"} {
+            continue
+        }
+        lassign [dict get $column $strip] - - width length
+        set other [expr {$side eq "left" ? $index + 1 : $index}]
+        set clear [expr {$width < [strip_height $columns $other $strip] ? [get poly_active] : 0}]
+        if {$side eq "left"} {
+            set low [expr {$x1 + $length / 2 + $clear}]
+        } else {
+            set high [expr {$x2 - $length / 2 - $clear}]
+        }
+    }
+    if {$low <= $middle && $middle <= $high} {
+        return $middle
+    }
+    return [expr {$low > $middle && $high < $middle ? ($low + $high) / 2 : ($low > $middle ? $low : $high)}]
+}
+
 # Diffusion strips
 proc ::layout::diffusion {plan columns xs} {
     set rects {}
@@ -284,7 +321,7 @@ proc ::layout::diffusion {plan columns xs} {
                 }
                 set left [expr {$x - $half}]
             } else {
-                set left [expr {([lindex $xs [expr {$index - 1}]] + $x) / 2}]
+                set left [boundary $columns $xs [expr {$index - 1}] $strip]
             }
             if {$index == $count - 1 || [kind [lindex $columns [expr {$index + 1}]] $strip] eq "X"} {
                 if {$here ne "C"} {
@@ -292,7 +329,7 @@ proc ::layout::diffusion {plan columns xs} {
                 }
                 set right [expr {$x + $half}]
             } else {
-                set right [expr {($x + [lindex $xs [expr {$index + 1}]]) / 2}]
+                set right [boundary $columns $xs $index $strip]
             }
             set strip_height [strip_height $columns $index $strip]
             if {$strip_height > [get w_max]} {

@@ -104,6 +104,9 @@ proc ::model::pin_devices {base size pin} {
             if {$pin eq "a"} {
                 return [list $n $p]
             }
+            if {$pin eq "y" && $base eq "dco_tinv"} {
+                return [list [list n [um $le] [um $wn] $f] [list p [um $le] [um $wp] $f]]
+            }
             if {$pin eq "y"} {
                 return [expr {$base eq "dco_nand2" || $base eq "dco_nand_load" ? [list $p $p $n] : [list $n $p]}]
             }
@@ -153,9 +156,12 @@ proc ::model::pulls {base size edge {side a}} {
                 set wn $wnb
                 set wp $wpb
             }
+            if {$base eq "dco_junction"} {
+                set le $l
+            }
             set f [::sizes::fingers $wn $wp]
             set w [um [expr {$kind eq "n" ? $wn : $wp}]]
-            return [list [list [list [list $kind [um $l] $w $f] [list $kind [um $l] $w $f]] 0]]
+            return [list [list [list [list $kind [um $l] $w $f] [list $kind [um $le] $w $f]] 0]]
         }
         dco_nand2 {
             set f [::sizes::fingers $wn $wp]
@@ -309,7 +315,7 @@ proc ::model::first_ring_mid {} {
     set units {}
     foreach width [::sizes::mid_widths] {
         set wn [::sizes::nm mid_unit wn $width]
-        lappend units [dict create wn $wn wp [expr {2 * $wn}] l 130]
+        lappend units [dict create wn $wn wp [expr {2 * $wn}] l 130 le 130]
     }
     return [dict create main $main units $units]
 }
@@ -556,18 +562,19 @@ proc ::model::loop {fit set nets code} {
         [gates $fit "junction 0 a gates" dco_junction $junction_0 a] \
         [net_parts $nets fine]]
     if {$stages > 0} {
-        lappend node {*}[gates $fit "coarse 1 gates" dco_csinv $coarse a]
+        lappend node {*}[gates $fit "coarse 1 gates" dco_csinv $coarse_1 a]
     }
     lappend loop [list "fine driver" nand [pulls dco_nand2 $fine_driver fall] [pulls dco_nand2 $fine_driver rise] $node]
 
     # Coarse stages up to the tap
     for {set k 1} {$k <= $tap} {incr k} {
-        set node [concat [drains $fit "coarse $k drains" dco_csinv $coarse y] \
+        set size [expr {$k == 1 ? $coarse_1 : $coarse}]
+        set node [concat [drains $fit "coarse $k drains" dco_csinv $size y] \
             [gates $fit "junction $k a gates" dco_junction [lindex $sizes $k] a] [net_parts $nets c_$k]]
         if {$k < $stages} {
             lappend node {*}[gates $fit "coarse [expr {$k + 1}] gates" dco_csinv $coarse a]
         }
-        lappend loop [list "coarse $k" coarse [pulls dco_csinv $coarse fall] [pulls dco_csinv $coarse rise] $node]
+        lappend loop [list "coarse $k" coarse [pulls dco_csinv $size fall] [pulls dco_csinv $size rise] $node]
     }
 
     # Junctions back from the tap; junction 0 drives the mid stage input
@@ -792,25 +799,43 @@ proc ::model::predict {fit terms set nets} {
     dict set result table $table
 
     # Coverage: fine range over each mid step at taps 0 and 1, and mid range
-    # over each tap step, at fine zero
+    # over each tap step, at fine zero. Every step, range and ratio is kept.
+    set coverage {}
     set fine_over_mid {}
-    foreach coarse [list $stages [expr {$stages - 1}]] {
+    foreach tap {0 1} coarse [list $stages [expr {$stages - 1}]] {
+        set steps {}
+        set ranges {}
+        set ratios {}
         for {set mid 0} {$mid < $top_mid} {incr mid} {
             set low [lindex $table [expr {$coarse * ($top_mid + 1) + $mid}] 2]
             set range [expr {$top_fine * [dict get [fine_step $fit $terms $set $nets $coarse $mid] step_ps]}]
             set step [expr {$low - [lindex $table [expr {$coarse * ($top_mid + 1) + $mid + 1}] 2]}]
-            lappend fine_over_mid [ratio $range $step]
+            lappend steps $step
+            lappend ranges $range
+            lappend ratios [ratio $range $step]
         }
+        dict set coverage mid_steps_tap$tap $steps
+        dict set coverage fine_ranges_tap$tap $ranges
+        dict set coverage fine_over_mid_tap$tap $ratios
+        lappend fine_over_mid {*}$ratios
     }
-    set mid_over_tap {}
+    set steps {}
+    set ranges {}
+    set ratios {}
     for {set coarse 0} {$coarse < $stages} {incr coarse} {
         set low [lindex $table [expr {$coarse * ($top_mid + 1)}] 2]
         set range [expr {$low - [lindex $table [expr {$coarse * ($top_mid + 1) + $top_mid}] 2]}]
         set step [expr {$low - [lindex $table [expr {($coarse + 1) * ($top_mid + 1)}] 2]}]
-        lappend mid_over_tap [ratio $range $step]
+        lappend steps $step
+        lappend ranges $range
+        lappend ratios [ratio $range $step]
     }
+    dict set coverage tap_steps $steps
+    dict set coverage mid_ranges $ranges
+    dict set coverage mid_over_tap $ratios
+    dict set result coverage $coverage
     dict set result fine_over_mid [lindex [span $fine_over_mid] 0]
-    dict set result mid_over_tap [lindex [span $mid_over_tap] 0]
+    dict set result mid_over_tap [lindex [span $ratios] 0]
     return $result
 }
 
@@ -843,6 +868,16 @@ proc ::model::corner_line {name result} {
         lappend words $key [format %.4f [dict get $result $key]]
     }
     return [join $words]
+}
+
+# Every step, range and ratio of the coverage rows, in ps, by coarse code
+# from code zero and by mid code from mid zero
+proc ::model::coverage_line {name result} {
+    set fields {}
+    dict for {key values} [dict get $result coverage] {
+        lappend fields $key [lmap value $values {format %.4f $value}]
+    }
+    return [list coverage $name $fields]
 }
 
 proc ::model::table_line {name result} {
@@ -896,7 +931,7 @@ proc ::model::read_prediction {path corner} {
                 }
                 dict set found [lindex $line 1] $values
             }
-            table {
+            table - coverage {
                 if {$count != 3} {
                     error "model: unparsed line '[string range $line 0 60]' in $path"
                 }
@@ -910,6 +945,37 @@ proc ::model::read_prediction {path corner} {
         error "model: $path holds no prediction for corner '$corner'"
     }
     return [dict get $found $corner]
+}
+
+# Coverage steps of one corner from the prediction file; a missing corner,
+# key or number is an error
+proc ::model::read_coverage {path corner} {
+    read_prediction $path $corner
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[string match "coverage *" $line] && [lindex $line 1] eq $corner} {
+            set fields [lindex $line 2]
+            if {[llength $fields] % 2} {
+                error "model: unparsed coverage of corner $corner in $path"
+            }
+            foreach key {mid_steps_tap0 fine_ranges_tap0 fine_over_mid_tap0 mid_steps_tap1 fine_ranges_tap1
+                         fine_over_mid_tap1 tap_steps mid_ranges mid_over_tap} {
+                if {![dict exists $fields $key] || ![llength [dict get $fields $key]]} {
+                    error "model: the coverage of corner $corner in $path has no $key"
+                }
+                foreach value [dict get $fields $key] {
+                    if {![string is double -strict $value]} {
+                        error "model: $key of corner $corner in $path holds '$value', not a number"
+                    }
+                }
+            }
+            return $fields
+        }
+    }
+    error "model: $path holds no coverage for corner '$corner'"
 }
 
 # ----------------------------------------------------------------------------

@@ -23,7 +23,12 @@ namespace eval ::netlist {
         dco_junction   "Inverting 2:1 tap junction"
         dco_nand_load  "NAND2 load of the fine bank"
         dco_fine_bank  "Row of NAND loads on the fine trunk"
-        dco_junction_0 "Tap junction 0, next to the mid stage"
+        dco_junction_0       "Tap junction 0, next to the mid stage"
+        dco_junction_0_split "Tap junction 0 with a narrower b side"
+        dco_junction_odd     "Tap junction, odd side a folding"
+        dco_mid_unit_long    "Mid unit with a long enable pair"
+        dco_mid_main_long    "Long main inverter of the mid stage"
+        dco_coarse_1         "Coarse stage 1, sized apart"
     }
 }
 
@@ -72,15 +77,18 @@ proc ::netlist::inverter {prefix in out wn wp l} {
 }
 
 # Tri-state inverter: the input device at the rail, the enable next to y
-proc ::netlist::tristate {prefix in y on_p on_n wn wp l} {
+proc ::netlist::tristate {prefix in y on_p on_n wn wp l {le {}}} {
+    if {$le eq ""} {
+        set le $l
+    }
     set fingers [::sizes::fingers $wn $wp]
     set lines {}
     for {set k 1} {$k <= $fingers} {incr k} {
         set pp ${prefix}p$k
         set nn ${prefix}n$k
         lappend lines [device ${prefix}pi$k p $pp $in vdd [expr {$wp / $fingers}] $l]
-        lappend lines [device ${prefix}pe$k p $y $on_p $pp [expr {$wp / $fingers}] $l]
-        lappend lines [device ${prefix}ne$k n $y $on_n $nn [expr {$wn / $fingers}] $l]
+        lappend lines [device ${prefix}pe$k p $y $on_p $pp [expr {$wp / $fingers}] $le]
+        lappend lines [device ${prefix}ne$k n $y $on_n $nn [expr {$wn / $fingers}] $le]
         lappend lines [device ${prefix}ni$k n $nn $in vss [expr {$wn / $fingers}] $l]
     }
     return $lines
@@ -128,7 +136,7 @@ proc ::netlist::devices_dco_csinv {size} {
 
 proc ::netlist::devices_dco_tinv {size} {
     dict with size {}
-    return [concat [inverter e en enb $wen $wep $l] [tristate t a y enb en $wn $wp $l]]
+    return [concat [inverter e en enb $wen $wep $l] [tristate t a y enb en $wn $wp $l $le]]
 }
 
 proc ::netlist::devices_dco_junction {size} {
@@ -198,6 +206,10 @@ namespace eval ::netlist {
         stages coarse junction_0 junctions mid_main mid_enable mid_units
         driver_buffer fine_driver fine_load fine_loads output_buffer hold ref_ns
     }
+
+    # Keys that a set may leave out: coarse stage 1, which takes its input
+    # from the fine node, is sized as the other stages unless it is given
+    variable optional_keys {coarse_1}
     variable stages_max 15
     variable bank_max   31
 }
@@ -233,6 +245,7 @@ proc ::netlist::count {name value limit} {
 
 proc ::netlist::check_set {set {kit ihp-sg13g2}} {
     variable set_keys
+    variable optional_keys
     variable stages_max
     variable bank_max
     ::sizes::check_kit $kit
@@ -240,7 +253,7 @@ proc ::netlist::check_set {set {kit ihp-sg13g2}} {
         error "netlist: the size set is not a key and value list"
     }
     foreach key [dict keys $set] {
-        if {$key ni $set_keys} {
+        if {$key ni $set_keys && $key ni $optional_keys} {
             error "netlist: the size set has no key '$key'"
         }
     }
@@ -261,7 +274,10 @@ proc ::netlist::check_set {set {kit ihp-sg13g2}} {
     set units [dict get $set mid_units]
     count mid_units [llength $units] $bank_max
 
-    foreach {key cell} {coarse dco_csinv junction_0 dco_junction mid_main dco_inv
+    if {![dict exists $set coarse_1]} {
+        dict set set coarse_1 [dict get $set coarse]
+    }
+    foreach {key cell} {coarse dco_csinv coarse_1 dco_csinv junction_0 dco_junction mid_main dco_inv
                         fine_driver dco_nand2 fine_load dco_nand_load} {
         if {[catch {::sizes::check $cell [dict get $set $key] $kit} size]} {
             error "netlist: $key: $size"
@@ -436,10 +452,17 @@ proc ::netlist::dco_parts {checked} {
         "Xoutput2 clk_b clk vdd vss dco_output_buffer_2"
 
     # Coarse chain
-    lappend models [variant dco_csinv dco_coarse [in_um $coarse]]
+    set first dco_coarse
+    if {$coarse_1 ne $coarse} {
+        set first dco_coarse_1
+        lappend models [variant dco_csinv dco_coarse_1 [in_um $coarse_1]]
+    }
+    if {$first eq "dco_coarse" || $stages > 1} {
+        lappend models [variant dco_csinv dco_coarse [in_um $coarse]]
+    }
     for {set stage 1} {$stage <= $stages} {incr stage} {
         set from [expr {$stage == 1 ? "fine" : "c_[expr {$stage - 1}]"}]
-        lappend instances "Xcoarse$stage $from c_$stage vdd vss dco_coarse"
+        lappend instances "Xcoarse$stage $from c_$stage vdd vss [expr {$stage == 1 ? $first : "dco_coarse"}]"
         lappend arcs [list $from c_$stage 1 all]
     }
 

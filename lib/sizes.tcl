@@ -14,12 +14,14 @@ namespace eval ::sizes {
     # --------------------------------------------------------------------
     # Size keys of each cell
     # --------------------------------------------------------------------
-    # w* keys are widths and l* keys lengths, all in um.
+    # w* keys are widths and l* keys lengths, all in um. The tri-state
+    # inverter's le is the length of its stacked enable pair, and l that of
+    # its input pair and its enable inverter.
     variable keys {
         dco_inv        {wn wp l}
         dco_nand2      {wn wp l}
         dco_csinv      {wn wp l wsn wsp ls}
-        dco_tinv       {wn wp wen wep l}
+        dco_tinv       {wn wp wen wep l le}
         dco_junction   {wn wp wnb wpb wen wep l}
         dco_nand_load  {wn wp l}
         dco_fine_bank  {count wn wp l}
@@ -27,6 +29,7 @@ namespace eval ::sizes {
 
     # Keys that default to another key of the same cell
     variable optional {
+        dco_tinv       {le l}
         dco_junction   {wnb wn wpb wp}
     }
 
@@ -97,9 +100,17 @@ namespace eval ::sizes {
     # --------------------------------------------------------------------
     # Sized variants drawn as cells of their own
     # --------------------------------------------------------------------
-    # Junction 0 drives the whole mid-stage input.
+    # Junction 0 drives the whole mid-stage input. The rest are the forms
+    # that the covering sizes need: junction 0 with a narrower b side, a
+    # mid unit with a long enable pair, a long main inverter and a wider
+    # coarse stage 1.
     variable variants {
-        dco_junction_0 {dco_junction {wn 2.00 wp 4.00 wen 0.15 wep 0.30 l 0.13}}
+        dco_junction_0       {dco_junction {wn 2.00 wp 4.00 wen 0.15 wep 0.30 l 0.13}}
+        dco_junction_0_split {dco_junction {wn 2.00 wp 4.00 wnb 0.40 wpb 0.80 wen 0.15 wep 0.30 l 0.13}}
+        dco_junction_odd     {dco_junction {wn 1.20 wp 2.40 wnb 0.60 wpb 1.20 wen 0.15 wep 0.30 l 0.13}}
+        dco_mid_unit_long    {dco_tinv {wn 0.15 wp 0.30 wen 0.15 wep 0.30 l 0.13 le 1.00}}
+        dco_mid_main_long    {dco_inv {wn 0.50 wp 1.00 l 0.50}}
+        dco_coarse_1         {dco_csinv {wn 0.60 wp 1.20 l 0.13 wsn 0.60 wsp 1.20 ls 0.50}}
     }
 }
 

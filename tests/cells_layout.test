@@ -233,6 +233,70 @@ test bank-own-load "a bank sized apart from dco_nand_load draws and writes its o
 } -result {1 4 3}
 
 # ----------------------------------------------------------------------------
+# Long gates and sides sized apart
+# ----------------------------------------------------------------------------
+
+# Diffusion heights of one strip under the x span of column INDEX
+proc heights_under {shape index layer length} {
+    set x [lindex [dict get $shape xs] $index]
+    set heights {}
+    foreach rect [dict get $shape rects] {
+        lassign $rect name x1 y1 x2 y2
+        if {$name eq $layer && $x2 > $x - $length / 2 && $x1 < $x + $length / 2} {
+            lappend heights [expr {$y2 - $y1}]
+        }
+    }
+    return [lsort -unique $heights]
+}
+
+test long-gate-pitch "a narrow long gate sits 70 nm of poly clearance further from a contact" -body {
+    set contact [::layout::column {C y} {C y}]
+    set narrow [::layout::column {G en 150 1000} {G en 150 1000}]
+    set wide [::layout::column {G en 300 1000} {G en 300 1000}]
+    list [::layout::pitch $contact $narrow] [::layout::pitch $narrow $contact] [::layout::pitch $contact $wide]
+} -result {720 720 690}
+
+test long-gate-width "a 1 um enable gate keeps its 0.15 um diffusion along its whole length" -body {
+    set shape [::cells::shape dco_mid_unit_long [::sizes::defaults dco_mid_unit_long]]
+    set plan [::cells::plan dco_mid_unit_long [::sizes::defaults dco_mid_unit_long]]
+    set found {}
+    set index 0
+    foreach column [dict get $plan columns] {
+        if {[::layout::kind $column n] eq "G" && [lindex [dict get $column n] 3] == 1000} {
+            lappend found [heights_under $shape $index ndiff 1000] [heights_under $shape $index pdiff 1000]
+        }
+        incr index
+    }
+    set found
+} -result {150 300}
+
+test long-gate-netlist "le sets the enable pair only, and defaults to l" -body {
+    set long [::netlist::subckt dco_tinv {wn 0.15 wp 0.30 wen 0.15 wep 0.30 l 0.13 le 1.00}]
+    set plain [::netlist::subckt dco_tinv {wn 0.15 wp 0.30 wen 0.15 wep 0.30 l 0.13}]
+    list [regexp -all {l=1u} $long] [regexp -all {l=0.13u} $long] [regexp -all {l=1u} $plain]
+} -result {2 4 0}
+
+test junction-apart "junction sides sized apart fold into their own finger counts in either order" -body {
+    set results {}
+    foreach sizes {
+        {wn 2.00 wp 4.00 wnb 0.40 wpb 0.80 wen 0.15 wep 0.30 l 0.13}
+        {wn 0.40 wp 0.80 wnb 2.00 wpb 4.00 wen 0.15 wep 0.30 l 0.13}
+        {wn 1.20 wp 2.40 wnb 0.60 wpb 1.20 wen 0.15 wep 0.30 l 0.13}
+    } {
+        set text [::netlist::subckt dco_junction $sizes]
+        set plan [::cells::plan dco_junction $sizes]
+        set gates 0
+        foreach column [dict get $plan columns] {
+            if {[::layout::kind $column n] eq "G" && [::layout::net $column n] eq "b"} {
+                incr gates
+            }
+        }
+        lappend results [regexp -all {XMbni} $text] $gates
+    }
+    set results
+} -result {1 1 4 4 2 2}
+
+# ----------------------------------------------------------------------------
 # The Magic procedure refuses as the placer does
 # ----------------------------------------------------------------------------
 

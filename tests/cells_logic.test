@@ -309,6 +309,31 @@ foreach view {schematic extracted} {
         } {en {1 1 0 0} a {0 1 1 0} bias {0 1 1 0}} y 10e-9
     } -result {y {1 0 1 0}}
 
+    test cells_logic-tinv-3-$view {dco_mid_unit_long, with its 1 um enable pair, inverts with en high} -body {
+        ::cells_logic::states mid_unit_long_enabled dco_mid_unit_long {
+            "Xdut a en y vdd vss dco_mid_unit_long"
+        } {en {1 1 1} a {0 1 0}} y
+    } -result {y {1 0 1}}
+
+    test cells_logic-tinv-4-$view {dco_mid_unit_long output is high impedance with en low} -body {
+        ::cells_logic::states mid_unit_long_off dco_mid_unit_long {
+            "Xdut a en y vdd vss dco_mid_unit_long"
+            "Rweak y bias 1meg"
+        } {en {1 1 0 0} a {0 1 1 0} bias {0 1 1 0}} y 10e-9
+    } -result {y {1 0 1 0}}
+
+    test cells_logic-inverter-2-$view {dco_mid_main_long, at 0.5 um, inverts} -body {
+        ::cells_logic::states mid_main_long dco_mid_main_long {
+            "Xdut a y vdd vss dco_mid_main_long"
+        } {a {0 1 0}} y
+    } -result {y {1 0 1}}
+
+    test cells_logic-csinv-3-$view {dco_coarse_1 inverts} -body {
+        ::cells_logic::states coarse_1 dco_coarse_1 {
+            "Xdut a y vdd vss dco_coarse_1"
+        } {a {0 1 0}} y
+    } -result {y {1 0 1}}
+
     # ----------------------------------------------------------------------------
     # Tap junction
     # ----------------------------------------------------------------------------
@@ -324,6 +349,14 @@ foreach view {schematic extracted} {
             "Xdut a b sel y vdd vss dco_junction_0"
         } {sel {1 1 0 0} a {0 1 0 1} b {1 0 1 0}} y
     } -result {y {1 0 0 1}}
+
+    # Sides sized apart: four a fingers and two b fingers, then three and two
+    foreach {index cell} {3 dco_junction_0_split 4 dco_junction_odd} {
+        test cells_logic-junction-$index-$view "$cell, its sides sized apart, selects as dco_junction" -body {
+            ::cells_logic::states $cell $cell [list "Xdut a b sel y vdd vss $cell"] \
+                {sel {1 1 0 0} a {0 1 0 1} b {1 0 1 0}} y
+        } -result {y {1 0 0 1}}
+    }
 
     # ----------------------------------------------------------------------------
     # Fine bank

@@ -403,6 +403,47 @@ test model-post-corner {the post script fails without a corner or with an unknow
     set results
 } -result {1 1}
 
+proc coverage_text {name args} {
+    set fields [dict create mid_steps_tap0 {30 20} fine_ranges_tap0 {40 40} fine_over_mid_tap0 {1.3 2.0} \
+        mid_steps_tap1 {31 21} fine_ranges_tap1 {41 41} fine_over_mid_tap1 {1.3 1.9} \
+        tap_steps {300} mid_ranges {400} mid_over_tap {1.33}]
+    return [list coverage $name [dict merge $fields $args]]
+}
+
+test model-coverage-read {every coverage step of the corner asked for is read} -body {
+    set path [write_case coverage.tcl "[corner_text tt]\n[corner_text ss_hot]\n[coverage_text tt]\n[coverage_text ss_hot tap_steps {310 290}]\n"]
+    list [dict get [::model::read_coverage $path ss_hot] tap_steps] [dict get [::model::read_coverage $path tt] mid_steps_tap1]
+} -result {{310 290} {31 21}}
+
+test model-coverage-refused {a missing corner, key or number of the coverage fails} -body {
+    set results {}
+    foreach text [list "[corner_text tt]\n" "[corner_text tt]\n[coverage_text tt tap_steps {}]\n" \
+            "[corner_text tt]\n[coverage_text tt mid_ranges {400 4x0}]\n" \
+            "[corner_text tt]\n[lrange [coverage_text tt] 0 1] {mid_steps_tap0}\n"] {
+        lappend results [refused {::model::read_coverage [write_case coverage_bad.tcl $text] tt} {model: *}]
+    }
+    set results
+} -result {refused refused refused refused}
+
+test model-coarse-1 {coarse stage 1 sized apart loads fine and drives c_1 with its own widths} -body {
+    set set [hand_set coarse_1 {wn 0.60 wp 1.20 l 0.13 wsn 0.60 wsp 1.20 ls 0.50}]
+    set loop [::model::loop $hand_fit $set [hand_nets] {0 0 0}]
+    set fine [dict get [lindex [lsearch -index 0 -inline $loop "fine driver"] 4] "coarse 1 gates"]
+    set coarse [lsearch -index 0 -inline $loop "coarse 1"]
+    list [format %.2f $fine] [lindex [lindex [lindex [lindex $coarse 2] 0] 0] 1 2]
+} -result {3.60 0.6}
+
+# Unit of 0.15 um at an enable length of 0.5 um: 3000 / 0.15 + 6000 / 0.15 =
+# 60000 ohm, beside the main inverter's 20000 ohm; into 1 fF the fall is
+# ln 2 x 15000 ohm fF = 10.397 ps
+test model-enable-length {a unit's enable pair takes its own length in the mid stage} -body {
+    set set [hand_set mid_enable {wen 0.15 wep 0.30 l 0.13 le 0.50}]
+    set checked [::netlist::check_set $set]
+    set branches [::model::mid_pulls [dict get $checked mid_main] [dict get $checked mid_units] 1 fall]
+    list [lmap device [lindex $branches 1 0] {lindex $device 1}] \
+        [within [::model::edge_ps $hand_fit $branches 1.0] 10.397 0.1]
+} -result {{0.13 0.5} ok}
+
 # ----------------------------------------------------------------------------
 # Prediction of the built ring
 # ----------------------------------------------------------------------------

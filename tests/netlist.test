@@ -57,6 +57,22 @@ test netlist-dco-4 "junction 0 takes its two sides apart" -body {
         [regexp {XMani1\s+an1\s+a\s+vss\s+vss\s+sg13_lv_nmos w=0.5u} $text]
 } -result {1 1}
 
+test netlist-dco-coarse-1 "coarse stage 1 sized apart gets its own cell, and the same size none" -body {
+    set wide {wn 0.60 wp 1.20 l 0.13 wsn 0.60 wsp 1.20 ls 0.50}
+    set apart [::netlist::dco [with coarse_1 $wide]]
+    set same [::netlist::dco [with coarse_1 [dict get $set coarse]]]
+    set single [dict merge [with coarse_1 $wide] {stages 1 junctions {{wn 0.40 wp 0.80 wen 0.15 wep 0.30 l 0.13}}}]
+    set one [::netlist::dco $single]
+    list [regexp {Xcoarse1 fine c_1 vdd vss dco_coarse_1} $apart] [regexp {Xcoarse2 c_1 c_2 vdd vss dco_coarse\n} $apart] \
+        [string equal $same [::netlist::dco $set]] [regexp {\.subckt dco_coarse } $one] [regexp {\.subckt dco_coarse_1 } $one]
+} -result {1 1 1 0 1}
+
+test netlist-dco-enable-length "the mid bank's enable length reaches every unit's enable pair" -body {
+    set text [::netlist::dco [with mid_enable {wen 0.15 wep 0.30 l 0.13 le 0.50}]]
+    list [regexp -all {XMtne1\s+y\s+en\s+tn1\s+vss\s+sg13_lv_nmos w=[0-9.]+u l=0.5u} $text] \
+        [regexp -all {XMtni1\s+tn1\s+a\s+vss\s+vss\s+sg13_lv_nmos w=[0-9.]+u l=0.13u} $text]
+} -result {23 23}
+
 test netlist-dco-5 "no driver buffer feeds the fine driver from mid" -body {
     regexp {Xdriver mid en fine} [::netlist::dco [with driver_buffer {}]]
 } -result 1
