@@ -64,6 +64,10 @@ namespace eval ::characterise {
 
     # Complement of the swept device in the gate capacitance runs, um
     variable gate_partner {n 0.60 p 0.30}
+
+    # Long devices: the enable pair of a mid unit takes a starving length,
+    # so its stack, its gate and its channel are swept over those lengths
+    variable long_lengths {0.25 0.35 0.5 0.7 1.0}
 }
 
 # ----------------------------------------------------------------------------
@@ -229,6 +233,119 @@ proc ::characterise::driver_job {corner} {
         }
     }
     dict set job deck [control $lines $driver_stop $measures $device_step]
+    return $job
+}
+
+# ----------------------------------------------------------------------------
+# Long devices: mid unit stack, gate and channel
+# ----------------------------------------------------------------------------
+# The stack is a mid unit's pull branch: the input device at 0.13 um at the
+# rail takes the gate step, and the enable device of the swept length sits
+# on the load with its gate on, fitted as the single devices are. Gate charge is swept against length as in
+# the capacitance runs. The channel runs swing the output of a stack whose
+# input device is off, with the enable device on and off, so that the
+# difference is the charge that an on unit's idle stack draws from mid:
+# its enable channel and the stack node, which follow the output.
+
+proc ::characterise::stacks_job {corner} {
+    variable device_step
+    variable device_stop
+    variable lengths
+    variable widths
+    variable load_ff_per_um
+    set half [expr {[dict get $corner vdd] / 2.0}]
+    set job [new_job stacks]
+    set lines [header "characterise mid unit stacks [dict get $corner name]" $corner]
+    lappend lines "Vgate_n gate_n 0 pwl(0 0 50p 0 60p {supply})"
+    lappend lines "Vgate_p gate_p 0 pwl(0 {supply} 50p {supply} 60p 0)"
+    set measures {}
+    set index 0
+    foreach kind {n p} {
+        foreach length $lengths {
+            foreach width $widths {
+                foreach per_um $load_ff_per_um {
+                    incr index
+                    set load [expr {$per_um * $width}]
+                    if {$kind eq "n"} {
+                        lappend lines "XMi$index s$index gate_n vss vss sg13_lv_nmos w=[um $width] l=0.13u"
+                        lappend lines "XMe$index d$index vdd s$index vss sg13_lv_nmos w=[um $width] l=[um $length]"
+                        lappend lines ".ic v(d$index)={supply}"
+                        set edges "trig v(gate_n) val=$half rise=1 targ v(d$index) val=$half fall=1"
+                    } else {
+                        lappend lines "XMi$index s$index gate_p vdd vdd sg13_lv_pmos w=[um $width] l=0.13u"
+                        lappend lines "XMe$index d$index vss s$index vdd sg13_lv_pmos w=[um $width] l=[um $length]"
+                        lappend lines ".ic v(d$index)=0"
+                        set edges "trig v(gate_p) val=$half fall=1 targ v(d$index) val=$half rise=1"
+                    }
+                    lappend lines "Cload$index d$index 0 [format %gf $load]"
+                    set record [list stack kind $kind l_um $length w_um $width load_ff [format %g $load]]
+                    set name [figure job $record delay_ps 1e12]
+                    lappend measures "meas tran $name $edges"
+                }
+            }
+        }
+    }
+    dict set job deck [control $lines $device_stop $measures $device_step]
+    return $job
+}
+
+proc ::characterise::long_job {corner} {
+    variable lengths
+    variable long_lengths
+    variable cap_widths
+    variable gate_partner
+    variable cap_edge
+    set job [new_job long]
+    set lines [header "characterise long devices [dict get $corner name]" $corner]
+    lappend lines "Vin in 0 pwl(0 0 0.2n 0 [format %g [expr {0.2e-9 + $cap_edge}]] {supply} 1.2n {supply} [format %g [expr {1.2e-9 + $cap_edge}]] 0)"
+    set windows {rise {0.1n 1.1n} fall {1.1n 2.1n}}
+    set measures {}
+    set index 0
+
+    # Gate charge against length
+    foreach kind {n p} {
+        set partner [dict get $gate_partner $kind]
+        foreach length $long_lengths {
+            foreach width $cap_widths {
+                incr index
+                lappend lines "Vsense$index in g$index 0"
+                if {$kind eq "n"} {
+                    lappend lines "XMn$index y$index g$index vss vss sg13_lv_nmos w=[um $width] l=[um $length]"
+                    lappend lines "XMp$index y$index in vdd vdd sg13_lv_pmos w=[um $partner] l=0.13u"
+                } else {
+                    lappend lines "XMn$index y$index in vss vss sg13_lv_nmos w=[um $partner] l=0.13u"
+                    lappend lines "XMp$index y$index g$index vdd vdd sg13_lv_pmos w=[um $width] l=[um $length]"
+                }
+                lappend lines "Cy$index y$index 0 2f"
+                dict for {direction window} $windows {
+                    set name [figure job [list gate_length kind $kind l_um $length w_um $width edge $direction] charge_fc 1e15]
+                    lappend measures "meas tran $name integ i(Vsense$index) from=[lindex $window 0] to=[lindex $window 1]"
+                }
+            }
+        }
+    }
+
+    # Channel of the enable device, on and off, over an idle stack
+    foreach kind {n p} {
+        set rail [expr {$kind eq "n" ? "vss" : "vdd"}]
+        set model [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+        foreach length $lengths {
+            foreach width $cap_widths {
+                foreach {state gate} [list on [expr {$kind eq "n" ? "vdd" : "vss"}] off $rail] {
+                    incr index
+                    lappend lines "Vsense$index in y$index 0"
+                    lappend lines "XMe$index y$index $gate s$index $rail $model w=[um $width] l=[um $length]"
+                    lappend lines "XMi$index s$index $rail $rail $rail $model w=[um $width] l=0.13u"
+                    dict for {direction window} $windows {
+                        set record [list channel kind $kind l_um $length w_um $width state $state edge $direction]
+                        set name [figure job $record charge_fc 1e15]
+                        lappend measures "meas tran $name integ i(Vsense$index) from=[lindex $window 0] to=[lindex $window 1]"
+                    }
+                }
+            }
+        }
+    }
+    dict set job deck [control $lines 2.2e-9 $measures]
     return $job
 }
 
@@ -684,7 +801,7 @@ proc ::characterise::stages_job {corner} {
 
 proc ::characterise::unit_jobs {corner} {
     set jobs {}
-    foreach job [list [devices_job $corner] [capacitances_job $corner] [driver_job $corner]] {
+    foreach job [list [devices_job $corner] [capacitances_job $corner] [driver_job $corner] [stacks_job $corner] [long_job $corner]] {
         lappend jobs [dict set job corner [dict get $corner name]]
     }
     return $jobs
@@ -699,10 +816,10 @@ proc ::characterise::stage_jobs {corner} {
 }
 
 # Switching resistance from the delay slope over the loads of one device
-proc ::characterise::resistance {records kind length width} {
+proc ::characterise::resistance {records kind length width {type resistance}} {
     set points {}
     foreach record $records {
-        if {[dict get $record record] eq "resistance" && [dict get $record kind] eq $kind
+        if {[dict get $record record] eq $type && [dict get $record kind] eq $kind
                 && abs([dict get $record l_um] - $length) < 1e-9 && abs([dict get $record w_um] - $width) < 1e-9} {
             lappend points [dict get $record load_ff] [dict get $record delay_ps]
         }
@@ -942,7 +1059,10 @@ proc ::characterise::all {corners folder workers} {
 
 namespace eval ::characterise {
     variable record_keys {
-        resistance {kind l_um w_um load_ff delay_ps}
+        resistance  {kind l_um w_um load_ff delay_ps}
+        stack       {kind l_um w_um load_ff delay_ps}
+        gate_length {kind l_um w_um edge charge_fc}
+        channel     {kind l_um w_um state edge charge_fc}
         gate       {kind w_um edge charge_fc}
         drain      {kind w_um edge charge_fc}
         nand_load  {state w_um edge charge_fc}

@@ -30,7 +30,8 @@ namespace eval ::fit {
     # Width of the fine load whose step is reported
     variable fine_load_um 0.3
 
-    variable sections {corner limits resistance gate drain nand_load stage fine_step driver wire edge}
+    variable sections {corner limits resistance gate drain nand_load stack gate_length channel stage fine_step
+        driver wire edge}
 }
 
 # ----------------------------------------------------------------------------
@@ -120,9 +121,9 @@ proc ::fit::same {a b} {
 # width carries an offset w0 fitted with r. The conductance 1 / R is then a
 # straight line in W. r_plain and residual_plain record the plain fit.
 
-proc ::fit::resistance {records corner} {
+proc ::fit::resistance {records corner {type resistance}} {
     variable wide_from_um
-    set chosen [select $records resistance]
+    set chosen [select $records $type]
     set result {}
     foreach kind [lsort -unique [lmap record $chosen {dict get $record kind}]] {
         set own [lmap record $chosen {expr {[dict get $record kind] eq $kind ? $record : [continue]}}]
@@ -131,7 +132,7 @@ proc ::fit::resistance {records corner} {
             set wide {}
             set narrow {}
             foreach width [values $at w_um] {
-                set ohm [::characterise::resistance $at $kind $length $width]
+                set ohm [::characterise::resistance $at $kind $length $width $type]
                 if {$ohm <= 0} {
                     error "fit: $corner $kind at l $length w $width has a resistance of $ohm ohm"
                 }
@@ -163,7 +164,7 @@ proc ::fit::resistance {records corner} {
                 lappend factors $width [format %.4f [expr {$ohm * ($width + $offset) / $r}]]
             }
             dict set result $kind $length [dict create r_ohm_um [number $r] w0_um [format %.4f $offset] \
-                residual_pct [check $corner resistance "$kind l $length" $worst] narrow $factors \
+                residual_pct [check $corner resistance [string trim "[expr {$type eq "resistance" ? "" : $type}] $kind l $length"] $worst] narrow $factors \
                 r_plain_ohm_um [number $plain] residual_plain_pct [format %.3g $worst_plain]]
         }
     }
@@ -220,6 +221,60 @@ proc ::fit::nand_load {records corner vdd} {
     set result {}
     foreach state {on off} {
         dict set result $state [capacitance_line [charges $chosen state $state $vdd] $corner "nand_load $state"]
+    }
+    return $result
+}
+
+# ----------------------------------------------------------------------------
+# Long devices
+# ----------------------------------------------------------------------------
+# Gate capacitance is fitted per length as at 0.13 um. The channel of an on
+# enable device over an idle stack is the charge above the same stack with
+# the enable off, on the edge on which the stack node follows the output:
+# the rise for NMOS and the fall for PMOS.
+
+proc ::fit::gate_length {records corner vdd} {
+    set chosen [select $records gate_length]
+    set result {}
+    foreach kind {n p} {
+        set own [lmap record $chosen {expr {[dict get $record kind] eq $kind ? $record : [continue]}}]
+        foreach length [values $own l_um] {
+            set at [lmap record $own {expr {[same [dict get $record l_um] $length] ? $record : [continue]}}]
+            dict set result $kind $length [capacitance_line [charges $at kind $kind $vdd] $corner "gate $kind l $length"]
+        }
+    }
+    return $result
+}
+
+proc ::fit::channel {records corner vdd} {
+    set chosen [select $records channel]
+    set result {}
+    foreach kind {n p} edge {rise fall} {
+        set own [lmap record $chosen {expr {[dict get $record kind] eq $kind && [dict get $record edge] eq $edge ? $record : [continue]}}]
+        foreach length [values $own l_um] {
+            set points {}
+            foreach width [values $own w_um] {
+                set charge {}
+                foreach record $own {
+                    if {[same [dict get $record l_um] $length] && [same [dict get $record w_um] $width]} {
+                        dict set charge [dict get $record state] [dict get $record charge_fc]
+                    }
+                }
+                if {![dict exists $charge on] || ![dict exists $charge off]} {
+                    error "fit: $corner channel $kind at l $length w $width lacks its on or off run"
+                }
+                set extra [expr {(abs([dict get $charge on]) - abs([dict get $charge off])) / $vdd}]
+                if {$extra <= 0} {
+                    error [format "fit: %s channel %s at l %g w %g takes %.4g fF, not more than its idle stack" \
+                        $corner $kind $length $width $extra]
+                }
+                lappend points $width $extra
+            }
+            if {[llength $points] < 4} {
+                error "fit: $corner channel $kind at l $length has fewer than two widths"
+            }
+            dict set result $kind $length [capacitance_line $points $corner "channel $kind l $length"]
+        }
     }
     return $result
 }
@@ -396,6 +451,9 @@ proc ::fit::corner {result wires} {
     dict set fit gate [capacitance $records gate $name $vdd]
     dict set fit drain [capacitance $records drain $name $vdd]
     dict set fit nand_load [nand_load $records $name $vdd]
+    dict set fit stack [resistance $records $name stack]
+    dict set fit gate_length [gate_length $records $name $vdd]
+    dict set fit channel [channel $records $name $vdd]
     dict set fit stage [stage $records $name]
     dict set fit fine_step [fine_step [dict get $fit stage] [dict get $fit nand_load]]
     dict set fit driver [driver $records $name]

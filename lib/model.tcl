@@ -71,14 +71,63 @@ proc ::model::ohm {fit device} {
     return [expr {[narrow_factor $entry $finger] * $r / ($finger + $w0) / $fingers}]
 }
 
-# Gate or drain capacitance in fF, c0 per finger
+# Gate or drain capacitance in fF, c0 per finger. A gate longer than
+# 0.13 um takes the fit of its own length, because its area loads the net.
 proc ::model::device_ff {fit section device} {
     lassign $device kind length width fingers
     if {![dict exists $fit $section $kind]} {
         error "model: the fit has no $section capacitance of kind '$kind'"
     }
     set entry [dict get $fit $section $kind]
+    if {$section eq "gate" && abs($length - 0.13) > 1e-9} {
+        set entry [length_fit $fit gate_length $kind $length]
+    }
     return [expr {$fingers * [dict get $entry c0_ff] + [dict get $entry c_ff_per_um] * $width}]
+}
+
+# Entry of a per-length section at one characterised length
+proc ::model::length_fit {fit section kind length} {
+    if {![dict exists $fit $section $kind]} {
+        error "model: the fit has no $section section of kind '$kind'"
+    }
+    dict for {key entry} [dict get $fit $section $kind] {
+        if {abs($key - $length) < 1e-9} {
+            return $entry
+        }
+    }
+    error "model: no fitted $section of $kind at a length of $length um; the fit holds [join [dict keys [dict get $fit $section $kind]] {, }] um"
+}
+
+# Charge that an on mid unit's idle stack draws from mid, in fF: the NMOS
+# stack follows the rising edge and the PMOS stack the falling one
+proc ::model::channel_ff {fit unit edge} {
+    set kind [expr {$edge eq "rise" ? "n" : "p"}]
+    set width [um [dict get $unit [expr {$kind eq "n" ? "wn" : "wp"}]]]
+    set fingers [::sizes::fingers [dict get $unit wn] [dict get $unit wp]]
+    set entry [length_fit $fit channel $kind [um [dict get $unit le]]]
+    return [expr {$fingers * [dict get $entry c0_ff] + [dict get $entry c_ff_per_um] * $width}]
+}
+
+# Series resistance of one pull branch. A mid unit's branch, the input
+# device at 0.13 um under an enable device of the same width, takes the
+# characterised stack where the fit holds one.
+proc ::model::branch_ohm {fit devices} {
+    if {[llength $devices] == 2 && [dict exists $fit stack]} {
+        lassign $devices input enable
+        lassign $input kind length width fingers
+        if {abs($length - 0.13) < 1e-9 && [lindex $enable 0] eq $kind && abs([lindex $enable 2] - $width) < 1e-9
+                && [lindex $enable 3] == $fingers} {
+            set entry [length_fit $fit stack $kind [lindex $enable 1]]
+            set finger [expr {$width / double($fingers)}]
+            return [expr {[narrow_factor $entry $finger] * [dict get $entry r_ohm_um] \
+                / ($finger + [dict get $entry w0_um]) / $fingers}]
+        }
+    }
+    set series 0.0
+    foreach device $devices {
+        set series [expr {$series + [ohm $fit $device]}]
+    }
+    return $series
 }
 
 # Input capacitance of one NAND load in fF, on or off
@@ -203,18 +252,15 @@ proc ::model::edge_ps {fit branches load_ff} {
     }
     set conductance 0.0
     foreach branch $branches {
-        set series 0.0
-        foreach device [lindex $branch 0] {
-            set series [expr {$series + [ohm $fit $device]}]
-        }
-        set conductance [expr {$conductance + 1.0 / $series}]
+        set conductance [expr {$conductance + 1.0 / [branch_ohm $fit [lindex $branch 0]]}]
     }
     return [expr {$ln2 * $load_ff / $conductance * 1e-3}]
 }
 
-# Both edges of a stage into LOAD_FF, in ps
-proc ::model::stage_ps {fit fall rise load_ff} {
-    return [expr {[edge_ps $fit $fall $load_ff] + [edge_ps $fit $rise $load_ff]}]
+# Both edges of a stage into LOAD_FF, in ps, with EXTRA fF on either edge
+proc ::model::stage_ps {fit fall rise load_ff {extra {fall 0.0 rise 0.0}}} {
+    return [expr {[edge_ps $fit $fall [expr {$load_ff + [dict get $extra fall]}]] \
+        + [edge_ps $fit $rise [expr {$load_ff + [dict get $extra rise]}]]}]
 }
 
 # ----------------------------------------------------------------------------
@@ -320,6 +366,17 @@ proc ::model::first_ring_mid {} {
     return [dict create main $main units $units]
 }
 
+# Idle-stack charge of the first ON units on each edge of mid
+proc ::model::mid_extra {fit units on} {
+    set extra {fall 0.0 rise 0.0}
+    foreach unit [lrange $units 0 [expr {$on - 1}]] {
+        foreach edge {fall rise} {
+            dict set extra $edge [expr {[dict get $extra $edge] + [channel_ff $fit $unit $edge]}]
+        }
+    }
+    return $extra
+}
+
 # Branches of the mid stage with the first ON units driving
 proc ::model::mid_pulls {main units on edge} {
     set branches [pulls dco_inv $main $edge]
@@ -400,7 +457,8 @@ proc ::model::contexts {fit parasitics} {
         [list "in-cell" [pin_parasitic $parasitics dco_nand2 a]]]
     foreach {code on} [list 0 0 top [llength $units]] {
         dict set result mid_$code [dict create node_ff [total $node] \
-            d_ps [stage_ps $fit [mid_pulls $main $units $on fall] [mid_pulls $main $units $on rise] [total $node]]]
+            d_ps [stage_ps $fit [mid_pulls $main $units $on fall] [mid_pulls $main $units $on rise] [total $node] \
+                [mid_extra $fit $units $on]]]
     }
 
     # Fine driver into the bank with every load off, the output buffer,
@@ -595,7 +653,7 @@ proc ::model::loop {fit set nets code} {
     set next [expr {[llength $driver_buffer] ? [list dco_inv [lindex $driver_buffer 0]] : [list dco_nand2 $fine_driver]}]
     set node [concat [mid_pin $fit $mid_main $mid_units y] [gates $fit "mid load gates" {*}$next a] [net_parts $nets mid]]
     lappend loop [list "mid stage" mid [mid_pulls $mid_main $mid_units $on_mid fall] \
-        [mid_pulls $mid_main $mid_units $on_mid rise] $node]
+        [mid_pulls $mid_main $mid_units $on_mid rise] $node [mid_extra $fit $mid_units $on_mid]]
     foreach index {0 1} net {mid_b mid_c} {
         if {![llength $driver_buffer]} {
             break
@@ -625,10 +683,13 @@ proc ::model::solve {fit terms set nets code} {
     variable settle_ps
     set stages {}
     foreach stage [loop $fit $set $nets $code] {
-        lassign $stage name kind fall rise node
+        lassign $stage name kind fall rise node extra
+        if {$extra eq ""} {
+            set extra {fall 0.0 rise 0.0}
+        }
         set load [total $node]
-        set d [stage_ps $fit $fall $rise $load]
-        lappend stages [dict create name $name kind $kind load_ff $load parts $node d_ps $d \
+        set d [stage_ps $fit $fall $rise $load $extra]
+        lappend stages [dict create name $name kind $kind load_ff $load extra_ff $extra parts $node d_ps $d \
             k [term $terms $kind k] beta [term $terms $kind beta]]
     }
     set count [llength $stages]

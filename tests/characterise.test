@@ -576,7 +576,7 @@ test characterise-run-garbled {a deck that ngspice cannot read fails with its ru
 test characterise-read-1 {the tt result holds records of every kind} -body {
     set result [::characterise::read_result [file join $char_folder tt.tcl]]
     lsort -unique [lmap record [dict get $result records] {dict get $record record}]
-} -result {drain driver gate nand_load resistance stage}
+} -result {channel drain driver gate gate_length nand_load resistance stack stage}
 
 proc result_with {name line} {
     return [write_case $name [join [list \
@@ -608,6 +608,9 @@ foreach {name line pattern} {
     stage_extra  {stage context coarse extra_ff 3f stage dut edge 1 delay_ps 20} {line 6 has extra_ff '3f', not a number}
     driver_delay {driver edge rise load_ff 10 delay_ps 81.2x}                 {line 6 has delay_ps '81.2x', not a number}
     driver_load  {driver edge fall delay_ps 81.2}                             {line 6 has no 'load_ff'}
+    stack_length {stack kind n l_um 1.0u w_um 0.3 load_ff 3 delay_ps 10}     {line 6 has l_um '1.0u', not a number}
+    channel_state {channel kind n l_um 1.0 w_um 0.3 edge rise charge_fc 1.9} {line 6 has no 'state'}
+    gate_length  {gate_length kind p l_um 0.5 w_um 0.3 edge fall charge_fc x} {line 6 has charge_fc 'x', not a number}
 } {
     test characterise-read-$name "a result with $name is refused" -body {
         set path [result_with $name.tcl $line]
@@ -690,7 +693,7 @@ test characterise-results-1 {every corner has a result with its own corner line 
             lappend wrong "$name corner line: $header"
         }
         set runs [lsort [lmap run [dict get $result runs] {dict get $run name}]]
-        if {$runs ne {capacitances coarse devices driver stages}} {
+        if {$runs ne {capacitances coarse devices driver long stacks stages}} {
             lappend wrong "$name runs: $runs"
         }
     }

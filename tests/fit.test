@@ -630,6 +630,84 @@ test fit-kit-7 {the fitted fine step at tt agrees with a direct run of one real 
     list [expr {$step > 0}] [within [dict get [fit_of tt] fine_step tap0_midtop] $step 20]
 } -result {1 ok}
 
+# ----------------------------------------------------------------------------
+# Long devices
+# ----------------------------------------------------------------------------
+
+# Stack records are resistance records under their own name
+proc stack_records {args} {
+    return [lmap record [resistance_records {*}$args] {dict set record record stack}]
+}
+
+# Channel charge of a stack: the off state takes OFF fF per um and the on
+# state adds C0 + C W on the edge where the stack node follows
+proc channel_records {kind length c0 c off {widths {0.15 0.3 0.5 0.75 1.0}}} {
+    set records {}
+    set follows [expr {$kind eq "n" ? "rise" : "fall"}]
+    foreach width $widths {
+        foreach state {on off} {
+            foreach {edge sign} {rise 1 fall -1} {
+                set farads [expr {$off * $width}]
+                if {$state eq "on" && $edge eq $follows} {
+                    set farads [expr {$farads + $c0 + $c * $width}]
+                }
+                lappend records [dict create record channel kind $kind l_um $length w_um $width state $state \
+                    edge $edge charge_fc [expr {$sign * $farads * 1.2}]]
+            }
+        }
+    }
+    return $records
+}
+
+test fit-stack-1 {a stack is fitted per enable length as R = r / (W + w0)} -body {
+    set fit [::fit::resistance [stack_records n {0.13 1.0} {0.13 4100 1.0 7800} 0] tt stack]
+    list [within [dict get $fit n 0.13 r_ohm_um] 4100 0.1] [within [dict get $fit n 1.0 r_ohm_um] 7800 0.1]
+} -result {ok ok}
+
+test fit-stack-2 {a stack width 30 percent off the line is refused under its own name} -body {
+    refused {::fit::resistance [stack_records n {1.0} {1.0 7800} 0 {0.5 1.3}] tt stack} \
+        {fit: tt resistance stack n l 1.0 residual * over the limit of 5%}
+} -result refused
+
+test fit-gate-length-1 {gate capacitance is fitted at every length apart} -body {
+    set records {}
+    foreach length {0.5 1.0} c {5.0 10.0} {
+        foreach record [charge_records gate_length kind {n p} 1.2 [linear_cap 0.05 $c {0.15 0.3 0.5 0.75 1.0}]] {
+            lappend records [dict set record l_um $length]
+        }
+    }
+    set fit [::fit::gate_length $records tt 1.2]
+    list [within [dict get $fit n 0.5 c_ff_per_um] 5.0 0.1] [within [dict get $fit p 1.0 c_ff_per_um] 10.0 0.1] \
+        [within [dict get $fit n 1.0 c0_ff] 0.05 0.1]
+} -result {ok ok ok}
+
+test fit-channel-1 {the channel is the on charge above the off charge, NMOS on the rise and PMOS on the fall} -body {
+    set fit [::fit::channel [concat [channel_records n 1.0 0.02 9.4 0.9] [channel_records p 1.0 0.01 7.8 0.7]] tt 1.2]
+    list [within [dict get $fit n 1.0 c_ff_per_um] 9.4 0.1] [within [dict get $fit p 1.0 c_ff_per_um] 7.8 0.1] \
+        [within [dict get $fit n 1.0 c0_ff] 0.02 0.5]
+} -result {ok ok ok}
+
+test fit-channel-2 {an on stack that takes no more than its off stack, or lacks a state, is refused} -body {
+    set equal [channel_records n 1.0 0 0 0.9]
+    set lacking [lmap record [channel_records n 1.0 0.02 9.4 0.9] {
+        expr {[dict get $record state] eq "off" && [dict get $record w_um] == 0.5 ? [continue] : $record}
+    }]
+    list [refused {::fit::channel $equal tt 1.2} {fit: tt channel n at l 1 w 0.15 takes 0 fF*}] \
+        [refused {::fit::channel $lacking tt 1.2} {fit: tt channel n at l 1.0 w 0.5 lacks its on or off run}] \
+        [refused {::fit::channel {} tt 1.2} {fit: no channel records}]
+} -result {refused refused refused}
+
+test fit-channel-3 {a channel width 10 percent off the line is refused} -body {
+    set records {}
+    foreach record [channel_records n 1.0 0.02 9.4 0.9] {
+        if {[dict get $record w_um] == 0.5 && [dict get $record state] eq "on" && [dict get $record edge] eq "rise"} {
+            dict set record charge_fc [expr {1.1 * [dict get $record charge_fc]}]
+        }
+        lappend records $record
+    }
+    refused {::fit::channel $records tt 1.2} {fit: tt capacitance channel n l 1.0 residual * over the limit of 5%}
+} -result refused
+
 # The ngspice runs are summed from the result files and checked against
 # the total that the command wrote, which adds the Magic run.
 test fit-kit-8 {characterisation stays under 5 core-minutes} -body {

@@ -57,6 +57,7 @@ set hand_fit {
     gate      {n {c0_ff 0 c_ff_per_um 2.0} p {c0_ff 0 c_ff_per_um 2.0}}
     drain     {n {c0_ff 0 c_ff_per_um 1.0} p {c0_ff 0 c_ff_per_um 1.0}}
     nand_load {on {c0_ff 0 c_ff_per_um 4.0} off {c0_ff 0 c_ff_per_um 2.0}}
+    channel   {n {0.13 {c0_ff 0 c_ff_per_um 0.0}} p {0.13 {c0_ff 0 c_ff_per_um 0.0}}}
 }
 
 # One coarse stage, one mid unit, one fine load and no driver buffer
@@ -444,6 +445,43 @@ test model-enable-length {a unit's enable pair takes its own length in the mid s
         [within [::model::edge_ps $hand_fit $branches 1.0] 10.397 0.1]
 } -result {{0.13 0.5} ok}
 
+# A unit that is on loads mid with its idle stack: 3 fF per um of NMOS on
+# the rise and 1 fF per um of PMOS on the fall, 0.45 and 0.30 fF for the
+# 0.15/0.30 um unit. Into 1 fF, with the main inverter's 20000 ohm and the
+# unit's 40000 ohm in parallel (13333 ohm on either edge, PMOS at twice
+# the width and twice the r), the stage is ln 2 x 13333 x (1.30 + 1.45)
+# ohm fF = 25.42 ps against 18.48 ps with no channel.
+test model-channel {an on unit's idle stack loads mid on the edge where it follows} -body {
+    set fit $hand_fit
+    dict set fit channel {n {0.13 {c0_ff 0 c_ff_per_um 3.0}} p {0.13 {c0_ff 0 c_ff_per_um 1.0}}}
+    set checked [::netlist::check_set [hand_set]]
+    set main [dict get $checked mid_main]
+    set units [dict get $checked mid_units]
+    set extra [::model::mid_extra $fit $units 1]
+    set fall [::model::mid_pulls $main $units 1 fall]
+    set rise [::model::mid_pulls $main $units 1 rise]
+    list [format %.2f [dict get $extra rise]] [format %.2f [dict get $extra fall]] \
+        [within [::model::stage_ps $fit $fall $rise 1.0 $extra] 25.42 0.1] \
+        [within [::model::stage_ps $hand_fit $fall $rise 1.0 [::model::mid_extra $hand_fit $units 1]] 18.48 0.1] \
+        [format %.2f [dict get [::model::mid_extra $fit $units 0] rise]]
+} -result {0.45 0.30 ok ok 0.00}
+
+test model-gate-length {a long gate takes the fit of its length, and a length the fit lacks is refused} -body {
+    set fit $hand_fit
+    dict set fit gate_length {n {0.5 {c0_ff 0.1 c_ff_per_um 5.0}}}
+    list [format %.3f [::model::device_ff $fit gate {n 0.5 0.4 1}]] [format %.3f [::model::device_ff $fit gate {n 0.13 0.4 1}]] \
+        [refused {::model::device_ff $fit gate {n 1.0 0.4 1}} {model: no fitted gate_length of n at a length of 1.0 um*}]
+} -result {2.100 0.800 refused}
+
+test model-stack {a unit branch takes the characterised stack, and other branches the sum of their devices} -body {
+    set fit $hand_fit
+    dict set fit stack {n {0.5 {r_ohm_um 7500 w0_um 0 narrow {0.15 1.0 0.2 1.0}}}}
+    set unit {{n 0.13 0.3 1} {n 0.5 0.3 1}}
+    set other {{n 0.13 0.3 1} {n 0.5 0.6 1}}
+    list [format %.0f [::model::branch_ohm $fit $unit]] [format %.0f [::model::branch_ohm $hand_fit $unit]] \
+        [format %.0f [::model::branch_ohm $fit $other]]
+} -result {25000 30000 20000}
+
 # ----------------------------------------------------------------------------
 # Prediction of the built ring
 # ----------------------------------------------------------------------------
@@ -458,6 +496,30 @@ test model-predict-file {make predict wrote every corner of the set} -body {
     }
     set missing
 } -result {}
+
+test model-predict-set {a size set predicted from its own drawn floorplan gives what make predict gives for the first cut} -body {
+    set path [write_case first_set.tcl "# first cut\n[::sizes::first_set]\n"]
+    set out [file join $::folder set_prediction]
+    exec [info nameofexecutable] bin/temring predict -corners tt -set $path -out $out
+    set own [::model::read_prediction [file join $out predict.tcl] tt]
+    set built [::model::read_prediction build/dco/predict.tcl tt]
+    set results {}
+    foreach key {offset_ps highest_ps step_tap0_mid0_ps fine_over_mid mid_over_tap} {
+        lappend results [within [dict get $own $key] [dict get $built $key] 0.01]
+    }
+    set results
+} -result {ok ok ok ok ok}
+
+test model-predict-set-refused {a missing or garbled size set file fails} -body {
+    set garbled [write_case garbled_set.tcl "stages 7 coarse \{wn\n"]
+    set wrong [write_case wrong_set.tcl "[dict replace [::sizes::first_set] stages 0]\n"]
+    set results {}
+    foreach path [list [file join $::folder none.tcl] $garbled $wrong] {
+        lappend results [catch {exec [info nameofexecutable] bin/temring predict -corners tt -set $path \
+            -out [file join $::folder refused_prediction]} message]
+    }
+    set results
+} -result {1 1 1}
 
 test model-predict-order {the lowest code is slower than the highest at every corner} -body {
     set wrong {}
