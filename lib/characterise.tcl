@@ -575,7 +575,7 @@ proc ::characterise::farads {value} {
 # unit of the summed widths, which keeps their gate area.
 proc ::characterise::stage_library {} {
     set lines {}
-    foreach cell {dco_inv dco_nand2 dco_csinv dco_junction dco_junction_0} {
+    foreach cell {dco_inv dco_nand2 dco_csinv dco_junction dco_junction_0 dco_mid_main_long dco_mid_unit_long} {
         set text [extracted $cell]
         lappend lines [collapse $text $cell [::netlist::ports $cell] [finger_map $text]] ""
     }
@@ -617,6 +617,18 @@ proc ::characterise::mid_stage {prefix in out code} {
         set wn [::sizes::nm mid_unit wn $width]
         lappend lines "X${prefix}_unit$index $in $out [enables $code] vdd vss ctx_mid_unit_$wn"
         incr index
+    }
+    return $lines
+}
+
+# Mid stage of the drawn long cells: the long main inverter and
+# the context's count of dco_mid_unit_long, all on at the top code
+proc ::characterise::long_mid_stage {prefix in out code} {
+    set long_units $::sizes::context_long_units
+    set enable [expr {$code eq "top" ? "vdd" : "vss"}]
+    set lines [list "X${prefix}_main $in $out vdd vss dco_mid_main_long"]
+    for {set index 0} {$index < $long_units} {incr index} {
+        lappend lines "X${prefix}_unit$index $in $enable $out vdd vss dco_mid_unit_long"
     }
     return $lines
 }
@@ -769,6 +781,28 @@ proc ::characterise::stages_job {corner} {
             lappend measures {*}[stage_measures job mid_$code $extra [list \
                 dut ${p}_in ${p}_mid next ${p}_mid ${p}_fine] $corner]
         }
+        # Mid stage of long devices: the long main inverter and a bank of
+        # long-enable units, each as drawn with its enable on a rail, so
+        # that the input-edge terms are tried on such a stage. Junction 0's
+        # delay into it is measured too, because its input load differs.
+        variable extra_ff_short
+        foreach extra $extra_ff_short {
+            set p mid_long_${code}_$extra
+            if {$extra == 0} {
+                lappend lines "X${p}_shape0 source ${p}_a vdd vss dco_inv"
+                lappend lines "X${p}_shape1 ${p}_a vss vdd ${p}_in vdd vss dco_junction_0"
+            } else {
+                lappend lines "E${p}_copy ${p}_a 0 mid_long_${code}_0_a 0 1"
+                lappend lines "X${p}_shape1 ${p}_a vss vdd ${p}_in vdd vss dco_junction_0"
+            }
+            lappend lines {*}[long_mid_stage ${p}_stage ${p}_in ${p}_mid $code]
+            lappend lines "X${p}_driver ${p}_mid vdd ${p}_fine vdd vss dco_nand2"
+            lappend lines {*}[fine_loads $p ${p}_fine 0]
+            lappend lines {*}[extra_cap $p ${p}_mid $extra]
+            lappend measures {*}[stage_measures job mid_long_$code $extra [list \
+                prev ${p}_a ${p}_in dut ${p}_in ${p}_mid next ${p}_mid ${p}_fine] $corner]
+        }
+
         # The bank with every load on gives the mean step of one load
         foreach tap {0 1} {
             foreach {control suffix} {vss "" vdd _on} {

@@ -317,6 +317,19 @@ proc ::fit::stage {records corner} {
         set entry [dict create node_ps [number $node_ps] node_ps_per_ff [number $node_slope] \
             loop_ps [number $loop_ps] loop_ps_per_ff [number $loop_slope] \
             loop_over_node [format %.3f [expr {$loop_slope / $node_slope}]] points $count]
+
+        # The stage before, where the context measures it, with no extra load
+        set least [lindex [lsort -real [dict keys $parts]] 0]
+        if {[dict exists $parts $least prev]} {
+            set sum 0.0
+            foreach edge {1 2} {
+                if {![dict exists $parts $least prev $edge]} {
+                    error "fit: $corner stage $context has no prev delay on edge $edge"
+                }
+                set sum [expr {$sum + [dict get $parts $least prev $edge]}]
+            }
+            dict set entry prev_ps [number $sum]
+        }
         if {$count > 2} {
             set worst [expr {max([residual $node $node_ps $node_slope span], [residual $loop $loop_ps $loop_slope span])}]
             dict set entry residual_pct [check $corner stage $context $worst]
@@ -518,8 +531,7 @@ proc ::fit::read {path} {
 # equation (3) on the drawn cells of EXTRACTED.
 proc ::fit::all {names char folder {extracted build/extracted}} {
     set wires [::wires::read [file join $char wire.tcl]]
-    set parasitics [::model::library_parasitics $extracted \
-        {dco_inv dco_csinv dco_junction dco_junction_0 dco_nand2 dco_fine_bank}]
+    set parasitics [::model::library_parasitics $extracted $::model::context_cells]
     set paths {}
     file mkdir $folder
     foreach name $names {

@@ -16,6 +16,11 @@ namespace eval ::model {
     # Input-edge factors outside this range mean a context that the model
     # cannot describe, and the fit stops there
     variable beta_range {0.0 0.95}
+
+    # Drawn cells of the stage contexts
+    variable context_cells {
+        dco_inv dco_csinv dco_junction dco_junction_0 dco_nand2 dco_fine_bank dco_mid_main_long dco_mid_unit_long
+    }
 }
 
 # ----------------------------------------------------------------------------
@@ -461,6 +466,19 @@ proc ::model::contexts {fit parasitics} {
                 [mid_extra $fit $units $on]]]
     }
 
+    # Long mid stage of the drawn cells into the fine driver
+    set long_main [library_size dco_mid_main_long]
+    set long_units [lrepeat $::sizes::context_long_units [library_size dco_mid_unit_long]]
+    set node [concat [mid_pin $fit $long_main $long_units y] [gates $fit "fine driver gates" dco_nand2 $nand2 a] \
+        [list "in-cell" [expr {[pin_parasitic $parasitics dco_mid_main_long y] \
+            + $::sizes::context_long_units * [pin_parasitic $parasitics dco_mid_unit_long y] \
+            + [pin_parasitic $parasitics dco_nand2 a]}]]]
+    foreach {code on} [list 0 0 top [llength $long_units]] {
+        dict set result mid_long_$code [dict create node_ff [total $node] \
+            d_ps [stage_ps $fit [mid_pulls $long_main $long_units $on fall] [mid_pulls $long_main $long_units $on rise] \
+                [total $node] [mid_extra $fit $long_units $on]]]
+    }
+
     # Fine driver into the bank with every load off, the output buffer,
     # the first starved stage and junction 0's a input
     set loads [expr {[dict get $bank count] * [load_ff $fit off $bank]}]
@@ -535,7 +553,18 @@ proc ::model::edge_terms {fit parasitics} {
     }
     set k [expr {($slow - $fast) / ($d_slow - $d_fast)}]
     set beta [check_beta mid [expr {($fast - $k * $d_fast) / $zero}]]
-    dict set terms mid [dict create k [format %.4f $k] beta [format %.4f $beta] d_ps [format %.2f $d_fast]]
+
+    # Error of the terms on a mid stage of long devices, driven by its own
+    # junction 0, signed as model over measured less one
+    set errors {}
+    foreach code {0 top} {
+        set measured [measured $fit mid_long_$code node_ps]
+        set before [measured $fit mid_long_$code prev_ps]
+        set model [expr {$k * [dict get $contexts mid_long_$code d_ps] + $beta * $before}]
+        lappend errors [format %.2f [expr {100.0 * ($model - $measured) / $measured}]]
+    }
+    dict set terms mid [dict create k [format %.4f $k] beta [format %.4f $beta] d_ps [format %.2f $d_fast] \
+        long_error_pct $errors]
 
     # Fine driver at tap 0 from its two input edges
     set slow [measured $fit fine_tap0_mid0 node_ps]

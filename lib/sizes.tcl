@@ -97,6 +97,10 @@ namespace eval ::sizes {
         ref_ns        5.0
     }
 
+    # Units of dco_mid_unit_long in the long mid stage context of the
+    # characterisation
+    variable context_long_units 8
+
     # --------------------------------------------------------------------
     # Sized variants drawn as cells of their own
     # --------------------------------------------------------------------

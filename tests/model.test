@@ -245,8 +245,7 @@ test model-fit-terms {every fitted corner holds the input-edge terms of every st
 # The terms refit from the tt fit with one context moved must move with it
 test model-terms-follow {the delay factor follows the measured context delay} -body {
     set fit [::fit::read build/fit/tt.tcl]
-    set parasitics [::model::library_parasitics build/extracted \
-        {dco_inv dco_csinv dco_junction dco_junction_0 dco_nand2 dco_fine_bank}]
+    set parasitics [::model::library_parasitics build/extracted $::model::context_cells]
     set base [dict get [::model::edge_terms $fit $parasitics] coarse k]
     dict set fit stage coarse node_ps [expr {[dict get $fit stage coarse node_ps] * 1.1}]
     within [dict get [::model::edge_terms $fit $parasitics] coarse k] [expr {$base * 1.1}] 0.1
@@ -254,8 +253,7 @@ test model-terms-follow {the delay factor follows the measured context delay} -b
 
 test model-terms-missing {a fit without a stage context is refused} -body {
     set fit [::fit::read build/fit/tt.tcl]
-    set parasitics [::model::library_parasitics build/extracted \
-        {dco_inv dco_csinv dco_junction dco_junction_0 dco_nand2 dco_fine_bank}]
+    set parasitics [::model::library_parasitics build/extracted $::model::context_cells]
     dict unset fit stage mid_top
     refused {::model::edge_terms $fit $parasitics} {model: the fit has no stage context mid_top}
 } -result refused
@@ -520,6 +518,22 @@ test model-predict-set-refused {a missing or garbled size set file fails} -body 
     }
     set results
 } -result {1 1 1}
+
+test model-long-terms {the mid stage's input-edge terms hold within 5 percent on the long-device context} -body {
+    set wrong {}
+    foreach name {tt ss_hot ss_cold ff_cold} {
+        set errors [dict get [::fit::read build/fit/$name.tcl] edge mid long_error_pct]
+        if {[llength $errors] != 2} {
+            error "no long-device errors at $name"
+        }
+        foreach code {0 top} error $errors {
+            if {abs($error) > 5.0} {
+                lappend wrong "$name mid $code $error%"
+            }
+        }
+    }
+    set wrong
+} -result {}
 
 test model-predict-order {the lowest code is slower than the highest at every corner} -body {
     set wrong {}
