@@ -846,3 +846,43 @@ proc ::floorplan::net_class {layout net} {
     }
     return ring
 }
+
+# ----------------------------------------------------------------------------
+# Nets of a size set for the delay model
+# ----------------------------------------------------------------------------
+
+# Nets of a size set that has no block of its own: its floorplan is drawn
+# in Magic into FOLDER, each placed cell is extracted alone for its in-cell
+# capacitance, and the routed wiring follows the floorplan's lengths with
+# the coefficients fitted to the built block. It needs ::wires and ::model.
+proc ::floorplan::set_nets {set folder rc {wiring_path build/fit/wiring.tcl}} {
+    file mkdir $folder
+    set layout [build $set]
+    set gds [file join $folder dco.gds]
+    set script [file join $folder dco_layout.tcl]
+    set lengths [file join $folder wires.tcl]
+    foreach {path text} [list $script [script $layout $gds [file join $folder dco.lef]] \
+            $lengths [report $layout]] {
+        set channel [open $path w]
+        puts $channel $text
+        close $channel
+    }
+    file delete $gds
+    set log [file join $folder magic.log]
+    if {[catch {exec magic -dnull -noconsole -rcfile $rc $script < /dev/null >& $log}] || ![file exists $gds]} {
+        error "magic failed on $script; see $log"
+    }
+    set drawn [::wires::drawn $lengths]
+    set pins [dict get $drawn pins]
+    set netlists [::wires::extract_cells $gds [::wires::pin_cells $pins] [file join $folder cells]]
+    set own [::wires::in_cell $pins $netlists]
+    set wiring [::wires::read_wiring $wiring_path]
+    set routed [::wires::model_nets [dict get $wiring coefficients] $lengths]
+    set nets {}
+    dict for {net wiring_ff} $routed {
+        dict set nets $net [dict create in_cell_ff [expr {[dict exists $own $net] ? [dict get $own $net] : 0.0}] \
+            wiring_ff $wiring_ff]
+    }
+    dict set nets miller_ff [::model::coupling [dict get $netlists dco_fine_load] a y]
+    return $nets
+}
