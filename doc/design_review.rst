@@ -236,3 +236,45 @@ After the top layout landed the plan was reviewed a third time. Findings R3-1 to
      - The wiring budget of the loop nets still missed row 1.
      - The loop floorplan cut the capacitance of the five loop nets from 107.1 to 89.7 fF, and their wiring from 37.4 to 19.7 fF, in the clean-clone CI of commit 745741d. f_highest rose from 550.0 to 614.0 MHz at ss_cold and from 570.6 to 637.7 MHz at ss_hot. Held runs with the loop-net capacitors scaled gave 8.76 ps per fF at ss_cold and 817.0 ps with none (Ring DCO: Schematic and Extracted Block Compared, section 5).
      - Open. The placed cells carry 75.0 fF on the loop nets at the first-cut sizes, so the budget of 40 fF is out of reach of any floorplan of them and stays in ``signoff/pending`` (``temring:layout:loop_wiring``) for the candidate search.
+
+6. Fourth Round of the Plan Review
+==================================
+
+The fourth round found that no size set within the landed variables comes near the coverage rows, and it asked for mid units with an enable pair of their own length, a main inverter of its own length, junction 0 with its b side sized apart and coarse stage 1 sized apart. The cells, runs and tests of each finding are given in the table below. The cover runs were made by ``signoff sim`` of ``signoff/dco_full.toml`` outside CI, and the model figures by ``make predict`` on the commit that added this section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 32 30
+
+   * - No.
+     - Finding
+     - Test or run
+     - Status
+   * - R4-1
+     - The channel and gate area of long devices load the loop nets.
+     - The characterisation fits the gate capacitance at every starving length (10.4 fF per um for an NMOS at 1.0 um at tt against 2.23 at 0.13 um) and the channel charge that an on unit's idle stack draws from ``mid`` (9.42 fF per um of NMOS and 7.82 of PMOS at 1.0 um at tt), and the model counts both at every mid code. The long mid stage context (0.5 um main inverter, eight units with 1 um enable pairs) and the hand comparisons of ``tests/hand.test`` show the effect: with the eight units on, the context's stage delay at tt stayed at 389.0 ps against 386.5 ps with them off, and in a held ring at tt one 0.30/0.60 um unit at 1 um slowed the period by 39.5 ps where the model gave 41.0 ps faster.
+     - Open. The model predicts the long context 7 to 17 percent fast with the units off and 23 to 27 percent fast with them on, over the 13 corners (listed misses ``model-long-terms`` and ``hand-mid-sign``, row ``temring:model:long_mid`` in ``signoff/pending``).
+   * - R4-2
+     - The coverage chain did not close.
+     - ``benches/study/second_cut.tcl`` took 144 size sets in two grids of the new variables, each on its own drawn floorplan (Ring DCO: Delay Model and Prediction, section 6). The floorplan router found no route for 32 of them. Of the 112 predicted, 61 met row 1 at the four CI corners, and the best of those reached a predicted fine over mid of 0.400 and mid over tap of 0.397. Its schematic cover runs gave 0.768 and 0.330 at tt and 0.538 and 0.396 at ss_cold.
+     - Open. No covering set was found, and the rows stay in ``signoff/pending`` (``temring:sizing:second_cut``) for the candidate search.
+   * - R4-3
+     - The wider word broke the CI limit.
+     - Not run here. The word stays at 4, 5 and 5 bits.
+     - Open for the candidate search, which prices a wider coarse field before it widens it.
+   * - R4-4
+     - The frontier could not be proven by enumeration.
+     - Not run here. The study above samples a grid and is not a frontier.
+     - Open for the candidate search.
+   * - R4-5
+     - Equal mid steps hold at one corner only.
+     - ``build/dco/predict.tcl`` holds every mid step and tap step at every corner. On the first cut the cover bench at tt and ss_cold was compared with them step by step (``benches/study/cover_compare.tcl``). The first mid step at tap 0 is 310.4 ps at tt and 609.4 ps at ss_cold, 1.96 times, while the last is 3.9 and 7.7 ps, 1.97 times, so the first cut's unequal steps scale alike. The model with its input-edge term chained around the loop put the steps 26 to 58 percent above the simulated ones at ss_cold against 35 percent and less at tt, and with the term of the own part only, as it stands, they lie 15 to 37 percent below at ss_cold and 41 percent or less below at tt.
+     - Open. The per-step error of the mid steps misses the 10 percent of the comparison (row ``temring:model:coverage`` in ``signoff/pending``), and a set with equal steps at ss_cold waits for a model that holds on long devices.
+   * - R4-6
+     - Mismatch was keyed to width only.
+     - Not run here.
+     - Open in ``signoff/pending`` (``temring:review:mismatch_margin``).
+   * - R4-7
+     - CI does not end on 2 cores.
+     - Ring DCO Testbenches: Simulation Cost, section 4, gives the 2-core runs.
+     - Open in ``signoff/pending`` (``temring:budget:two_cores``).

@@ -9,7 +9,7 @@ Ring DCO Delay Model and Prediction
 
 The delay of a stage follows equation (3) of the review, t = ln 2 (R1 (C1 + C2) + R2 C2), on each edge. R is the fitted switching resistance r(L) / (W / f + w0) / f of a device of f fingers, with the narrow factor of fingers under 0.3 um. A stack node between the rail and the device that switches already sits at the rail, so it takes no charge (C1 = 0 in the starved stage and in the NAND2 fall). Parallel branches of the mid stage add their conductance. The load C2 is the sum of the gate and drain capacitance of every device on the node (fitted per width), the on or off input capacitance of the fine loads, the in-cell capacitance of the placed cells (section 10 of the README) and the routed wiring, which is the wiring fit applied to the drawn lengths of the floorplan. A fine load that is on adds its input-to-output coupling once more, because its output then swings against its input.
 
-Equation (3) assumes a step at the input. Each stage kind therefore carries an input-edge term, t = k D + beta t_in, where D is equation (3) on both edges and t_in is the delay of the stage before it, which stands for the edge it receives. Both are taken from the stages in context (section 5 of the README), which are rebuilt in the model with the drawn library cells and their extracted pin capacitance, so that the measured delay can be set against equation (3) on the same load. beta is what a load on a node adds to the gate after it, against what it adds to the node's own stage (the loop slope over the node slope, less one). The delay of the loop is settled around the loop, each stage from the one before. The kinds and their contexts are given below.
+Equation (3) assumes a step at the input. Each stage kind therefore carries an input-edge term, t = k D + beta k_in D_in, where D is equation (3) on both edges and k_in D_in is the own part of the stage before it, which stands for the edge it receives. Both are taken from the stages in context (section 5 of the README), which are rebuilt in the model with the drawn library cells and their extracted pin capacitance, so that the measured delay can be set against equation (3) on the same load. beta is what a load on a node adds to the gate after it, against what it adds to the node's own stage (the loop slope over the node slope, less one). A stage hands on its own part only, and not what its own input edge added to it, because every gate of the ring restores the edge. Held runs of the extracted first cut at mid 0 and mid 1 showed it: the mid stage's change of 224.0 ps at tt moved the first driver buffer by 61.2 ps, the second by 18.5 ps, the fine driver by 5.7 ps and junction 0 by -0.1 ps, where a term chained around the loop (the model up to the commit that added section 6) gave 102.3, 51.7, 31.5 and 10.9 ps. The kinds and their contexts are given below.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ Equation (3) assumes a step at the input. Each stage kind therefore carries an i
      - k and beta from
    * - inverter
      - driver buffer
-     - a plain inverter into the next; beta from its loop slope, k from its delay with the stage before taken as settled
+     - a plain inverter into the next; beta from its loop slope, k from its delay with the own part of the like stage before
    * - coarse
      - starved stages
      - a starved stage into the next and an idle junction input, as for the inverter
@@ -43,7 +43,7 @@ Note that the share comes from the mid code and not from the fine driver's input
 
 The mid step comes from the same period model, in which the mid stage's drive is the conductance of the main inverter and of every unit that is on. That is the exact form of equation (5). ``tests/model.test`` holds one mid step of a hand-sized ring within 0.1 percent of the exact form and within 5 percent of the small-signal form of equation (5), at dW / W0 = 0.0375.
 
-``bin/temring predict`` (``make predict``) writes two files. ``build/dco/predict.tcl`` has one line per corner of ``specs/corners.tcl`` with the figures below, and one table per corner with the period of every coarse and mid code at fine zero. ``build/dco/trace.tcl`` gives, at tt, every device size of the ring with the stage it drives, its fitted R, gate and drain capacitance with their coefficients, and for each stage its load, equation (3) delay, k, beta and settled delay. The sizes are the first cut, sized by hand, and the trace says so.
+``bin/temring predict`` (``make predict``) writes two files. ``build/dco/predict.tcl`` has one line per corner of ``specs/corners.tcl`` with the figures below, one table per corner with the period of every coarse and mid code at fine zero, and one line per corner with every mid step, fine range, tap step and mid range of the coverage rows and their ratios. ``build/dco/trace.tcl`` gives, at tt, every device size of the ring with the stage it drives, its fitted R, gate and drain capacitance with their coefficients, and for each stage its load, equation (3) delay, k, beta and delay with its input edge. The sizes are the first cut, sized by hand, and the trace says so.
 
 .. list-table::
    :header-rows: 1
@@ -289,3 +289,172 @@ The own tests of the model are in ``tests/model.test`` and listed below.
      - a missing file, corner, figure or ``SIGNOFF_CORNER``, a garbled or non-positive line, a range log without the lowest code and a fine log without a full sweep all fail
    * - ``model-beta-range``, ``model-terms-*``, ``model-span``, ``model-ratio``
      - input-edge factors just past their range, terms that follow a moved context, a missing context, least and greatest in both orders, and a step that is not positive
+   * - ``model-coverage-read``, ``model-coverage-refused``
+     - every coverage step of the corner asked for, and a missing corner, key or number that fails
+   * - ``model-coarse-1``, ``model-enable-length``
+     - coarse stage 1 sized apart on the fine node and on c_1, and a unit's enable pair at its own length (10.397 ps into 1 fF, worked out in the test)
+   * - ``model-channel``, ``model-gate-length``, ``model-stack``
+     - an on unit's idle stack on the edge where it follows (25.42 against 18.48 ps by hand), a long gate at the fit of its length and a length the fit lacks refused, and a unit branch on the fitted stack
+   * - ``model-predict-set``, ``model-predict-set-refused``
+     - ``bin/temring predict -set`` of the first cut within 0.01 percent of ``make predict``, and a missing, garbled or refused size set that fails
+   * - ``model-long-terms``
+     - the mid stage's terms within 5 percent on the long-device context; a listed miss (section 6)
+
+``tests/hand.test`` compares the fitted stack of a starved unit (0.13 um input, 1.0 um enable) with V / I of two DC points at tt (27 727 against 27 932 ohm for a 0.3 um NMOS stack and 53 780 against 54 375 ohm for a 0.6 um PMOS stack, within 15 percent), and the periods and the first mid step of a ring of two such units, K = 1, on schematic nets with a held ngspice run at tt within 40 percent (321.5 against 393.6 ps at mid 0, and a step of -29.7 against -45.0 ps). Its case ``hand-mid-sign``, with a weaker main inverter and a 4 um fine driver, fails and is listed: the model gives the step from mid 0 to mid 1 as +41.0 ps and the held run as -39.5 ps. ``tests/cover_compare.test`` holds the comparison script of section 6 to a missing or garbled log, mismatched lengths and a ratio that disagrees with the log.
+
+6. Coverage
+===========
+
+6.1 First cut against the cover bench
+-------------------------------------
+
+The cover bench of the extracted first cut was run by ``signoff sim signoff/dco_full.toml cover`` at the four CI corners, outside CI, on a clean clone of commit 9f3e0a1 (37.5 minutes for the four runs side by side). ``benches/study/cover_compare.tcl`` sets its periods against the coverage line of ``build/dco/predict.tcl``, every mid step at taps 0 and 1, every fine range, every tap step and every mid range with their ratios. The table below gives the worst error of each kind, as predicted over simulated less one, for the model as it stands since the commit that added this section and for the model before it, in which the input-edge term was chained around the loop (k and beta of that form; the chained column is from the prediction of commit 9f3e0a1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Kind (percent)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - tt, chained
+     - ss_cold, chained
+   * - Mid step, tap 0
+     - -41.0 (mid 19)
+     - -36.6 (mid 15)
+     - -39.7 (mid 22)
+     - -41.8 (mid 19)
+     - +28.5 (mid 0)
+     - +54.7 (mid 0)
+   * - Mid step, tap 1
+     - -40.3 (mid 16)
+     - -36.2 (mid 15)
+     - -39.6 (mid 16)
+     - -39.4 (mid 17)
+     - -17.4 (mid 16)
+     - +41.2 (mid 0)
+   * - Fine range, tap 0
+     - -9.9
+     - -9.1
+     - +9.0
+     - -11.7
+     - -9.9
+     - -9.1
+   * - Fine range, tap 1
+     - -13.5
+     - -15.6
+     - -9.7
+     - -14.5
+     - -13.5
+     - -15.6
+   * - Tap step
+     - -13.0
+     - -13.1
+     - -13.1
+     - -13.1
+     - -10.4
+     - +14.0
+   * - Mid range
+     - -22.9
+     - -25.2
+     - -23.3
+     - -21.5
+     - +2.8
+     - +35.5
+
+The least ratio of each row, which is what the specification holds, is given below as predicted against simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Row
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - fine_over_mid
+     - 0.183 / 0.166
+     - 0.165 / 0.144
+     - 0.165 / 0.143
+     - 0.195 / 0.185
+   * - mid_over_tap
+     - 0.795 / 0.986
+     - 0.890 / 1.163
+     - 0.812 / 1.013
+     - 0.781 / 0.941
+   * - fine_over_mid, chained
+     - 0.144 / 0.166
+     - 0.091 / 0.144
+     - 0.121 / 0.143
+     - 0.165 / 0.185
+   * - mid_over_tap, chained
+     - 0.995 / 0.986
+     - 1.461 / 1.163
+     - 1.056 / 1.013
+     - 0.938 / 0.941
+
+Held runs of the extracted netlist at mid 0 and mid 1, with every stage delay taken over one full period, found the cause of the chained form's error. At ss_cold the mid stage's change of 385.2 ps moved the first driver buffer by 172.9 ps, the second by 42.0 ps, the fine driver by 9.1 ps and junction 0 by -0.3 ps, where the chained term gave 234.9, 164.9, 132.5 and 75.8 ps, 942.8 ps in all against 608.8 ps. The buffer restores the slow edge of the mid stage (mid_c takes 34 to 84 ps from 20 to 80 percent at every held code, against 400 to 925 ps for mid at mid 0 and 1), and the larger betas of ss_cold made that corner worst. With each stage handing on its own part only, the first mid step at tap 0 is predicted 1.3 percent high at tt and 14.5 percent low at ss_cold. The errors of the current form are nearly alike at the four corners, where those of the chained form grew from tt to ss_cold, and this matters more to coverage, which sets corners against each other.
+
+The comparison misses its 10 percent at both corners. Three causes remain. The mid stage's own change is predicted low at the upper mid codes (2.0 against 3.1 ps from mid 22 to mid 23 at tt), so the later mid steps and the mid range are 20 to 42 percent low. The first driver buffer still passes on more of a slow edge than a restored one (0.27 of the mid stage's change at tt against beta of 0.505), which the term does not hold. At tap 0, mid 0 the short loop does not let ``mid`` settle (it peaks at 1.109 V at tt), so the real step there is smaller than at tap 1 (224 against 285 ps at tt), which the model does not see. The fine range is 4 to 16 percent low, because the model interpolates the fine step between its contexts, which drive the fine driver from the mid stage, while in the ring the buffer holds the fine step nearly flat over the mid codes (61.9 to 61.3 ps at tap 1 at tt). The miss stands in ``signoff/pending`` (``temring:model:coverage``).
+
+The offsets of the same runs, at code zero, are predicted 4.6 to 5.6 percent low by the current form (7178.6 against 7548.2 ps at tt, 11336.2 against 12013 ps at ss_cold), against 1.8 to 10.1 percent high by the chained form in section 2.
+
+6.2 Second cut
+--------------
+
+``benches/study/second_cut.tcl`` predicts hand-chosen size sets, each on its own floorplan drawn in Magic (``bin/temring predict -set`` does the same for one set). The two grids of ``benches/study/second_cut/`` vary the stage count (7, 11, 15), the coarse stage (0.40/0.80 or 0.60/1.20 um with starving devices twice as wide at 0.13 um), the main inverter (0.15/0.30 um and 0.20/0.40 um at 0.13 um, 0.30/0.60 um at 0.5 um, 0.50/1.00 um at 1.0 um), the enable length (0.35, 0.5, 1.0 um), the count of units (8, 12, 16) with widths in geometric steps from 0.15 um to 0.4, 0.6, 0.8 or 1.0 um, the driver buffer and the count of fine loads (20, 31). Junction 0 has a side of 2.00/4.00 um and a b side of 0.60/1.20 um, and coarse stage 1 is 0.60/1.20 um with 1.20/2.40 um starving devices. Of the 144 sets the floorplan router found no route for 32 (``no way found for net r_7`` for every set of K = 7 with the wider coarse stage, and ``no way up to the upper edge for tap_10`` for every set of K = 11 with the narrower one), 112 were predicted, and 61 met row 1 at the four CI corners. None met row 4. The table below gives the best of them, ``best.tcl`` (K = 7, twelve units of 0.15 to 0.40 um at an enable length of 0.5 um, main inverter 0.20/0.40 um, no driver buffer), as the margin of each row, its least figure over its limit, at its worst corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Row
+     - Margin
+     - Corner
+   * - f_highest (1250 ps over the period)
+     - 1.045
+     - ss_hot
+   * - f_lowest (the period over 2500 ps)
+     - 1.183
+     - ff_cold
+   * - fine_step, least over 0.5 ps
+     - 2.110
+     - ff_cold
+   * - fine_step, 3 ps over the greatest
+     - 0.991
+     - ss_hot
+   * - fine_covers_mid (over 1.2)
+     - 0.333
+     - ss_cold
+   * - mid_covers_tap (over 1.2)
+     - 0.331
+     - ff_cold
+
+The cover bench of two sets was run on the schematic by ``signoff sim signoff/dco_full.toml cover --schematic`` at tt and ss_cold, outside CI, each on a clone of main whose first cut was replaced by the set: ``chained_best.tcl``, the best set under the chained form (eight units), and ``best.tcl``. ``benches/study/schematic_predict.tcl`` predicts the same sets on schematic nets for the comparison. The least ratios are given below as predicted on schematic nets against simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Set
+     - fine_over_mid, tt
+     - fine_over_mid, ss_cold
+     - mid_over_tap, tt
+     - mid_over_tap, ss_cold
+   * - ``chained_best.tcl``
+     - 0.746 / 1.006
+     - 0.485 / 0.684
+     - 0.299 / 0.228
+     - 0.353 / 0.300
+   * - ``best.tcl``
+     - 0.591 / 0.768
+     - 0.390 / 0.538
+     - 0.353 / 0.330
+     - 0.407 / 0.396
+
+On these sets the model misses further than on the first cut. For ``best.tcl`` it predicts the mid steps up to 153 percent high at the upper codes at tt, the fine ranges 31 percent low and the tap steps 4 to 26 percent low, and for ``chained_best.tcl`` it predicts the mid steps up to 175 percent high at the upper codes at tt (7.2 against 2.6 ps from mid 7 to mid 8 at tap 0), the fine ranges 23 to 33 percent low and the tap steps 22 to 26 percent low. Units at a long enable length give less than the model counts: in ``tests/hand.test`` a unit at 1.0 um slowed the held ring where the model made it faster, and the long-device context of the characterisation is predicted 23 to 27 percent fast with its units on (listed misses ``hand-mid-sign`` and ``model-long-terms``).
+
+The link that stops the chain is mid over tap at the first tap step. In each of the 61 sets that meet row 1 the least mid over tap lies at the first tap step at every corner, and for the same stages it does not change with K, so more stages do not move it. On the schematic of ``best.tcl`` at tt that step is 584 ps against 236 to 302 ps for the others, and the mid range is 184 ps, where 1.2 times the first tap step would be 700 ps. A stronger main inverter shrinks the mid range, and more or wider units load ``r_0`` and slow junction 0, which the highest code cannot afford. The search of the next issue must weigh these with a model that holds on long devices, and the rows stay in ``signoff/pending`` (``temring:sizing:second_cut``).

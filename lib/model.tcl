@@ -8,11 +8,6 @@ source [file join [file dirname [file normalize [info script]]] wires.tcl]
 namespace eval ::model {
     variable ln2 [expr {log(2.0)}]
 
-    # Sweeps of the loop solve. Every input-edge factor lies below one, so
-    # the loop settles to far below a femtosecond within a few sweeps.
-    variable sweeps    200
-    variable settle_ps 1e-9
-
     # Input-edge factors outside this range mean a context that the model
     # cannot describe, and the fit stops there
     variable beta_range {0.0 0.95}
@@ -479,6 +474,13 @@ proc ::model::contexts {fit parasitics} {
                 [total $node] [mid_extra $fit $long_units $on]]]
     }
 
+    # Junction 0 side a into the long mid stage's input
+    set node [concat [drains $fit "junction 0 drains" dco_junction $junction_0 y] [mid_pin $fit $long_main $long_units a] \
+        [list "in-cell" [expr {[pin_parasitic $parasitics dco_junction_0 y] + [pin_parasitic $parasitics dco_mid_main_long a] \
+            + $::sizes::context_long_units * [pin_parasitic $parasitics dco_mid_unit_long a]}]]]
+    dict set result junction_0_long [dict create node_ff [total $node] \
+        d_ps [stage_ps $fit [pulls dco_junction $junction_0 fall a] [pulls dco_junction $junction_0 rise a] [total $node]]]
+
     # Fine driver into the bank with every load off, the output buffer,
     # the first starved stage and junction 0's a input
     set loads [expr {[dict get $bank count] * [load_ff $fit off $bank]}]
@@ -496,15 +498,18 @@ proc ::model::contexts {fit parasitics} {
 # ----------------------------------------------------------------------------
 # Input-edge terms
 # ----------------------------------------------------------------------------
-# Every stage adds t = k D + beta t_in to the period, where D is equation
-# (3) on both edges, k the ratio of the measured delay to it, and t_in the
-# delay of the stage before, which stands for the edge that it receives.
-# beta is what a load on a node adds to the gate after it, against what it
-# adds to the node's own stage (the loop over node slope less one). The
-# fine driver takes k and beta from its two input edges, at the lowest and
-# the top mid code, and the mid stage from its two drives on one input
-# edge. In a chain of like stages the stage before is taken as settled,
-# t_in = k D_prev / (1 - beta).
+# Every stage adds t = k D + beta k_in D_in to the period, where D is
+# equation (3) on both edges, k the ratio of the measured delay to it, and
+# k_in D_in the own part of the stage before, which stands for the edge
+# that it receives. beta is what a load on a node adds to the gate after
+# it, against what it adds to the node's own stage (the loop over node
+# slope less one). The fine driver takes k and beta from its two input
+# edges, at the lowest and the top mid code, and the mid stage from its two
+# drives on one input edge. Note that a stage hands on only its own part
+# and not what its input edge added to it: held runs of the first cut at
+# mid 0 and 1 showed the driver buffer restoring the slow edge of the mid
+# stage, so that the buffer, the fine driver and junction 0 after it passed
+# on far less of the mid stage's change than a chained term gives.
 
 proc ::model::check_beta {name beta} {
     variable beta_range
@@ -531,7 +536,7 @@ proc ::model::edge_terms {fit parasitics} {
         set beta [check_beta $kind [expr {[measured $fit $context loop_over_node] - 1.0}]]
         set d [dict get $contexts $kind d_ps]
         set before [dict get $contexts $kind prev_ps]
-        set k [expr {[measured $fit $context node_ps] / ($d + $beta * $before / (1.0 - $beta))}]
+        set k [expr {[measured $fit $context node_ps] / ($d + $beta * $before)}]
         dict set terms $kind [dict create k [format %.4f $k] beta [format %.4f $beta] d_ps [format %.2f $d]]
     }
 
@@ -539,8 +544,10 @@ proc ::model::edge_terms {fit parasitics} {
     set beta [check_beta junction_0 [expr {[measured $fit junction_one loop_over_node] - 1.0}]]
     set one [measured $fit junction_one node_ps]
     set zero [expr {[measured $fit junction_one loop_ps] - $one}]
+    set one_own [expr {[dict get $terms junction k] * [dict get $contexts junction_0 prev_ps]}]
     set d [dict get $contexts junction_0 d_ps]
-    set k [expr {($zero - $beta * $one) / $d}]
+    set k [expr {($zero - $beta * $one_own) / $d}]
+    set zero_own [expr {$k * $d}]
     dict set terms junction_0 [dict create k [format %.4f $k] beta [format %.4f $beta] d_ps [format %.2f $d]]
 
     # The mid stage takes one input edge, from junction 0, at two drives
@@ -552,14 +559,14 @@ proc ::model::edge_terms {fit parasitics} {
         error "model: the mid stage has equal drives at its lowest and top code"
     }
     set k [expr {($slow - $fast) / ($d_slow - $d_fast)}]
-    set beta [check_beta mid [expr {($fast - $k * $d_fast) / $zero}]]
+    set beta [check_beta mid [expr {($fast - $k * $d_fast) / $zero_own}]]
 
     # Error of the terms on a mid stage of long devices, driven by its own
     # junction 0, signed as model over measured less one
     set errors {}
+    set before [expr {[dict get $terms junction_0 k] * [dict get $contexts junction_0_long d_ps]}]
     foreach code {0 top} {
         set measured [measured $fit mid_long_$code node_ps]
-        set before [measured $fit mid_long_$code prev_ps]
         set model [expr {$k * [dict get $contexts mid_long_$code d_ps] + $beta * $before}]
         lappend errors [format %.2f [expr {100.0 * ($model - $measured) / $measured}]]
     }
@@ -569,8 +576,9 @@ proc ::model::edge_terms {fit parasitics} {
     # Fine driver at tap 0 from its two input edges
     set slow [measured $fit fine_tap0_mid0 node_ps]
     set fast [measured $fit fine_tap0_midtop node_ps]
-    set slow_in [measured $fit mid_0 node_ps]
-    set fast_in [measured $fit mid_top node_ps]
+    set mid_k [dict get $terms mid k]
+    set slow_in [expr {$mid_k * $d_slow}]
+    set fast_in [expr {$mid_k * $d_fast}]
     if {abs($slow_in - $fast_in) < 1e-6} {
         error "model: the fine driver's two input edges are equal"
     }
@@ -705,11 +713,9 @@ proc ::model::term {terms kind key} {
 }
 
 # Period of the loop at CODE in ps, and every stage with its load, equation
-# (3) delay and settled delay. Each stage takes its input edge from the one
-# before, around the loop.
+# (3) delay and delay with its input edge. Each stage takes its input edge
+# from the own part of the one before, around the loop.
 proc ::model::solve {fit terms set nets code} {
-    variable sweeps
-    variable settle_ps
     set stages {}
     foreach stage [loop $fit $set $nets $code] {
         lassign $stage name kind fall rise node extra
@@ -722,22 +728,11 @@ proc ::model::solve {fit terms set nets code} {
             k [term $terms $kind k] beta [term $terms $kind beta]]
     }
     set count [llength $stages]
-    set delays [lmap stage $stages {expr {[dict get $stage k] * [dict get $stage d_ps]}}]
-    for {set sweep 0} {$sweep < $sweeps} {incr sweep} {
-        set moved 0.0
-        for {set n 0} {$n < $count} {incr n} {
-            set stage [lindex $stages $n]
-            set before [lindex $delays [expr {($n + $count - 1) % $count}]]
-            set value [expr {[dict get $stage k] * [dict get $stage d_ps] + [dict get $stage beta] * $before}]
-            set moved [expr {max($moved, abs($value - [lindex $delays $n]))}]
-            lset delays $n $value
-        }
-        if {$moved < $settle_ps} {
-            break
-        }
-    }
-    if {$moved >= $settle_ps} {
-        error "model: the loop at code $code did not settle in $sweeps sweeps"
+    set own [lmap stage $stages {expr {[dict get $stage k] * [dict get $stage d_ps]}}]
+    set delays {}
+    for {set n 0} {$n < $count} {incr n} {
+        set before [lindex $own [expr {($n + $count - 1) % $count}]]
+        lappend delays [expr {[lindex $own $n] + [dict get [lindex $stages $n] beta] * $before}]
     }
     set result {}
     foreach stage $stages delay $delays {

@@ -170,5 +170,43 @@ proc ::report::characterisation {fits run} {
             [number [dict get $entry neighbours c_ff_per_um]]]
     }
     lappend text [table {20 20 30 30} $rows] ""
+
+    # Long devices
+    lappend text [heading "6. Long Devices" =] ""
+    lappend text [join {
+        "A mid unit's pull branch is a stack of an input device at 0.13 um at the rail and an enable device of its own length next to the output, of one width."
+        "The stack is characterised as the single devices are, with the input device taking the gate step, and fitted to r(L) / (W + w0(L)) by the enable length L."
+        "Gate capacitance is fitted per length as at 0.13 um."
+        "The channel figure is the charge that a stack with its input device off draws from a swinging output when its enable device is on, less the charge with it off, on the edge where the stack node follows the output (rising for NMOS, falling for PMOS), over the supply."
+        "It is what an on unit's idle stack adds to the mid node."
+    } " "] ""
+    lappend text "The table below gives R W of a 0.3 um NMOS stack and a 0.6 um PMOS stack at two enable lengths, the gate capacitance at 1.0 um, and the channel figure at 1.0 um." ""
+    set rows [list {Corner {N stack 0.13 (ohm um)} {N stack 1.0} {P stack 0.13} {P stack 1.0} {Gate N 1.0 (fF/um)} {Gate P 1.0} {Channel N 1.0 (fF/um)} {Channel P 1.0}}]
+    dict for {name fit} $fits {
+        set row [list $name]
+        foreach {kind width} {n 0.3 p 0.6} {
+            foreach length {0.13 1.0} {
+                set entry [dict get $fit stack $kind $length]
+                lappend row [format %.0f [expr {[dict get $entry r_ohm_um] / ($width + [dict get $entry w0_um]) * $width}]]
+            }
+        }
+        foreach section {gate_length channel} {
+            foreach kind {n p} {
+                lappend row [number [dict get $fit $section $kind 1.0 c_ff_per_um]]
+            }
+        }
+        lappend rows $row
+    }
+    lappend text [table {14 14 12 12 12 14 12 16 12} $rows] ""
+    lappend text [join {
+        "The mid stage is also characterised in a context of long devices: the 0.5 um main inverter dco_mid_main_long and eight dco_mid_unit_long units with 1 um enable pairs, driven by junction 0 and driving the fine driver, at the lowest and the top mid code."
+        "The table below gives the error of the mid stage's input-edge terms, fitted on the first-cut contexts, on that context, as model over measured less one."
+    } " "] ""
+    set rows [list {Corner {Units off (%)} {Units on (%)} {Measured off (ps)} {Measured on (ps)}}]
+    dict for {name fit} $fits {
+        lassign [dict get $fit edge mid long_error_pct] off on
+        lappend rows [list $name $off $on [number [dict get $fit stage mid_long_0 node_ps]] [number [dict get $fit stage mid_long_top node_ps]]]
+    }
+    lappend text [table {14 16 16 20 20} $rows] ""
     return [join $text \n]
 }

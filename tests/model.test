@@ -136,12 +136,16 @@ test model-hand-loads {the node loads of the hand ring are the sums written out 
     lmap stage [dict get $solved stages] {format %.2f [dict get $stage load_ff]}
 } -result {12.90 7.80 4.90}
 
-# Each stage adds beta of the one before, so with one beta everywhere the
-# loop settles at the plain sum over 1 - beta, and k scales it
-test model-input-edge {input-edge terms settle around the loop} -body {
+# Each stage adds beta of the own part of the one before, so with one beta
+# everywhere the period is the plain sum times k (1 + beta)
+test model-input-edge {each stage adds beta of the own part of the one before} -body {
     set solved [::model::solve $hand_fit [hand_terms 0.8 0.25] [hand_set] [hand_nets] {1 1 1}]
-    within [dict get $solved period_ps] [expr {0.8 * 275.23 / 0.75}] 0.01
-} -result ok
+    set stages [dict get $solved stages]
+    set first [lindex $stages 0]
+    set last [lindex $stages end]
+    list [within [dict get $solved period_ps] [expr {0.8 * 275.23 * 1.25}] 0.01] \
+        [within [dict get $first t_ps] [expr {0.8 * ([dict get $first d_ps] + 0.25 * [dict get $last d_ps])}] 0.01]
+} -result {ok ok}
 
 # The load on adds 4 x 0.15 - 2 x 0.15 = 0.3 fF and its coupling 0.1 fF to
 # fine, which the fine driver sees on both edges: ln 2 x 12000 x 0.4

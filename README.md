@@ -2,7 +2,7 @@
 
 temring sizes and lays out a ring digitally controlled oscillator (DCO) for an all-digital PLL on IHP SG13G2, with the 1.2 V devices sg13_lv_nmos and sg13_lv_pmos only. It is written in Tcl and drives ngspice, Magic and KLayout. The ring follows the 3G-DCO scheme of "Digital Controlled Oscillator (DCO) for All Digital Phase-Locked Loop (ADPLL): A Review" (Choong et al., Jurnal Teknologi, 2020, section 3.6): a coarse chain of current-starved inverters with a tap chain of 2:1 junctions, a mid stage of parallel tri-state inverters, and a bank of switchable NAND loads on the fine node.
 
-This release draws the seven unit cells of the ring, and junction 0 as a sized variant of the junction, and signs them off in DRC, LVS and extraction. It characterises the unit devices, the stages of the ring and the wiring at every corner of the corner set, and fits the equations that the sizing takes its sizes from. It writes the top netlist of the ring from a size set, the Verilog decoder of the control word, the top layout with its LEF abstract, and the testbenches that drive the block through the decoder, and signoff judges the specification rows on the block as Magic extracted it. The floorplan of the top layout keeps the nets of the shortest loop short, and the wiring of every net is fitted per um to the block's own extraction. The delay model predicts the period of every code, the fine step and the coverage rows at every corner from the fits and the floorplan, and the benches hold its predictions against the extracted block. The sizing search follows, and every row that is not met stays open in `signoff/pending` with its figure.
+This release draws the seven unit cells of the ring, with junction 0 and the forms that a covering size set needs (a junction with its sides sized apart, a mid unit with a long enable pair, a long main inverter and a wider coarse stage 1) as sized variants, and signs them off in DRC, LVS and extraction. It characterises the unit devices, the stages of the ring and the wiring at every corner of the corner set, and fits the equations that the sizing takes its sizes from. It writes the top netlist of the ring from a size set, the Verilog decoder of the control word, the top layout with its LEF abstract, and the testbenches that drive the block through the decoder, and signoff judges the specification rows on the block as Magic extracted it. The floorplan of the top layout keeps the nets of the shortest loop short, and the wiring of every net is fitted per um to the block's own extraction. The delay model predicts the period of every code, the fine step and the coverage rows at every corner from the fits and the floorplan, and the benches hold its predictions against the extracted block. The sizing search follows, and every row that is not met stays open in `signoff/pending` with its figure.
 
 ## 1. Commands
 
@@ -60,6 +60,18 @@ The cells share a row height of 4.48 um and carry their own substrate and well t
 | dco_nand_load | a b y vdd vss | Wn 0.30, Wp 0.30 | 11.29 |
 | dco_fine_bank | fine fine_0 ... fine_30 vdd vss | 31 loads of 0.30 | 349.98 |
 
+The library also holds the forms that a covering size set needs, each drawn at one size and signed off with the rest. The areas below were reported by `signoff run signoff/dco.toml --only drc,lvs,pex` on the commit that added them.
+
+| Cell | Drawn as | Sizes (um) | Area (um2) |
+|---|---|---|---|
+| dco_junction_0_split | dco_junction | side a Wn 2.00, Wp 4.00 in four fingers, side b Wn 0.40, Wp 0.80 | 36.38 |
+| dco_junction_odd | dco_junction | side a Wn 1.20, Wp 2.40 in three fingers, side b Wn 0.60, Wp 1.20 in two | 36.38 |
+| dco_mid_unit_long | dco_tinv | Wn 0.15, Wp 0.30, enable pair at L 1.00, enable inverter at 0.13 | 16.44 |
+| dco_mid_main_long | dco_inv | Wn 0.50, Wp 1.00 at L 0.50 | 8.06 |
+| dco_coarse_1 | dco_csinv | Wn 0.60, Wp 1.20, starving Wn 1.20, Wp 2.40 at L 0.50 | 29.57 |
+
+The tri-state inverter takes `le`, the length of its stacked enable pair, apart from `l`, which sets its input pair and its enable inverter, and the junction takes the widths of its b side (`wnb`, `wpb`) apart from side a, each side folded into its own fingers. A gate longer than 0.13 um keeps its own width along its whole length and clears the wider diffusion of a contact column by 70 nm of poly, because Magic reads a gate over uneven diffusion as the mean of its two edges.
+
 The delays below were measured by `tests/cells_logic.test` (test csinv-2) at tt, 1.2 V and 27 C, with a 50 ps input edge and one dco_inv as the load. The starved stage slows by a fifth to a quarter after extraction, against a few percent for the inverter. The cause (wiring or diffusion of its offset stacks) was not isolated.
 
 | Cell | Schematic fall / rise (ps) | Extracted fall / rise (ps) |
@@ -73,7 +85,7 @@ The architecture gives no widths for the starved stage, so its first cut repeats
 
 The specification is read from `specs/dco.spec` and the corners from `specs/corners.tcl`. The corner set holds the four locked corners under their locked names (tt, ss_hot, ss_cold, ff_cold) and the other crossings of the tt, ss and ff sections at 1.08 and 1.32 V and at -40 and 125 C under names of their own, 13 in all. `lib/spec.tcl` refuses a missing or unknown key, a garbled number, a duplicate corner, a model section that the kit does not have and a supply outside the specification's range, and an own test holds both files equal to `signoff/dco.limits.toml`.
 
-`bin/temring characterise [-workers N] [-corners NAMES]` runs four ngspice decks per corner, each in a folder of its own under `build/char/run/` with one thread and a fixed seed, on as many workers as the process has cores unless `-workers` is given, and prints a line per finished run. Their results go to `build/char/CORNER.tcl`. The wiring capacitance comes from a Magic extraction of minimum-width wires on metal 1 to metal 3 (`cells/wire_test.tcl`) into `build/char/wire.tcl`. The runs are given below.
+`bin/temring characterise [-workers N] [-corners NAMES]` runs seven ngspice decks per corner, each in a folder of its own under `build/char/run/` with one thread and a fixed seed, on as many workers as the process has cores unless `-workers` is given, and prints a line per finished run. Their results go to `build/char/CORNER.tcl`. The wiring capacitance comes from a Magic extraction of minimum-width wires on metal 1 to metal 3 (`cells/wire_test.tcl`) into `build/char/wire.tcl`. The runs are given below.
 
 | Run | What it measures |
 |---|---|
@@ -81,12 +93,17 @@ The specification is read from `specs/dco.spec` and the corners from `specs/corn
 | capacitances | gate and drain capacitance per width and the on and off input capacitance of the NAND load, as the charge of a full edge over the supply |
 | stages | the mid stage at the lowest and the top mid code into the fine driver, and the fine driver into the fine node and the gate after it (junction 0 at tap 0, the first starved stage at tap 1), with ideal extra loads on the node under test, once with every load of the bank off and once with every load on |
 | coarse | a starved stage into the next one, a junction into the next, junction 1 into junction 0 and the mid stage, and a plain inverter into the next |
+| driver | output resistance of the kit buffer that drives the control pins in the testbenches |
+| stacks | a mid unit's pull branch, the input device at 0.13 um under an enable device at every characterised length, at the widths of the devices run |
+| long | gate capacitance at the starving lengths, and the channel charge that an on unit's idle stack draws from the output (enable device on against off, input device off) |
+
+The stages run also holds a mid stage of the drawn long cells (dco_mid_main_long and eight dco_mid_unit_long), driven by its own junction 0, so that the mid stage's input-edge terms can be tried on long devices.
 
 The stage chains use the cells as extracted by `signoff extract`, with parallel fingers and the 31 loads of the fine bank merged by symmetry into kit devices with `m`. The first-cut mid units (0.15 to 0.37 um, `lib/sizes.tcl`) are not drawn, so the mid stage is a schematic, and where it is only a load it is one unit of the summed widths. Each chain's window follows the corner's switching resistance, and a run whose first edge has not settled by the second fails.
 
 `bin/temring fit` writes `build/fit/CORNER.tcl`. R is fitted to r(L) / (W + w0(L)) from 0.3 um up, because the kit's PMOS weakens per width as it widens and a plain r / W misses by up to 10 percent at the starving lengths. Devices of 0.15 and 0.2 um keep a factor of their own (a 0.15 um NMOS at 0.13 um is about 1.6 times as strong per width as the fit). Capacitances are fitted to c0 + c W, and every stage context gives a node slope (its own delay on both edges against load) and a loop slope (with the gate after it). The fine step of one load is the loop slope of the fine node times the load's C_on - C_off. Every fit is refused when a point lies more than 5 percent from it (against the point for R and C, against the fitted change for stages and wires). `doc/characterisation.rst` gives the fits of every corner and their corner factors against tt beside those of the design review.
 
-The own tests compare the fitted R at tt with V / I of two DC points (within 15 percent), the gate and drain capacitance with the oxide, overlap, fringe and junction values of the kit's model card (within 35 percent), and the fitted fine step with one run of the fine chain in which one real load is switched on (within 20 percent). In that test (fit-kit-7 of `tests/fit.test`) the fitted step at tt and the top mid code is 2.29 ps against 2.05 ps, 12 percent high, so the charge-based C_on - C_off overstates the load's effect on the delay. `tests/fit.test` also holds characterisation under 5 core-minutes. In the `.ci/run` of the commit that added `doc/characterisation.rst`, on a clean clone held to 2 cores, characterisation took 2.56 core-minutes and 81 s, and the whole run 4.0 core-minutes and 149 s.
+The own tests compare the fitted R at tt with V / I of two DC points (within 15 percent), the gate and drain capacitance with the oxide, overlap, fringe and junction values of the kit's model card (within 35 percent), and the fitted fine step with one run of the fine chain in which one real load is switched on (within 20 percent). In that test (fit-kit-7 of `tests/fit.test`) the fitted step at tt and the top mid code is 2.29 ps against 2.05 ps, 12 percent high, so the charge-based C_on - C_off overstates the load's effect on the delay. `tests/fit.test` also holds characterisation under 5 core-minutes, which it misses since the long-device runs came in (listed in `tests/misses` with its figure). In the `.ci/run` of the commit that added `doc/characterisation.rst`, on a clean clone held to 2 cores, characterisation took 2.56 core-minutes and 81 s, and the whole run 4.0 core-minutes and 149 s.
 
 ## 6. Layout of the repository
 
@@ -100,7 +117,7 @@ The own tests compare the fitted R at tt with V / I of two DC points (within 15 
 | `cells/` | Magic Tcl procedures of the unit cells and the wiring test structure |
 | `signoff/` | `dco.toml` (the CI run), `dco_full.toml` (every bench), the locked `dco.limits.toml` and `pending` |
 | `tests/` | tcltest suites, `tests/faults/` for planted faults, `tests/misses` for known failures |
-| `benches/study/` | schematic study of the first-cut ring at tt, run by hand with `benches/study/run_study.sh` |
+| `benches/study/` | studies run by hand: the schematic study of the first-cut ring at tt (`benches/study/run_study.sh`), the step-limit and start-phase studies, and the coverage comparison and second-cut study (section 12) |
 | `doc/` | design review table, the characterisation, extraction and prediction documents and the CI budget |
 
 ## 7. Top cell
@@ -205,6 +222,18 @@ The command prints the loop nets with the error of their model, and the block ca
 
 ## 11. Delay model and prediction
 
-`bin/temring predict` (`make predict`) applies the fitted equations to the size set at every corner of `specs/corners.tcl` (`lib/model.tcl`). Each stage of the loop takes equation (3) of the review on both edges, with R from the fitted r(L) / (W + w0) per finger and C from the fitted gate, drain and NAND load capacitance, the in-cell capacitance of the placed cells and the routed wiring of the floorplan's lengths (section 10). An input-edge term per stage kind, t = k D + beta t_in, is taken from the stages in context, with t_in the delay of the stage before. The fine step is the context's loop slope of the fine node with the gate after it at the tap, interpolated between the lowest and the top mid code, times the effective capacitance step of one load, which the context measures by switching the whole bank on. `doc/prediction.rst` gives the model, its terms at the CI corners and its predictions against the extracted block.
+`bin/temring predict` (`make predict`) applies the fitted equations to the size set at every corner of `specs/corners.tcl` (`lib/model.tcl`). Each stage of the loop takes equation (3) of the review on both edges, with R from the fitted r(L) / (W + w0) per finger and C from the fitted gate, drain and NAND load capacitance, the in-cell capacitance of the placed cells and the routed wiring of the floorplan's lengths (section 10). An input-edge term per stage kind, t = k D + beta k_in D_in, is taken from the stages in context, with k_in D_in the own part of the stage before, because every gate of the ring restores the edge that it passes on. The fine step is the context's loop slope of the fine node with the gate after it at the tap, interpolated between the lowest and the top mid code, times the effective capacitance step of one load, which the context measures by switching the whole bank on. `doc/prediction.rst` gives the model, its terms at the CI corners and its predictions against the extracted block.
 
-The command writes `build/dco/predict.tcl`, a line of figures per corner and a table of the period of every coarse and mid code at fine zero, and `build/dco/trace.tcl`, every device size of the ring with the equations and fitted coefficients that use it at tt. The post scripts of the range and fine benches read the line of `SIGNOFF_CORNER` and print `offset_err_pct` and `step_err_pct`, and they fail on a missing file, corner or figure. The fault `fit_fast_for_slow` writes the R of ff_cold into the fit of ss_hot, and `predicted_offset` must catch it. `tests/model.test` holds the model period of a hand-sized ring to a hand sum of its stage delays, one mid step to equation (5), and one fine step to a driver, load and next-gate run at tt in ngspice.
+The command writes `build/dco/predict.tcl`, a line of figures per corner, a table of the period of every coarse and mid code at fine zero, a line of every mid step, fine range, tap step and mid range of the coverage rows with their ratios, and `build/dco/trace.tcl`, every device size of the ring with the equations and fitted coefficients that use it at tt. The post scripts of the range and fine benches read the line of `SIGNOFF_CORNER` and print `offset_err_pct` and `step_err_pct`, and they fail on a missing file, corner or figure. The fault `fit_fast_for_slow` writes the R of ff_cold into the fit of ss_hot, and `predicted_offset` must catch it. `bin/temring predict -set FILE -out FOLDER` predicts a size set of its own, held in FILE as keys and values like `::sizes::first_set`: its floorplan is drawn in Magic into FOLDER, each placed cell is extracted alone for its in-cell capacitance, and the routed wiring follows the floorplan's lengths with the coefficients fitted to the built block, so the model holds for sizes that the built layout does not have. `benches/study/second_cut.tcl` sizes candidates through it (section 12). A mid unit's branch takes the fitted stack, a gate longer than 0.13 um the gate capacitance of its length, and every unit that is on adds the channel charge of its idle stack to `mid`, on the rising edge for the NMOS stack and on the falling edge for the PMOS stack. `tests/model.test` holds the model period of a hand-sized ring to a hand sum of its stage delays, one mid step to equation (5), and one fine step to a driver, load and next-gate run at tt in ngspice.
+
+## 12. Coverage study
+
+The coverage rows were compared step by step with the cover bench of the extracted first cut at the four CI corners, and hand-chosen second cuts with the new variables were predicted on their own floorplans. Both are outside CI and run by hand, and `doc/prediction.rst` (section 6) gives their figures with the runs that made them. The scripts are listed below.
+
+| Script | Run as | Does |
+|---|---|---|
+| `benches/study/cover_compare.tcl` | `tclsh benches/study/cover_compare.tcl PREDICTION CORNER STEPS LOG` | sets every mid step, fine range, tap step and mid range of a cover run (its `run.log` and the bench's `cover.steps`) against the coverage line of a prediction file |
+| `benches/study/second_cut.tcl` | `tclsh benches/study/second_cut.tcl CANDIDATES OUT` | predicts each candidate of a file (`benches/study/second_cut/grid_1.txt`, `grid_2.txt`) on its own drawn floorplan at the four CI corners and prints the margin of rows 1, 2 and 4 |
+| `benches/study/schematic_predict.tcl` | `tclsh benches/study/schematic_predict.tcl SET_FILE OUT CORNER ...` | predicts a set on schematic nets, for a comparison with a `signoff sim --schematic` cover run |
+
+No covering set was found, and the rows stay open in `signoff/pending` with their figures.
