@@ -257,6 +257,8 @@ The terms of the four CI corners are given below, from ``bin/temring fit`` at co
      - 0.341 / 0.803
      - 0.681 / 0.558
 
+Since the commit that added section 6 a stage takes beta of the own part of the stage before, so k and beta of junction 0, the mid stage and the fine driver are fitted from the own parts of their inputs. At tt they are 1.090 / 0.345, 0.852 / 0.658 and 0.918 / 0.609, and at ss_cold 0.998 / 0.572, 0.815 / 0.935 and 0.896 / 0.803 (``make predict`` of that commit). The mid stage's beta at ss_cold lies near the 0.95 at which the fit refuses a term.
+
 The effective capacitance step of one 0.3 um load in context was 0.544 to 0.549 fF at tt, against 0.513 fF of C_on - C_off and 0.262 fF of coupling between the fine node and the load's output. The coupling thus adds about an eighth of its value to a load's step, where a full swing of the load's output against its input during the fine edge would add all of it. The load's output switching late in the fine edge is the likely cause, which was not traced.
 
 4. Fault
