@@ -161,38 +161,51 @@ proc ::characterise::new_job {name} {
 # delay against load, which leaves out the device's own drain capacitance.
 
 proc ::characterise::devices_job {corner} {
+    return [switching_job $corner resistance]
+}
+
+# A mid unit's stack, the input device at 0.13 um under the enable device
+proc ::characterise::stacks_job {corner} {
+    return [switching_job $corner stack]
+}
+
+proc ::characterise::switching_job {corner type} {
     variable device_step
     variable lengths
     variable widths
     variable load_ff_per_um
     variable device_stop
     set half [expr {[dict get $corner vdd] / 2.0}]
-    set job [new_job devices]
-    set lines [header "characterise devices [dict get $corner name]" $corner]
+    set job [new_job [dict get {resistance devices stack stacks} $type]]
+    set title [dict get {resistance devices stack "mid unit stacks"} $type]
+    set lines [header "characterise $title [dict get $corner name]" $corner]
     lappend lines "Vgate_n gate_n 0 pwl(0 0 50p 0 60p {supply})"
     lappend lines "Vgate_p gate_p 0 pwl(0 {supply} 50p {supply} 60p 0)"
     set measures {}
     set index 0
     foreach kind {n p} {
+        if {$kind eq "n"} {
+            lassign [list gate_n vss vdd sg13_lv_nmos "{supply}" rise fall] gate rail on model start in out
+        } else {
+            lassign {gate_p vdd vss sg13_lv_pmos 0 fall rise} gate rail on model start in out
+        }
         foreach length $lengths {
             foreach width $widths {
                 foreach per_um $load_ff_per_um {
                     incr index
                     set node d$index
                     set load [expr {$per_um * $width}]
-                    if {$kind eq "n"} {
-                        lappend lines "XM$index $node gate_n vss vss sg13_lv_nmos w=[um $width] l=[um $length]"
-                        lappend lines ".ic v($node)={supply}"
-                        set edges "trig v(gate_n) val=$half rise=1 targ v($node) val=$half fall=1"
+                    if {$type eq "stack"} {
+                        lappend lines "XMi$index s$index $gate $rail $rail $model w=[um $width] l=0.13u"
+                        lappend lines "XMe$index $node $on s$index $rail $model w=[um $width] l=[um $length]"
                     } else {
-                        lappend lines "XM$index $node gate_p vdd vdd sg13_lv_pmos w=[um $width] l=[um $length]"
-                        lappend lines ".ic v($node)=0"
-                        set edges "trig v(gate_p) val=$half fall=1 targ v($node) val=$half rise=1"
+                        lappend lines "XM$index $node $gate $rail $rail $model w=[um $width] l=[um $length]"
                     }
+                    lappend lines ".ic v($node)=$start"
                     lappend lines "Cload$index $node 0 [format %gf $load]"
-                    set record [list resistance kind $kind l_um $length w_um $width load_ff [format %g $load]]
+                    set record [list $type kind $kind l_um $length w_um $width load_ff [format %g $load]]
                     set name [figure job $record delay_ps 1e12]
-                    lappend measures "meas tran $name $edges"
+                    lappend measures "meas tran $name trig v($gate) val=$half $in=1 targ v($node) val=$half $out=1"
                 }
             }
         }
@@ -246,48 +259,6 @@ proc ::characterise::driver_job {corner} {
 # input device is off, with the enable device on and off, so that the
 # difference is the charge that an on unit's idle stack draws from mid:
 # its enable channel and the stack node, which follow the output.
-
-proc ::characterise::stacks_job {corner} {
-    variable device_step
-    variable device_stop
-    variable lengths
-    variable widths
-    variable load_ff_per_um
-    set half [expr {[dict get $corner vdd] / 2.0}]
-    set job [new_job stacks]
-    set lines [header "characterise mid unit stacks [dict get $corner name]" $corner]
-    lappend lines "Vgate_n gate_n 0 pwl(0 0 50p 0 60p {supply})"
-    lappend lines "Vgate_p gate_p 0 pwl(0 {supply} 50p {supply} 60p 0)"
-    set measures {}
-    set index 0
-    foreach kind {n p} {
-        foreach length $lengths {
-            foreach width $widths {
-                foreach per_um $load_ff_per_um {
-                    incr index
-                    set load [expr {$per_um * $width}]
-                    if {$kind eq "n"} {
-                        lappend lines "XMi$index s$index gate_n vss vss sg13_lv_nmos w=[um $width] l=0.13u"
-                        lappend lines "XMe$index d$index vdd s$index vss sg13_lv_nmos w=[um $width] l=[um $length]"
-                        lappend lines ".ic v(d$index)={supply}"
-                        set edges "trig v(gate_n) val=$half rise=1 targ v(d$index) val=$half fall=1"
-                    } else {
-                        lappend lines "XMi$index s$index gate_p vdd vdd sg13_lv_pmos w=[um $width] l=0.13u"
-                        lappend lines "XMe$index d$index vss s$index vdd sg13_lv_pmos w=[um $width] l=[um $length]"
-                        lappend lines ".ic v(d$index)=0"
-                        set edges "trig v(gate_p) val=$half fall=1 targ v(d$index) val=$half rise=1"
-                    }
-                    lappend lines "Cload$index d$index 0 [format %gf $load]"
-                    set record [list stack kind $kind l_um $length w_um $width load_ff [format %g $load]]
-                    set name [figure job $record delay_ps 1e12]
-                    lappend measures "meas tran $name $edges"
-                }
-            }
-        }
-    }
-    dict set job deck [control $lines $device_stop $measures $device_step]
-    return $job
-}
 
 proc ::characterise::long_job {corner} {
     variable lengths
