@@ -300,9 +300,9 @@ The own tests of the model are in ``tests/model.test`` and listed below.
    * - ``model-predict-set``, ``model-predict-set-refused``
      - ``bin/temring predict -set`` of the first cut within 0.01 percent of ``make predict``, and a missing, garbled or refused size set that fails
    * - ``model-long-terms``
-     - the mid stage's terms within 5 percent on the long-device context; a listed miss (section 6)
+     - the mid stage's terms within 5 percent on the long-device context; a listed miss (section 6.3)
 
-``tests/hand.test`` compares the fitted stack of a starved unit (0.13 um input, 1.0 um enable) with V / I of two DC points at tt (27 727 against 27 932 ohm for a 0.3 um NMOS stack and 53 780 against 54 375 ohm for a 0.6 um PMOS stack, within 15 percent), and the periods and the first mid step of a ring of two such units, K = 1, on schematic nets with a held ngspice run at tt within 40 percent (321.5 against 393.6 ps at mid 0, and a step of -29.7 against -45.0 ps). Its case ``hand-mid-sign``, with a weaker main inverter and a 4 um fine driver, fails and is listed: the model gives the step from mid 0 to mid 1 as +41.0 ps and the held run as -39.5 ps. ``tests/cover_compare.test`` holds the comparison script of section 6 to a missing or garbled log, mismatched lengths and a ratio that disagrees with the log.
+``tests/hand.test`` compares the fitted stack of a starved unit (0.13 um input, 1.0 um enable) with V / I of two DC points at tt (27 727 against 27 932 ohm for a 0.3 um NMOS stack and 53 780 against 54 375 ohm for a 0.6 um PMOS stack, within 15 percent), and the periods and the first mid step of a ring of two such units, K = 1, on schematic nets with a held ngspice run at tt within 40 percent (321.5 against 393.6 ps at mid 0, and a step of -29.7 against -45.0 ps). Its case ``hand-mid-sign``, with a weaker main inverter and a 4 um fine driver, fails and is listed: the model gives the step from mid 0 to mid 1 as +41.0 ps and the held run as -39.5 ps. ``tests/cover_compare.test`` holds the comparison script of section 6 to a missing or garbled log, mismatched lengths and a ratio that disagrees with the log. ``tests/long_terms.test`` holds the error split of section 6.3 to the slope of the long main inverter worked out by hand from its R entries (within 1 percent), to a main slope and a unit drive set at twice and at half the model, to a top code 10 ps slower and faster, and to a missing context, a garbled, zero or drive-free slope and a corner without a fit, which fail.
 
 6. Coverage
 ===========
@@ -460,3 +460,92 @@ The cover bench of two sets was run on the schematic by ``signoff sim signoff/dc
 On these sets the model misses further than on the first cut. For ``best.tcl`` it predicts the mid steps up to 153 percent high at the upper codes at tt, the fine ranges 31 percent low and the tap steps 4 to 26 percent low, and for ``chained_best.tcl`` it predicts the mid steps up to 175 percent high at the upper codes at tt (7.2 against 2.6 ps from mid 7 to mid 8 at tap 0), the fine ranges 23 to 33 percent low and the tap steps 22 to 26 percent low. Units at a long enable length give less than the model counts: in ``tests/hand.test`` a unit at 1.0 um slowed the held ring where the model made it faster, and the long-device context of the characterisation is predicted 23 to 27 percent fast with its units on (listed misses ``hand-mid-sign`` and ``model-long-terms``).
 
 The link that stops the chain is mid over tap at the first tap step. In each of the 61 sets that meet row 1 the least mid over tap lies at the first tap step at every corner, and for the same stages it does not change with K, so more stages do not move it. On the schematic of ``best.tcl`` at tt that step is 584 ps against 236 to 302 ps for the others, and the mid range is 184 ps, where 1.2 times the first tap step would be 700 ps. A stronger main inverter shrinks the mid range, and more or wider units load ``r_0`` and slow junction 0, which the highest code cannot afford. The search of the next issue must weigh these with a model that holds on long devices, and the rows stay in ``signoff/pending`` (``temring:sizing:second_cut``).
+
+6.3 Mid terms on long devices
+-----------------------------
+
+The long mid stage context of the characterisation (a 0.5/1.0 um main inverter at 0.5 um and eight dco_mid_unit_long units, 0.15/0.30 um with a 1.0 um enable pair) is measured at two loads for each code, so its delay slope against load gives the drive apart from the charge on ``mid``. ``benches/study/long_terms.tcl`` sets these slopes against equation (3) without terms and splits the error of the fitted terms into three parts. Its figures at the four CI corners follow, from ``make predict`` at df18666.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - fitted k of the mid terms
+     - 0.852
+     - 0.858
+     - 0.815
+     - 0.863
+   * - measured over equation (3) slope, units off
+     - 1.066
+     - 1.057
+     - 1.060
+     - 1.073
+   * - measured over modelled drive of the on units
+     - 0.797
+     - 0.790
+     - 0.794
+     - 0.793
+   * - error of the terms, off / on (%)
+     - -12.8 / -25.8
+     - -11.2 / -24.8
+     - -7.0 / -22.9
+     - -14.1 / -26.6
+   * - error with each code scaled by its slope, off / on (%)
+     - 3.1 / -7.3
+     - 3.4 / -7.2
+     - 10.0 / -5.3
+     - 1.8 / -7.6
+   * - charge of one on unit, model / closing (fF)
+     - 1.93 / 2.36
+     - 1.71 / 2.11
+     - 1.59 / 1.92
+     - 2.20 / 2.66
+
+Over all 13 corners the three parts hold their size. Equation (3) with the unit-device R gives the long main inverter's slope within 6 to 7 percent (1.057 to 1.073), where the k of 0.82 to 0.91 fitted on the first-cut contexts takes 9 to 19 percent off it. The on units give 0.77 to 0.81 of the drive that the stack fit gives them. With the drive of each code taken from its measured slope, the error falls to -5 to 10 percent with the units off, the spread of the input-edge term, and -5 to -8 percent with them on, which one on unit closes by loading ``mid`` with 17 to 23 percent more than the idle-stack channel charge that the model counts (1.92 to 2.66 fF against 1.59 to 2.28 fF). The terms of the first-cut contexts therefore do not carry over to long devices, and a model that holds on them needs the terms fitted per device length, the unit drive taken in context rather than from a stack under a fast gate step, and the driving stack's own enable channel counted. A slow input edge on long devices is not the cause of the first part. The ``input_ramp`` run of ``benches/study/run_study.sh`` takes R of single devices at tt from the slope of delay between 10 and 30 fF, with the gate ramped from rail to rail in 10 to 400 ps. At 10 ps it gives the fitted R within 3 percent at every length (NMOS 1.0 um wide, 2282, 3837 and 6529 ohm at 0.13, 0.5 and 1.0 um). Its figures, from the commit that added this section, follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Device, R (ohm)
+     - 10 ps
+     - 100 ps
+     - 200 ps
+     - 400 ps
+   * - NMOS 1.0 um, 0.13 um long
+     - 2282
+     - 2297
+     - 2822
+     - 4371
+   * - NMOS 1.0 um, 0.5 um long
+     - 3837
+     - 3832
+     - 4125
+     - 5928
+   * - NMOS 1.0 um, 1.0 um long
+     - 6529
+     - 6524
+     - 6516
+     - 7356
+   * - PMOS 2.0 um, 0.13 um long
+     - 2255
+     - 2273
+     - 2849
+     - 4410
+   * - PMOS 2.0 um, 0.5 um long
+     - 8220
+     - 8218
+     - 8215
+     - 8231
+   * - PMOS 2.0 um, 1.0 um long
+     - 15575
+     - 15573
+     - 15570
+     - 15565
+
+A slow ramp raises R of the 0.13 um devices most and leaves the 0.5 and 1.0 um PMOS unchanged, so the long main inverter is less, not more, slowed by its input edge than the first-cut stages on which k was fitted. The miss stays listed (``model-long-terms``) and the row open (``temring:model:long_mid``).

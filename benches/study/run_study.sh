@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ============================================================================
-# run_study.sh  Tap jump and fine step runs at tt
+# run_study.sh  Tap jump, fine step and input ramp runs at tt
 # ============================================================================
 
 set -euo pipefail
@@ -23,6 +23,7 @@ runs=(
     "tap_only_late tap_jump.sp   -D case=tap_only -D t_jump=8.29e-9"
     "fine_tap_0    fine_step.sp  -D tap=0"
     "fine_tap_1    fine_step.sp  -D tap=1"
+    "input_ramp    input_ramp.sp"
 )
 
 # Runs named on the command line, or every run
@@ -34,7 +35,7 @@ for run in "${runs[@]}"; do
     fi
 done
 if [[ ${#chosen[@]} -eq 0 ]]; then
-    echo "usage: run_study.sh [jump|tap_only|zero|tap_15_top|jump_late|tap_only_late|fine_tap_0|fine_tap_1 ...]" >&2
+    echo "usage: run_study.sh [jump|tap_only|zero|tap_15_top|jump_late|tap_only_late|fine_tap_0|fine_tap_1|input_ramp ...]" >&2
     exit 2
 fi
 
@@ -75,6 +76,6 @@ printf '%s\n' "${chosen[@]}" | xargs -P 3 -L 1 bash -c 'simulate "$@"' simulate
 for run in "${chosen[@]}"; do
     name=${run%% *}
     echo "== $name ($(cat "$folder/$name.time"))"
-    grep -E '^(case|t_jump|edges|edges_after_jump|period_(before|settled|after_shortest|after_longest)|period_fine_[0-9]+|step_[0-9a-z_]+|tap|rises_[a-z]+_[a-z0-9_]+|swing_[a-z]+_[a-z0-9_]+) = ' \
+    grep -E '^(case|t_jump|edges|edges_after_jump|period_(before|settled|after_shortest|after_longest)|period_fine_[0-9]+|step_[0-9a-z_]+|tap|rises_[a-z]+_[a-z0-9_]+|swing_[a-z]+_[a-z0-9_]+|r_[np]_[0-9]+_[0-9]+) = ' \
         "$folder/$name.log" || echo "run_study: $name printed no figures; see $folder/$name.log"
 done
