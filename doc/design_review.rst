@@ -253,7 +253,7 @@ The fourth round found that no size set within the landed variables comes near t
    * - R4-1
      - The channel and gate area of long devices load the loop nets.
      - The characterisation fits the gate capacitance at every starving length (10.4 fF per um for an NMOS at 1.0 um at tt against 2.23 at 0.13 um) and the channel charge that an on unit's idle stack draws from ``mid`` (9.42 fF per um of NMOS and 7.82 of PMOS at 1.0 um at tt), and the model counts both at every mid code. The long mid stage context (0.5 um main inverter, eight units with 1 um enable pairs) and the hand comparisons of ``tests/hand.test`` show the effect: with the eight units on, the context's stage delay at tt stayed at 389.0 ps against 386.5 ps with them off, and in a held ring at tt one 0.30/0.60 um unit at 1 um slowed the period by 39.5 ps where the model gave 41.0 ps faster.
-     - Open. The model predicts the long context 7 to 17 percent fast with the units off and 23 to 27 percent fast with them on, over the 13 corners (listed misses ``model-long-terms`` and ``hand-mid-sign``, row ``temring:model:long_mid`` in ``signoff/pending``). The load slopes of that context split the error into the first-cut k on the long main inverter (0.82 to 0.91 where its slope gives 1.06 to 1.07), units with 0.77 to 0.81 of the modelled drive, and 17 to 23 percent more charge per on unit than the model counts (Ring DCO: Delay Model and Prediction, section 6.3).
+     - Open. The model predicts the long context 7 to 17 percent fast with the units off and 23 to 27 percent fast with them on, over the 13 corners (listed misses ``model-long-terms`` and ``hand-mid-sign``, row ``temring:model:long_mid`` in ``signoff/pending``). The load slopes of the contexts show the on units short of their modelled drive (0.77 to 0.81 on the long context, 0.54 to 0.62 on the first cut, whose shortfall the fitted k takes up) and 17 to 23 percent more charge per long on unit than the model counts. A slow input edge against a strong stage's own RC raises the units' R, which one k per stage kind cannot follow (Ring DCO: Delay Model and Prediction, section 6.3).
    * - R4-2
      - The coverage chain did not close.
      - ``benches/study/second_cut.tcl`` took 144 size sets in two grids of the new variables, each on its own drawn floorplan (Ring DCO: Delay Model and Prediction, section 6). The floorplan router found no route for 32 of them. Of the 112 predicted, 61 met row 1 at the four CI corners, and the best of those reached a predicted fine over mid of 0.400 and mid over tap of 0.397. Its schematic cover runs gave 0.768 and 0.330 at tt and 0.538 and 0.396 at ss_cold.

@@ -302,7 +302,7 @@ The own tests of the model are in ``tests/model.test`` and listed below.
    * - ``model-long-terms``
      - the mid stage's terms within 5 percent on the long-device context; a listed miss (section 6.3)
 
-``tests/hand.test`` compares the fitted stack of a starved unit (0.13 um input, 1.0 um enable) with V / I of two DC points at tt (27 727 against 27 932 ohm for a 0.3 um NMOS stack and 53 780 against 54 375 ohm for a 0.6 um PMOS stack, within 15 percent), and the periods and the first mid step of a ring of two such units, K = 1, on schematic nets with a held ngspice run at tt within 40 percent (321.5 against 393.6 ps at mid 0, and a step of -29.7 against -45.0 ps). Its case ``hand-mid-sign``, with a weaker main inverter and a 4 um fine driver, fails and is listed: the model gives the step from mid 0 to mid 1 as +41.0 ps and the held run as -39.5 ps. ``tests/cover_compare.test`` holds the comparison script of section 6 to a missing or garbled log, mismatched lengths and a ratio that disagrees with the log. ``tests/long_terms.test`` holds the error split of section 6.3 to the slope of the long main inverter worked out by hand from its R entries (within 1 percent), to a main slope and a unit drive set at twice and at half the model, to a top code 10 ps slower and faster, and to a missing context, a garbled, zero or drive-free slope and a corner without a fit, which fail.
+``tests/hand.test`` compares the fitted stack of a starved unit (0.13 um input, 1.0 um enable) with V / I of two DC points at tt (27 727 against 27 932 ohm for a 0.3 um NMOS stack and 53 780 against 54 375 ohm for a 0.6 um PMOS stack, within 15 percent), and the periods and the first mid step of a ring of two such units, K = 1, on schematic nets with a held ngspice run at tt within 40 percent (321.5 against 393.6 ps at mid 0, and a step of -29.7 against -45.0 ps). Its case ``hand-mid-sign``, with a weaker main inverter and a 4 um fine driver, fails and is listed: the model gives the step from mid 0 to mid 1 as +41.0 ps and the held run as -39.5 ps. ``tests/cover_compare.test`` holds the comparison script of section 6 to a missing or garbled log, mismatched lengths and a ratio that disagrees with the log. ``tests/long_terms.test`` holds the error split of section 6.3 to the slope of the long main inverter worked out by hand from its R entries (within 1 percent), to a main slope and a unit drive set at twice and at half the model, to a top code 10 ps slower and faster, to first-cut units at half and at twice their modelled drive, and to a missing context of either stage, a garbled, zero or drive-free slope and a corner without a fit, which fail.
 
 6. Coverage
 ===========
@@ -464,7 +464,7 @@ The link that stops the chain is mid over tap at the first tap step. In each of 
 6.3 Mid terms on long devices
 -----------------------------
 
-The long mid stage context of the characterisation (a 0.5/1.0 um main inverter at 0.5 um and eight dco_mid_unit_long units, 0.15/0.30 um with a 1.0 um enable pair) is measured at two loads for each code, so its delay slope against load gives the drive apart from the charge on ``mid``. ``benches/study/long_terms.tcl`` sets these slopes against equation (3) without terms and splits the error of the fitted terms into three parts. Its figures at the four CI corners follow, from ``make predict`` at df18666.
+The long mid stage context of the characterisation (a 0.5/1.0 um main inverter at 0.5 um and eight dco_mid_unit_long units, 0.15/0.30 um with a 1.0 um enable pair) and the first-cut mid stage context are each measured at two loads for each code, so the delay slope against load gives the stage's drive apart from the charge on ``mid``. ``benches/study/long_terms.tcl`` sets these slopes against equation (3) without terms and splits the error of the fitted terms on the long context into the drive of the main inverter, the drive of the on units and the charge of the on units. Its figures at the four CI corners follow, from ``make predict`` at df18666.
 
 .. list-table::
    :header-rows: 1
@@ -480,33 +480,35 @@ The long mid stage context of the characterisation (a 0.5/1.0 um main inverter a
      - 0.858
      - 0.815
      - 0.863
-   * - measured over equation (3) slope, units off
-     - 1.066
-     - 1.057
-     - 1.060
-     - 1.073
-   * - measured over modelled drive of the on units
-     - 0.797
-     - 0.790
-     - 0.794
-     - 0.793
-   * - error of the terms, off / on (%)
+   * - main inverter, measured over equation (3) slope, first cut / long
+     - 1.011 / 1.066
+     - 1.013 / 1.057
+     - 1.006 / 1.060
+     - 1.014 / 1.073
+   * - on units, measured over modelled drive, first cut / long
+     - 0.607 / 0.797
+     - 0.578 / 0.790
+     - 0.616 / 0.794
+     - 0.559 / 0.793
+   * - error of the terms on the long context, off / on (%)
      - -12.8 / -25.8
      - -11.2 / -24.8
      - -7.0 / -22.9
      - -14.1 / -26.6
-   * - error with each code scaled by its slope, off / on (%)
+   * - the same with each code scaled by its slope, off / on (%)
      - 3.1 / -7.3
      - 3.4 / -7.2
      - 10.0 / -5.3
      - 1.8 / -7.6
-   * - charge of one on unit, model / closing (fF)
+   * - charge of one long on unit, model / closing (fF)
      - 1.93 / 2.36
      - 1.71 / 2.11
      - 1.59 / 1.92
      - 2.20 / 2.66
 
-Over all 13 corners the three parts hold their size. Equation (3) with the unit-device R gives the long main inverter's slope within 6 to 7 percent (1.057 to 1.073), where the k of 0.82 to 0.91 fitted on the first-cut contexts takes 9 to 19 percent off it. The on units give 0.77 to 0.81 of the drive that the stack fit gives them. With the drive of each code taken from its measured slope, the error falls to -5 to 10 percent with the units off, the spread of the input-edge term, and -5 to -8 percent with them on, which one on unit closes by loading ``mid`` with 17 to 23 percent more than the idle-stack channel charge that the model counts (1.92 to 2.66 fF against 1.59 to 2.28 fF). The terms of the first-cut contexts therefore do not carry over to long devices, and a model that holds on them needs the terms fitted per device length, the unit drive taken in context rather than from a stack under a fast gate step, and the driving stack's own enable channel counted. A slow input edge on long devices is not the cause of the first part. The ``input_ramp`` run of ``benches/study/run_study.sh`` takes R of single devices at tt from the slope of delay between 10 and 30 fF, with the gate ramped from rail to rail in 10 to 400 ps. At 10 ps it gives the fitted R within 3 percent at every length (NMOS 1.0 um wide, 2282, 3837 and 6529 ohm at 0.13, 0.5 and 1.0 um). Its figures, from the commit that added this section, follow.
+Over all 13 corners the parts hold their size. Equation (3) with the unit-device R gives the slope of either main inverter within 1 to 2 percent on the first cut (1.006 to 1.022) and 6 to 7 percent on the long context (1.057 to 1.073). The on units fall short of the stack fit in both, with 0.54 to 0.62 of the modelled drive on the first cut and 0.77 to 0.81 on the long context. The mid term k is fitted from the change of delay between the two codes of the first cut, so it takes up the first cut's shortfall of unit drive and comes out at 0.82 to 0.91, and on the long context, whose units fall short by less and whose main inverter holds equation (3), it makes the stage 7 to 17 percent fast with the units off. With the drive of each code taken from its measured slope, the error on the long context falls to -5 to 10 percent with the units off, the spread of the input-edge term, and -5 to -8 percent with them on, which one on unit closes by loading ``mid`` with 17 to 23 percent more than the idle-stack channel charge that the model counts (1.92 to 2.66 fF against 1.59 to 2.28 fF).
+
+The shortfall of the units follows the strength of the stage against its input edge. The ``input_ramp`` run of ``benches/study/run_study.sh`` takes R of single devices at tt from the slope of delay between 10 and 30 fF, with the gate ramped from rail to rail in 10 to 400 ps. At 10 ps it gives the fitted R within 3 percent at every length (NMOS 1.0 um wide, 2282, 3837 and 6529 ohm at 0.13, 0.5 and 1.0 um). Its figures, from the commit that added this section, follow.
 
 .. list-table::
    :header-rows: 1
@@ -548,4 +550,4 @@ Over all 13 corners the three parts hold their size. Equation (3) with the unit-
      - 15570
      - 15565
 
-A slow ramp raises R of the 0.13 um devices most and leaves the 0.5 and 1.0 um PMOS unchanged, so the long main inverter is less, not more, slowed by its input edge than the first-cut stages on which k was fitted. The miss stays listed (``model-long-terms``) and the row open (``temring:model:long_mid``).
+R rises once the ramp is long against the device's own RC on the load. The 0.13 um NMOS, about 46 ps into 20 fF, gains 24 percent at 200 ps and 92 percent at 400 ps, and the 1.0 um NMOS, about 130 ps, gains 13 percent at 400 ps only. At the top code the on units make the stage's RC short against the edge from junction 0, so their R rises, and more so where the 0.13 um input device is half of the stack's R (first cut) than about a fifth of it (1.0 um enable). With the units off, the weak main inverter's RC is long against the same edge and its slope follows equation (3). A single k per stage kind cannot hold both, so a model that holds on long devices needs R that depends on the input edge over the stage's own RC, and the driving stack's enable channel counted with the idle one. These causes are read from the slopes and the ramp run, and no model of that form was tried. The miss stays listed (``model-long-terms``) and the row open (``temring:model:long_mid``).

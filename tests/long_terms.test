@@ -99,6 +99,23 @@ test long-terms-error-matches-fit {the error at codes 0 and top is the one the f
     set results
 } -result {ok ok}
 
+test long-terms-first-cut {first-cut units at half and at twice the modelled drive give 0.5 and 2} -body {
+    set ring [::model::first_ring_mid]
+    set main [dict get $ring main]
+    set units [dict get $ring units]
+    set off [::long_terms::model_slope $fit 0 $main $units]
+    set top [::long_terms::model_slope $fit [llength $units] $main $units]
+    set results {}
+    foreach drive {0.5 2.0} {
+        set case $fit
+        dict set case stage mid_0 node_ps_per_ff $off
+        dict set case stage mid_top node_ps_per_ff [expr {1.0 / (1.0 / $off + $drive * (1.0 / $top - 1.0 / $off))}]
+        set parts [::long_terms::split_error $case $parasitics]
+        lappend results [within [dict get $parts first_unit_drive] $drive 0.1] [within [dict get $parts first_main_k] 1.0 0.1]
+    }
+    set results
+} -result {ok ok ok ok}
+
 # ----------------------------------------------------------------------------
 # Refusals
 # ----------------------------------------------------------------------------
@@ -107,6 +124,12 @@ test long-terms-missing-context {a fit without the top code of the long context 
     set case $fit
     dict unset case stage mid_long_top
     refused {::long_terms::split_error $case $parasitics} "*mid_long_top*"
+} -result refused
+
+test long-terms-missing-first-cut {a fit without the first cut's top code fails} -body {
+    set case $fit
+    dict unset case stage mid_top
+    refused {::long_terms::split_error $case $parasitics} "*context mid_top"
 } -result refused
 
 test long-terms-garbled-slope {a slope that is not a number fails} -body {

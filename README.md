@@ -235,7 +235,7 @@ The coverage rows were compared step by step with the cover bench of the extract
 | `benches/study/cover_compare.tcl` | `tclsh benches/study/cover_compare.tcl PREDICTION CORNER STEPS LOG` | sets every mid step, fine range, tap step and mid range of a cover run (its `run.log` and the bench's `cover.steps`) against the coverage line of a prediction file |
 | `benches/study/second_cut.tcl` | `tclsh benches/study/second_cut.tcl CANDIDATES OUT` | predicts each candidate of a file (`benches/study/second_cut/grid_1.txt`, `grid_2.txt`) on its own drawn floorplan at the four CI corners and prints the margin of rows 1, 2 and 4 |
 | `benches/study/schematic_predict.tcl` | `tclsh benches/study/schematic_predict.tcl SET_FILE OUT CORNER ...` | predicts a set on schematic nets, for a comparison with a `signoff sim --schematic` cover run |
-| `benches/study/long_terms.tcl` | `tclsh benches/study/long_terms.tcl CORNER ...` | splits the error of the mid terms on the long mid stage context into the main inverter's k, the drive of the on units and their charge on `mid`, from the load slopes in `build/fit` (Ring DCO: Delay Model and Prediction, section 6.3) |
+| `benches/study/long_terms.tcl` | `tclsh benches/study/long_terms.tcl CORNER ...` | splits the error of the mid terms on the long mid stage context into the drive of the main inverter, the drive of the on units and their charge on `mid`, and gives the same drive split for the first-cut context, from the load slopes in `build/fit` (Ring DCO: Delay Model and Prediction, section 6.3) |
 | `benches/study/input_ramp.sp` | `benches/study/run_study.sh input_ramp` | R of single devices at three lengths at tt under gate ramps of 10 to 400 ps |
 
 No covering set was found, and the rows stay open in `signoff/pending` with their figures.
