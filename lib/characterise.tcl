@@ -254,17 +254,17 @@ proc ::characterise::driver_job {corner} {
 # ----------------------------------------------------------------------------
 # The stack is a mid unit's pull branch: the input device at 0.13 um at the
 # rail takes the gate step, and the enable device of the swept length sits
-# on the load with its gate on, fitted as the single devices are. Gate charge is swept against length as in
-# the capacitance runs. The channel runs swing the output of a stack whose
-# input device is off, with the enable device on and off, so that the
-# difference is the charge that an on unit's idle stack draws from mid:
-# its enable channel and the stack node, which follow the output.
+# on the load with its gate on, fitted as the single devices are. Gate charge
+# is swept against length as in the capacitance runs. The channel runs swing
+# the output of a stack whose input device is off, with the enable device on
+# and off, so that the difference is the charge that an on unit's idle stack
+# draws from mid: its enable channel and the stack node, which follow the
+# output.
 
 proc ::characterise::long_job {corner} {
     variable lengths
     variable long_lengths
     variable cap_widths
-    variable gate_partner
     variable cap_edge
     set job [new_job long]
     set lines [header "characterise long devices [dict get $corner name]" $corner]
@@ -275,23 +275,12 @@ proc ::characterise::long_job {corner} {
 
     # Gate charge against length
     foreach kind {n p} {
-        set partner [dict get $gate_partner $kind]
         foreach length $long_lengths {
             foreach width $cap_widths {
                 incr index
-                lappend lines "Vsense$index in g$index 0"
-                if {$kind eq "n"} {
-                    lappend lines "XMn$index y$index g$index vss vss sg13_lv_nmos w=[um $width] l=[um $length]"
-                    lappend lines "XMp$index y$index in vdd vdd sg13_lv_pmos w=[um $partner] l=0.13u"
-                } else {
-                    lappend lines "XMn$index y$index in vss vss sg13_lv_nmos w=[um $partner] l=0.13u"
-                    lappend lines "XMp$index y$index g$index vdd vdd sg13_lv_pmos w=[um $width] l=[um $length]"
-                }
-                lappend lines "Cy$index y$index 0 2f"
-                dict for {direction window} $windows {
-                    set name [figure job [list gate_length kind $kind l_um $length w_um $width edge $direction] charge_fc 1e15]
-                    lappend measures "meas tran $name integ i(Vsense$index) from=[lindex $window 0] to=[lindex $window 1]"
-                }
+                lappend lines {*}[gate_stage $index $kind $width $length]
+                lappend measures {*}[charge_measures job $index $windows \
+                    [list gate_length kind $kind l_um $length w_um $width]]
             }
         }
     }
@@ -307,11 +296,8 @@ proc ::characterise::long_job {corner} {
                     lappend lines "Vsense$index in y$index 0"
                     lappend lines "XMe$index y$index $gate s$index $rail $model w=[um $width] l=[um $length]"
                     lappend lines "XMi$index s$index $rail $rail $rail $model w=[um $width] l=0.13u"
-                    dict for {direction window} $windows {
-                        set record [list channel kind $kind l_um $length w_um $width state $state edge $direction]
-                        set name [figure job $record charge_fc 1e15]
-                        lappend measures "meas tran $name integ i(Vsense$index) from=[lindex $window 0] to=[lindex $window 1]"
-                    }
+                    lappend measures {*}[charge_measures job $index $windows \
+                        [list channel kind $kind l_um $length w_um $width state $state]]
                 }
             }
         }
@@ -326,9 +312,36 @@ proc ::characterise::long_job {corner} {
 # Charge is integrated through a 0 V source in series with the terminal over
 # each input edge, so the Miller charge of a switching drain is included.
 
+# Inverter of the swept gate, KIND at WIDTH and LENGTH, with a 0.13 um
+# complement of the fixed partner width, its gate charge sensed by Vsense
+proc ::characterise::gate_stage {index kind width length} {
+    variable gate_partner
+    set partner [dict get $gate_partner $kind]
+    set lines [list "Vsense$index in g$index 0"]
+    if {$kind eq "n"} {
+        lappend lines "XMn$index y$index g$index vss vss sg13_lv_nmos w=[um $width] l=[um $length]"
+        lappend lines "XMp$index y$index in vdd vdd sg13_lv_pmos w=[um $partner] l=0.13u"
+    } else {
+        lappend lines "XMn$index y$index in vss vss sg13_lv_nmos w=[um $partner] l=0.13u"
+        lappend lines "XMp$index y$index g$index vdd vdd sg13_lv_pmos w=[um $width] l=[um $length]"
+    }
+    lappend lines "Cy$index y$index 0 2f"
+    return $lines
+}
+
+# Charge through Vsense of INDEX over each edge's window, as figures of RECORD
+proc ::characterise::charge_measures {job_var index windows record} {
+    upvar 1 $job_var job
+    set measures {}
+    dict for {direction window} $windows {
+        set name [figure job [concat $record [list edge $direction]] charge_fc 1e15]
+        lappend measures "meas tran $name integ i(Vsense$index) from=[lindex $window 0] to=[lindex $window 1]"
+    }
+    return $measures
+}
+
 proc ::characterise::capacitances_job {corner} {
     variable cap_widths
-    variable gate_partner
     variable cap_edge
     set job [new_job capacitances]
     set lines [header "characterise capacitances [dict get $corner name]" $corner]
@@ -339,24 +352,10 @@ proc ::characterise::capacitances_job {corner} {
 
     # Gate: the swept device in an inverter with a fixed complement
     foreach kind {n p} {
-        set partner [dict get $gate_partner $kind]
         foreach width $cap_widths {
             incr index
-            set wn [expr {$kind eq "n" ? $width : $partner}]
-            set wp [expr {$kind eq "p" ? $width : $partner}]
-            lappend lines "Vsense$index in g$index 0"
-            if {$kind eq "n"} {
-                lappend lines "XMn$index y$index g$index vss vss sg13_lv_nmos w=[um $wn] l=0.13u"
-                lappend lines "XMp$index y$index in vdd vdd sg13_lv_pmos w=[um $wp] l=0.13u"
-            } else {
-                lappend lines "XMn$index y$index in vss vss sg13_lv_nmos w=[um $wn] l=0.13u"
-                lappend lines "XMp$index y$index g$index vdd vdd sg13_lv_pmos w=[um $wp] l=0.13u"
-            }
-            lappend lines "Cy$index y$index 0 2f"
-            dict for {direction window} $windows {
-                set name [figure job [list gate kind $kind w_um $width edge $direction] charge_fc 1e15]
-                lappend measures "meas tran $name integ i(Vsense$index) from=[lindex $window 0] to=[lindex $window 1]"
-            }
+            lappend lines {*}[gate_stage $index $kind $width 0.13]
+            lappend measures {*}[charge_measures job $index $windows [list gate kind $kind w_um $width]]
         }
     }
 
@@ -370,10 +369,7 @@ proc ::characterise::capacitances_job {corner} {
             } else {
                 lappend lines "XMd$index d$index vdd vdd vdd sg13_lv_pmos w=[um $width] l=0.13u"
             }
-            dict for {direction window} $windows {
-                set name [figure job [list drain kind $kind w_um $width edge $direction] charge_fc 1e15]
-                lappend measures "meas tran $name integ i(Vsense$index) from=[lindex $window 0] to=[lindex $window 1]"
-            }
+            lappend measures {*}[charge_measures job $index $windows [list drain kind $kind w_um $width]]
         }
     }
 
@@ -385,10 +381,7 @@ proc ::characterise::capacitances_job {corner} {
             incr index
             lappend lines "Vsense$index in a$index 0"
             lappend lines "Xload$index a$index $level y$index vdd vss $cell"
-            dict for {direction window} $windows {
-                set name [figure job [list nand_load state $state w_um $width edge $direction] charge_fc 1e15]
-                lappend measures "meas tran $name integ i(Vsense$index) from=[lindex $window 0] to=[lindex $window 1]"
-            }
+            lappend measures {*}[charge_measures job $index $windows [list nand_load state $state w_um $width]]
         }
     }
     dict set job deck [control $lines 2.2e-9 $measures]
