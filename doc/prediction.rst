@@ -550,4 +550,4 @@ The shortfall of the units follows the strength of the stage against its input e
      - 15570
      - 15565
 
-R rises once the ramp is long against the device's own RC on the load. The 0.13 um NMOS, about 46 ps into 20 fF, gains 24 percent at 200 ps and 92 percent at 400 ps, and the 1.0 um NMOS, about 130 ps, gains 13 percent at 400 ps only. At the top code the on units make the stage's RC short against the edge from junction 0, so their R rises, and more so where the 0.13 um input device is half of the stack's R (first cut) than about a fifth of it (1.0 um enable). With the units off, the weak main inverter's RC is long against the same edge and its slope follows equation (3). A single k per stage kind cannot hold both, so a model that holds on long devices needs R that depends on the input edge over the stage's own RC, and the driving stack's enable channel counted with the idle one. These causes are read from the slopes and the ramp run, and no model of that form was tried. The miss stays listed (``model-long-terms``) and the row open (``temring:model:long_mid``).
+R rises once the ramp is long against the device's own RC on the load. The 0.13 um NMOS, about 46 ps into 20 fF, gains 24 percent at 200 ps and 92 percent at 400 ps, and the 1.0 um NMOS, about 130 ps, gains 13 percent at 400 ps only. At the top code the on units make the stage's RC short against the edge from junction 0, so their R rises, and more so where the 0.13 um input device is half of the stack's R (first cut) than about a fifth of it (1.0 um enable). With the units off, the weak main inverter's RC is long against the same edge and its slope follows equation (3). The shortfall points the same way as the first cut's low mid steps at the upper codes in section 6.1 (2.0 against 3.1 ps from mid 22 to mid 23 at tt), because a unit of less drive in a stage of less drive changes the delay more, but how much of that error it accounts for was not worked out. A single k per stage kind cannot hold both codes, so a model that holds on long devices needs R that depends on the input edge over the stage's own RC, and the driving stack's enable channel counted with the idle one. These causes are read from the slopes and the ramp run, and no model of that form was tried. The miss stays listed (``model-long-terms``) and the row open (``temring:model:long_mid``).
