@@ -404,6 +404,180 @@ The comparison misses its 10 percent at both corners. Three causes remain. The m
 
 The offsets of the same runs, at code zero, are predicted 4.6 to 5.6 percent low by the current form (7178.6 against 7548.2 ps at tt, 11336.2 against 12013 ps at ss_cold), against 1.8 to 10.1 percent high by the chained form in section 2.
 
+Every step at tt and ss_cold is given below as ``benches/study/cover_compare.tcl`` printed it, from ``signoff sim signoff/dco_full.toml cover`` on a clone of 4226bb4 (28 minutes for the four corners side by side, 7548.2 ps at code zero at tt and 12013 ps at ss_cold as in the runs above) and the ``make predict`` of the same clone. The worst errors and least ratios are those of the tables above, and the reports are kept in ``benches/study/cover_first_cut/``. The error of the mid step grows with the mid code, from +1.3 percent at mid 0 to -41.0 percent at mid 19 at tap 0 at tt, as more units are on (section 6.3).
+
+::
+
+    Cover comparison at tt (ps, error in percent of simulated)
+
+    Tap 0 (coarse 7), fine zero: T(m) - T(m + 1), fine range at m, ratio
+     mid  mid step                       fine range                     fine over mid
+           predicted  simulated    err%   predicted  simulated    err%   predicted  simulated    err%
+       0     314.447    310.445    +1.3      57.470     63.802    -9.9      0.1828     0.2055   -11.1
+       1     155.629    176.924   -12.0      57.251     56.693    +1.0      0.3679     0.3204   +14.8
+       2      92.954    113.795   -18.3      57.017     54.770    +4.1      0.6134     0.4813   +27.4
+       3      61.688     79.288   -22.2      56.769     54.081    +5.0      0.9203     0.6821   +34.9
+       4      43.823     58.913   -25.6      56.506     54.102    +4.4      1.2894     0.9183   +40.4
+       5      32.656     45.266   -27.9      56.228     53.860    +4.4      1.7218     1.1899   +44.7
+       6      25.558     35.997   -29.0      55.935     53.909    +3.8      2.1885     1.4976   +46.1
+       7      20.487     29.443   -30.4      55.628     53.902    +3.2      2.7152     1.8307   +48.3
+       8      16.743     24.540   -31.8      55.305     53.941    +2.5      3.3032     2.1981   +50.3
+       9      13.903     20.654   -32.7      54.968     53.868    +2.0      3.9536     2.6081   +51.6
+      10      11.701     17.736   -34.0      54.615     53.910    +1.3      4.6676     3.0396   +53.6
+      11       9.961     15.318   -35.0      54.248     53.980    +0.5      5.4461     3.5240   +54.5
+      12       8.564     13.504   -36.6      53.866     53.909    -0.1      6.2901     3.9921   +57.6
+      13       7.426     11.872   -37.5      53.468     53.870    -0.7      7.2002     4.5376   +58.7
+      14       6.488     10.517   -38.3      53.056     53.877    -1.5      8.1771     5.1228   +59.6
+      15       5.707      9.357   -39.0      52.628     53.861    -2.3      9.2214     5.7562   +60.2
+      16       5.109      8.547   -40.2      52.185     53.892    -3.2     10.2133     6.3053   +62.0
+      17       4.595      7.620   -39.7      51.727     53.679    -3.6     11.2569     7.0445   +59.8
+      18       4.150      6.725   -38.3      51.254     53.734    -4.6     12.3515     7.9902   +54.6
+      19       3.761      6.375   -41.0      50.765     53.861    -5.7     13.4966     8.4488   +59.7
+      20       3.421      5.558   -38.4      50.261     53.621    -6.3     14.6911     9.6476   +52.3
+      21       3.122      5.036   -38.0      49.741     53.774    -7.5     15.9337    10.6780   +49.2
+      22       2.857      4.624   -38.2      49.206     53.841    -8.6     17.2230    11.6439   +47.9
+
+    Tap 1 (coarse 6), fine zero: T(m) - T(m + 1), fine range at m, ratio
+     mid  mid step                       fine range                     fine over mid
+           predicted  simulated    err%   predicted  simulated    err%   predicted  simulated    err%
+       0     314.447    372.586   -15.6      61.425     61.870    -0.7      0.1953     0.1661   +17.6
+       1     155.629    192.659   -19.2      61.206     61.048    +0.3      0.3933     0.3169   +24.1
+       2      92.954    119.451   -22.2      60.972     61.067    -0.2      0.6559     0.5112   +28.3
+       3      61.688     82.128   -24.9      60.723     61.064    -0.6      0.9844     0.7435   +32.4
+       4      43.823     60.364   -27.4      60.459     61.120    -1.1      1.3796     1.0125   +36.3
+       5      32.656     46.502   -29.8      60.179     61.110    -1.5      1.8428     1.3141   +40.2
+       6      25.558     36.659   -30.3      59.885     61.001    -1.8      2.3431     1.6640   +40.8
+       7      20.487     30.100   -31.9      59.574     61.210    -2.7      2.9078     2.0335   +43.0
+       8      16.743     24.851   -32.6      59.248     61.161    -3.1      3.5387     2.4611   +43.8
+       9      13.903     21.267   -34.6      58.906     61.274    -3.9      4.2369     2.8812   +47.1
+      10      11.701     17.774   -34.2      58.549     61.069    -4.1      5.0038     3.4359   +45.6
+      11       9.961     15.642   -36.3      58.175     61.221    -5.0      5.8404     3.9139   +49.2
+      12       8.564     13.436   -36.3      57.786     61.318    -5.8      6.7478     4.5637   +47.9
+      13       7.426     12.034   -38.3      57.380     61.305    -6.4      7.7270     5.0943   +51.7
+      14       6.488     10.397   -37.6      56.958     61.170    -6.9      8.7786     5.8834   +49.2
+      15       5.707      9.435   -39.5      56.520     61.335    -7.9      9.9032     6.5008   +52.3
+      16       5.109      8.559   -40.3      56.064     61.357    -8.6     10.9725     7.1687   +53.1
+      17       4.595      7.337   -37.4      55.593     61.201    -9.2     12.0981     8.3414   +45.0
+      18       4.150      6.797   -38.9      55.104     61.288   -10.1     13.2794     9.0169   +47.3
+      19       3.761      5.925   -36.5      54.598     61.216   -10.8     14.5157    10.3318   +40.5
+      20       3.421      5.505   -37.9      54.075     61.359   -11.9     15.8059    11.1460   +41.8
+      21       3.122      4.942   -36.8      53.534     61.300   -12.7     17.1487    12.4039   +38.3
+      22       2.857      4.499   -36.5      52.976     61.275   -13.5     18.5425    13.6197   +36.1
+
+    Mid and fine zero: T(c) - T(c + 1), mid range at c, ratio
+    coarse tap  tap step                       mid range                      mid over tap
+                 predicted  simulated    err%   predicted  simulated    err%   predicted  simulated    err%
+         0   7     500.400    515.586    -2.9     854.751   1091.985   -21.7      1.7081     2.1179   -19.4
+         1   6     705.311    739.731    -4.7     854.751   1092.065   -21.7      1.2119     1.4763   -17.9
+         2   5     664.556    740.161   -10.2     854.751   1092.034   -21.7      1.2862     1.4754   -12.8
+         3   4     704.751    810.515   -13.0     854.751   1092.226   -21.7      1.2128     1.3476   -10.0
+         4   3     718.203    741.792    -3.2     854.751   1092.769   -21.8      1.1901     1.4731   -19.2
+         5   2     880.180    850.614    +3.5     854.751   1095.581   -22.0      0.9711     1.2880   -24.6
+         6   1    1075.170   1125.144    -4.4     854.751   1108.849   -22.9      0.7950     0.9855   -19.3
+
+    Worst error of each kind
+    kind                 at                    predicted  simulated    err%
+    mid_steps_tap0       tap 0 mid 19              3.761      6.375   -41.0
+    fine_ranges_tap0     tap 0 mid 0              57.470     63.802    -9.9
+    fine_over_mid_tap0   tap 0 mid 16            10.2133     6.3053   +62.0
+    mid_steps_tap1       tap 1 mid 16              5.109      8.559   -40.3
+    fine_ranges_tap1     tap 1 mid 22             52.976     61.275   -13.5
+    fine_over_mid_tap1   tap 1 mid 16            10.9725     7.1687   +53.1
+    tap_steps            coarse 3 tap 4          704.751    810.515   -13.0
+    mid_ranges           coarse 6 tap 1          854.751   1108.849   -22.9
+    mid_over_tap         coarse 5 tap 2           0.9711     1.2880   -24.6
+
+    Least ratio of each row
+    row            predicted at          predicted   simulated at          simulated
+    fine_over_mid  tap 0 mid 0              0.1828   tap 1 mid 0              0.1661
+    mid_over_tap   coarse 6 tap 1           0.7950   coarse 6 tap 1           0.9855
+
+::
+
+    Cover comparison at ss_cold (ps, error in percent of simulated)
+
+    Tap 0 (coarse 7), fine zero: T(m) - T(m + 1), fine range at m, ratio
+     mid  mid step                       fine range                     fine over mid
+           predicted  simulated    err%   predicted  simulated    err%   predicted  simulated    err%
+       0     520.760    609.387   -14.5      85.782     89.538    -4.2      0.1647     0.1469   +12.1
+       1     263.566    330.186   -20.2      85.506     84.205    +1.5      0.3244     0.2550   +27.2
+       2     159.384    208.178   -23.4      85.212     82.982    +2.7      0.5346     0.3986   +34.1
+       3     106.621    143.768   -25.8      84.899     82.689    +2.7      0.7963     0.5752   +38.4
+       4      76.168    105.656   -27.9      84.567     82.619    +2.4      1.1103     0.7820   +42.0
+       5      56.995     80.888   -29.5      84.217     82.640    +1.9      1.4776     1.0217   +44.6
+       6      44.818     64.111   -30.1      83.848     82.734    +1.3      1.8709     1.2905   +45.0
+       7      36.052     52.183   -30.9      83.460     82.758    +0.8      2.3150     1.5859   +46.0
+       8      29.541     43.075   -31.4      83.053     82.817    +0.3      2.8114     1.9226   +46.2
+       9      24.581     36.237   -32.2      82.628     82.840    -0.3      3.3615     2.2861   +47.0
+      10      20.720     30.770   -32.7      82.183     82.821    -0.8      3.9665     2.6916   +47.4
+      11      17.660     26.659   -33.8      81.720     82.905    -1.4      4.6275     3.1098   +48.8
+      12      15.197     23.092   -34.2      81.237     82.826    -1.9      5.3455     3.5868   +49.0
+      13      13.189     20.327   -35.1      80.736     82.930    -2.6      6.1217     4.0798   +50.0
+      14      11.531     17.951   -35.8      80.216     82.916    -3.3      6.9568     4.6190   +50.6
+      15      10.148     16.013   -36.6      79.676     82.963    -4.0      7.8516     5.1810   +51.5
+      16       9.104     14.212   -35.9      79.117     82.939    -4.6      8.6904     5.8358   +48.9
+      17       8.202     12.769   -35.8      78.539     82.954    -5.3      9.5753     6.4965   +47.4
+      18       7.418     11.428   -35.1      77.941     82.943    -6.0     10.5064     7.2579   +44.8
+      19       6.733     10.341   -34.9      77.324     82.897    -6.7     11.4838     8.0163   +43.3
+      20       6.131      9.305   -34.1      76.688     82.980    -7.6     12.5074     8.9178   +40.3
+      21       5.600      8.488   -34.0      76.031     82.985    -8.4     13.5767     9.7767   +38.9
+      22       5.129      7.691   -33.3      75.356     82.940    -9.1     14.6912    10.7840   +36.2
+
+    Tap 1 (coarse 6), fine zero: T(m) - T(m + 1), fine range at m, ratio
+     mid  mid step                       fine range                     fine over mid
+           predicted  simulated    err%   predicted  simulated    err%   predicted  simulated    err%
+       0     520.760    659.117   -21.0      89.733     95.019    -5.6      0.1723     0.1442   +19.5
+       1     263.566    340.002   -22.5      89.481     94.589    -5.4      0.3395     0.2782   +22.0
+       2     159.384    210.877   -24.4      89.211     94.657    -5.8      0.5597     0.4489   +24.7
+       3     106.621    144.666   -26.3      88.925     94.664    -6.1      0.8340     0.6544   +27.5
+       4      76.168    106.123   -28.2      88.620     94.541    -6.3      1.1635     0.8909   +30.6
+       5      56.995     81.259   -29.9      88.298     94.576    -6.6      1.5492     1.1639   +33.1
+       6      44.818     64.338   -30.3      87.958     94.549    -7.0      1.9626     1.4696   +33.5
+       7      36.052     52.430   -31.2      87.599     94.568    -7.4      2.4298     1.8037   +34.7
+       8      29.541     43.215   -31.6      87.223     94.551    -7.8      2.9526     2.1879   +35.0
+       9      24.581     36.336   -32.4      86.828     94.614    -8.2      3.5324     2.6039   +35.7
+      10      20.720     30.926   -33.0      86.415     94.583    -8.6      4.1707     3.0584   +36.4
+      11      17.660     26.611   -33.6      85.982     94.594    -9.1      4.8688     3.5547   +37.0
+      12      15.197     23.223   -34.6      85.531     94.623    -9.6      5.6281     4.0745   +38.1
+      13      13.189     20.305   -35.0      85.061     94.627   -10.1      6.4496     4.6603   +38.4
+      14      11.531     17.944   -35.7      84.572     94.608   -10.6      7.3345     5.2724   +39.1
+      15      10.148     15.899   -36.2      84.063     94.539   -11.1      8.2839     5.9462   +39.3
+      16       9.104     14.129   -35.6      83.534     94.630   -11.7      9.1756     6.6976   +37.0
+      17       8.202     12.649   -35.2      82.985     94.613   -12.3     10.1174     7.4799   +35.3
+      18       7.418     11.321   -34.5      82.416     94.605   -12.9     11.1097     8.3566   +32.9
+      19       6.733     10.178   -33.8      81.827     94.595   -13.5     12.1526     9.2941   +30.8
+      20       6.131      9.138   -32.9      81.217     94.584   -14.1     13.2461    10.3506   +28.0
+      21       5.600      8.264   -32.2      80.587     94.629   -14.8     14.3901    11.4508   +25.7
+      22       5.129      7.466   -31.3      79.935     94.687   -15.6     15.5839    12.6824   +22.9
+
+    Mid and fine zero: T(c) - T(c + 1), mid range at c, ratio
+    coarse tap  tap step                       mid range                      mid over tap
+                 predicted  simulated    err%   predicted  simulated    err%   predicted  simulated    err%
+         0   7     787.117    793.080    -0.8    1455.247   1936.860   -24.9      1.8488     2.4422   -24.3
+         1   6    1089.411   1133.470    -3.9    1455.247   1936.983   -24.9      1.3358     1.7089   -21.8
+         2   5    1026.746   1134.436    -9.5    1455.247   1937.174   -24.9      1.4173     1.7076   -17.0
+         3   4    1089.760   1254.591   -13.1    1455.247   1937.444   -24.9      1.3354     1.5443   -13.5
+         4   3    1110.433   1131.258    -1.8    1455.247   1937.753   -24.9      1.3105     1.7129   -23.5
+         5   2    1361.219   1296.725    +5.0    1455.247   1938.885   -24.9      1.0691     1.4952   -28.5
+         6   1    1635.800   1674.263    -2.3    1455.247   1946.416   -25.2      0.8896     1.1625   -23.5
+
+    Worst error of each kind
+    kind                 at                    predicted  simulated    err%
+    mid_steps_tap0       tap 0 mid 15             10.148     16.013   -36.6
+    fine_ranges_tap0     tap 0 mid 22             75.356     82.940    -9.1
+    fine_over_mid_tap0   tap 0 mid 15             7.8516     5.1810   +51.5
+    mid_steps_tap1       tap 1 mid 15             10.148     15.899   -36.2
+    fine_ranges_tap1     tap 1 mid 22             79.935     94.687   -15.6
+    fine_over_mid_tap1   tap 1 mid 15             8.2839     5.9462   +39.3
+    tap_steps            coarse 3 tap 4         1089.760   1254.591   -13.1
+    mid_ranges           coarse 6 tap 1         1455.247   1946.416   -25.2
+    mid_over_tap         coarse 5 tap 2           1.0691     1.4952   -28.5
+
+    Least ratio of each row
+    row            predicted at          predicted   simulated at          simulated
+    fine_over_mid  tap 0 mid 0              0.1647   tap 1 mid 0              0.1442
+    mid_over_tap   coarse 6 tap 1           0.8896   coarse 6 tap 1           1.1625
+
 6.2 Second cut
 --------------
 
